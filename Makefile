@@ -1,0 +1,30 @@
+CONFIG := signoff/damtrim.toml
+CORNER ?= tt
+
+.PHONY: test unit signoff pending demo sim lock
+
+# the pending list is printed whatever the verdict, and the verdict is the exit status
+test: unit
+	status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+unit:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+demo:
+	signoff sim $(CONFIG) step2 --corner tt
+	python3 -m damtrim.plot step2 build/signoff/damtrim.sim.step2/spec/step2/tt doc/step2_tt.png
+	signoff sim $(CONFIG) trim --corner tt
+
+# one bench at one corner while designing: make sim BENCH=lg_dm CORNER=fast_hot
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,0 +1,59 @@
+* two-stage class-ab ota: pmos pair, gain-2 mirrors into cascoded d nodes,
+* monticelli floating pairs and common-source outputs
+
+.subckt ota ip in outp outn d1 d2 cmg vbp vcp vgn vcn vdd vss
+
+* input pair, wells on the sources
+* 10 pmos units in the tail, so 5 uA a side near weak inversion for gm/id about 25
+xmt tail vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=10
+* 80 um2 each for offset
+xm1 a1 ip tail tail sg13_lv_pmos w=40u l=2u ng=4
+xm2 a2 in tail tail sg13_lv_pmos w=40u l=2u ng=4
+
+* diode loads and gain-2 mirrors
+xm3 a1 a1 vss vss sg13_lv_nmos w=4u l=2u ng=2
+xm4 a2 a2 vss vss sg13_lv_nmos w=4u l=2u ng=2
+xm5 c1 a1 vss vss sg13_lv_nmos w=8u l=2u ng=4
+xm6 c2 a2 vss vss sg13_lv_nmos w=8u l=2u ng=4
+* cascodes at 0.5 uA/um, so vcn leaves the mirror about 180 mV
+xm7 d1 vcn c1 vss sg13_lv_nmos w=20u l=1u ng=4
+xm8 d2 vcn c2 vss sg13_lv_nmos w=20u l=1u ng=4
+
+* upper sources: 1.5 uA fixed, 8 uA from the common-mode loop
+* m9 is 1.5 units, not 2, because m5 runs at low vds and gives about 9 uA; this centres the
+* output common mode between code 0 and full-scale trim
+xm9 e1 vbp vdd vdd sg13_lv_pmos w=6u l=2u
+xm10 e2 vbp vdd vdd sg13_lv_pmos w=6u l=2u
+* four copies of the loop's diode m31 (4u/0.5u); the large share sets the common-mode gm
+xm11 e1 cmg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xm12 e2 cmg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xm13 gp1 vcp e1 vdd sg13_lv_pmos w=20u l=0.5u ng=4
+xm14 gp2 vcp e2 vdd sg13_lv_pmos w=20u l=0.5u ng=4
+
+* floating pairs, 5 uA each device, at the densities of ms2 and ms4
+xm15 gp1 vbn2 d1 vss sg13_lv_nmos w=15u l=0.3u ng=5
+xm16 gp2 vbn2 d2 vss sg13_lv_nmos w=15u l=0.3u ng=5
+xm17 d1 vbp2 gp1 vdd sg13_lv_pmos w=50u l=0.3u ng=10
+xm18 d2 vbp2 gp2 vdd sg13_lv_pmos w=50u l=0.3u ng=10
+
+* two-diode stacks, 2 uA each, shared by both sides
+* ms1 at 3 uA/um and min l keeps d1 above 0.3 V at fast_hot; ms2 and ms4 sit in weak inversion
+xmsn vbn2 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xms2 vbn2 vbn2 sn vss sg13_lv_nmos w=6u l=0.3u ng=2
+xms1 sn sn vss vss sg13_lv_nmos w=0.7u l=0.13u
+xms3 sp sp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2
+xms4 vbp2 vbp2 sp vdd sg13_lv_pmos w=20u l=0.3u ng=4
+xmsp vbp2 vgn vss vss sg13_lv_nmos w=4u l=2u ng=2
+
+* outputs, ten copies of ms1 and ms3: 20 uA idle each
+xmn1 outn d1 vss vss sg13_lv_nmos w=7u l=0.13u ng=10
+xmp1 outn gp1 vdd vdd sg13_lv_pmos w=60u l=0.3u ng=20
+xmn2 outp d2 vss vss sg13_lv_nmos w=7u l=0.13u ng=10
+xmp2 outp gp2 vdd vdd sg13_lv_pmos w=60u l=0.3u ng=20
+
+* miller compensation, about 3 pF; rz puts its zero near the output pole
+xcc1 outn z1 cap_cmim w=45u l=45u
+xrz1 z1 d1 vss rppd w=1u l=7u b=0
+xcc2 outp z2 cap_cmim w=45u l=45u
+xrz2 z2 d2 vss rppd w=1u l=7u b=0
+.ends ota
