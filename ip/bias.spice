@@ -9,9 +9,10 @@ xrb ib vbp vss rppd w=1u l=40u b=0
 xcb vbp vdd cap_cmim w=20u l=20u
 
 * nmos cascode gate, vcn = vgn + 7 Ib RN
+* rn about 29 kohm, 0.2 V: the mirror m5 stays saturated at 100 C
 xmb1 vcn vbp vdd vdd sg13_lv_pmos w=28u l=2u ng=7
-xrn1 vcn rn vss rppd w=1u l=40u b=0
-xrn2 rn vgn vss rppd w=1u l=40u b=0
+xrn1 vcn rn vss rppd w=1u l=55u b=0
+xrn2 rn vgn vss rppd w=1u l=55u b=0
 * nmos unit 2u/2u, seven of them at 7 uA
 xmb2 vgn vgn vss vss sg13_lv_nmos w=14u l=2u ng=7
 

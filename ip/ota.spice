@@ -15,15 +15,15 @@ xm3 a1 a1 vss vss sg13_lv_nmos w=4u l=2u ng=2
 xm4 a2 a2 vss vss sg13_lv_nmos w=4u l=2u ng=2
 xm5 c1 a1 vss vss sg13_lv_nmos w=8u l=2u ng=4
 xm6 c2 a2 vss vss sg13_lv_nmos w=8u l=2u ng=4
-* cascodes at 0.5 uA/um, so vcn leaves the mirror about 180 mV
-xm7 d1 vcn c1 vss sg13_lv_nmos w=20u l=1u ng=4
-xm8 d2 vcn c2 vss sg13_lv_nmos w=20u l=1u ng=4
+* cascodes at 0.25 uA/um; l=2u for the output resistance of stage 1 when fast and hot
+xm7 d1 vcn c1 vss sg13_lv_nmos w=40u l=2u ng=4
+xm8 d2 vcn c2 vss sg13_lv_nmos w=40u l=2u ng=4
 
-* upper sources: 1.5 uA fixed, 8 uA from the common-mode loop
-* m9 is 1.5 units, not 2, because m5 runs at low vds and gives about 9 uA; this centres the
-* output common mode between code 0 and full-scale trim
-xm9 e1 vbp vdd vdd sg13_lv_pmos w=6u l=2u
-xm10 e2 vbp vdd vdd sg13_lv_pmos w=6u l=2u
+* upper sources: about 2 uA fixed, 8 uA from the common-mode loop
+* m9 is sized to centre the output common mode between code 0 and full-scale trim,
+* which pulls up to 0.75 uA of common-mode current out of the d nodes
+xm9 e1 vbp vdd vdd sg13_lv_pmos w=8.6u l=2u ng=2
+xm10 e2 vbp vdd vdd sg13_lv_pmos w=8.6u l=2u ng=2
 * four copies of the loop's diode m31 (4u/0.5u); the large share sets the common-mode gm
 xm11 e1 cmg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 xm12 e2 cmg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4

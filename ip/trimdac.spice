@@ -9,7 +9,7 @@ xmc vgate vcp copy vdd sg13_lv_pmos w=16u l=0.5u
 xmd vgate vgate vss vss sg13_lv_nmos w=8.42u l=40u ng=21
 
 * every unit is its own instance so that each draws its own mismatch
-* units of 16 um2, 1.4 % sigma
+* units of 16 um2, 1.3 % sigma
 * group of 1, bit t0
 xu1 group1 vgate vss vss sg13_lv_nmos w=0.4u l=40u
 
@@ -60,7 +60,7 @@ xs3 sum t3 group8 vss sg13_lv_nmos w=0.6u l=0.13u
 xs4 sum t4 group16 vss sg13_lv_nmos w=1.2u l=0.13u
 
 * sign steering
-* full scale at 20 mV drop, slow_cold
+* 20 mV drop at full scale, slow_cold
 xs5 d1 t5 sum vss sg13_lv_nmos w=2u l=0.13u
 xs5n d2 t5n sum vss sg13_lv_nmos w=2u l=0.13u
 
