@@ -1,7 +1,7 @@
 CONFIG := signoff/damtrim.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff pending demo sim lock
+.PHONY: test unit signoff pending demo sim lock oppoint
 
 # the pending list is printed whatever the verdict, and the verdict is the exit status
 test: unit
@@ -28,3 +28,7 @@ sim:
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+oppoint:
+	signoff sim $(CONFIG) oppoint --corner tt --schematic
+	python3 -m damtrim.oppoint --doc build/signoff/damtrim.sim.oppoint/spec/oppoint/tt > doc/operating_point.md

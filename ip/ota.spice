@@ -27,29 +27,32 @@ xm10 e2 vbp vdd vdd sg13_lv_pmos w=8.6u l=2u ng=2
 * four copies of the loop's diode m31 (4u/0.5u); the large share sets the common-mode gm
 xm11 e1 cmg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 xm12 e2 cmg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xm13 gp1 vcp e1 vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xm14 gp2 vcp e2 vdd sg13_lv_pmos w=20u l=0.5u ng=4
+* wide cascodes in weak inversion: with m9 they must fit in the 0.3 V of mp1's vsg at fast_hot
+xm13 gp1 vcp e1 vdd sg13_lv_pmos w=60u l=0.5u ng=12
+xm14 gp2 vcp e2 vdd sg13_lv_pmos w=60u l=0.5u ng=12
 
 * floating pairs, 5 uA each device, at the densities of ms2 and ms4
-xm15 gp1 vbn2 d1 vss sg13_lv_nmos w=15u l=0.3u ng=5
-xm16 gp2 vbn2 d2 vss sg13_lv_nmos w=15u l=0.3u ng=5
+xm15 gp1 vbn2 d1 vss sg13_lv_nmos w=30u l=0.3u ng=10
+xm16 gp2 vbn2 d2 vss sg13_lv_nmos w=30u l=0.3u ng=10
 xm17 d1 vbp2 gp1 vdd sg13_lv_pmos w=50u l=0.3u ng=10
 xm18 d2 vbp2 gp2 vdd sg13_lv_pmos w=50u l=0.3u ng=10
 
 * two-diode stacks, 2 uA each, shared by both sides
-* ms1 at 3 uA/um and min l keeps d1 above 0.3 V at fast_hot; ms2 and ms4 sit in weak inversion
+* ms1 at 2 uA/um and min l keeps d1 near 0.37 V at fast_hot
+* ms2 and ms4 sit in weak inversion, so the stacks fit 1.08 V at slow_cold
 xmsn vbn2 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-xms2 vbn2 vbn2 sn vss sg13_lv_nmos w=6u l=0.3u ng=2
-xms1 sn sn vss vss sg13_lv_nmos w=0.7u l=0.13u
-xms3 sp sp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2
+xms2 vbn2 vbn2 sn vss sg13_lv_nmos w=12u l=0.3u ng=4
+xms1 sn sn vss vss sg13_lv_nmos w=1u l=0.13u
+xms3 sp sp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2
 xms4 vbp2 vbp2 sp vdd sg13_lv_pmos w=20u l=0.3u ng=4
 xmsp vbp2 vgn vss vss sg13_lv_nmos w=4u l=2u ng=2
 
 * outputs, ten copies of ms1 and ms3: 20 uA idle each
-xmn1 outn d1 vss vss sg13_lv_nmos w=7u l=0.13u ng=10
-xmp1 outn gp1 vdd vdd sg13_lv_pmos w=60u l=0.3u ng=20
-xmn2 outp d2 vss vss sg13_lv_nmos w=7u l=0.13u ng=10
-xmp2 outp gp2 vdd vdd sg13_lv_pmos w=60u l=0.3u ng=20
+* l=0.5u on mp1 raises its vsg by 15 mV when fast and hot but only 4 mV when slow and cold
+xmn1 outn d1 vss vss sg13_lv_nmos w=10u l=0.13u ng=10
+xmp1 outn gp1 vdd vdd sg13_lv_pmos w=60u l=0.5u ng=20
+xmn2 outp d2 vss vss sg13_lv_nmos w=10u l=0.13u ng=10
+xmp2 outp gp2 vdd vdd sg13_lv_pmos w=60u l=0.5u ng=20
 
 * miller compensation, about 3 pF; rz puts its zero near the output pole
 xcc1 outn z1 cap_cmim w=45u l=45u

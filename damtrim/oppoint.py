@@ -1,0 +1,90 @@
+"""Operating point of every transistor of ota, cmfb and bias in the idle macro (command bench).
+
+Writes oppoint.md in SIGNOFF_DIR and prints the least saturation margin of each cell.
+`python3 -m damtrim.oppoint --doc RUN_FOLDER` turns a run's table into doc/operating_point.md.
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+from damtrim.ngspice import Session, SimulationError
+from damtrim.trim_bench import Bench, deck
+
+CELLS = {"ota": "xdut.xdrv.xamp.xota", "cmfb": "xdut.xdrv.xamp.xcmfb", "bias": "xdut.xdrv.xamp.xbias"}
+QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss")
+DEVICE = re.compile(r"^(x\w+)\s.*\b(sg13_lv_[np]mos)\b", re.I)
+
+def transistors(netlist, cell):
+    """Instance names and kinds of the MOS devices in a cell's subcircuit of the netlist."""
+    text = Path(netlist).read_text()
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise SimulationError(f"no subcircuit {cell} in {netlist}")
+    found = [match.groups() for match in map(DEVICE.match, body[0].splitlines()) if match]
+    if not found:
+        raise SimulationError(f"no transistors in {cell}")
+    return found
+
+
+def measure(session, path, name, kind):
+    device = f"n.{path}.{name}.n{kind}"
+    values = {}
+    for quantity in QUANTITIES:
+        session.command(f"let probe = @{device}[{quantity}]")
+        values[quantity] = session.value("probe")
+    # psp103 gives pmos voltages as magnitudes, in the device's own sense
+    values["ids"] = abs(values["ids"])
+    values["margin"] = values["vds"] - values["vdss"]
+    overdrive = values["vgs"] - values["vth"]
+    inversion = "weak" if overdrive < 0 else "moderate" if overdrive < 0.15 else "strong"
+    values["region"] = f"{inversion} inversion, " + ("saturated" if values["margin"] > 0 else "triode")
+    return values
+
+
+def table(rows):
+    lines = ["| cell | device | kind | ids (uA) | vgs (V) | vds (V) | vdsat (V) | vds - vdsat (mV) | region |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for cell, name, kind, values in rows:
+        lines.append(f"| {cell} | {name} | {kind[-4:]} | {values['ids'] * 1e6:.3f} | {values['vgs']:.3f} | {values['vds']:.3f} "
+                     f"| {values['vdss']:.3f} | {values['margin'] * 1e3:.0f} | {values['region']} |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        print(f"damtrim.oppoint: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    os.chdir(os.environ["SIGNOFF_DIR"])
+    try:
+        session = Session(deck(os.environ["SIGNOFF_HEADER"], netlist))
+        Bench(session).operate(0, 0)
+        rows = [(cell, name, kind, measure(session, path, name, kind))
+                for cell, path in CELLS.items() for name, kind in transistors(netlist, cell)]
+    except SimulationError as error:
+        print(f"damtrim.oppoint: {error}", file=sys.stderr)
+        return 1
+    Path("oppoint.md").write_text(table(rows))
+    for cell in CELLS:
+        least = min(values["margin"] for row_cell, name, kind, values in rows if row_cell == cell)
+        print(f"sat_margin_{cell}_mv = {least * 1e3:.4g}")
+    return 0
+
+
+def document(folder):
+    corner = os.path.basename(os.path.normpath(folder))
+    text = Path(folder, "oppoint.md").read_text()
+    return (f"# Operating point\n\nThe idle macro at gain 2, inputs shorted at 0.40 V, code 0, on the schematic at the {corner} "
+            f"corner. The table is written by `make oppoint`, which runs the oppoint bench of signoff/damtrim.toml "
+            f"(`signoff sim signoff/damtrim.toml oppoint --corner {corner} --schematic`) and copies its table here; "
+            f"it is not edited by hand. The margin is VDS less the model's VDSAT (PSP103 vdss); for PMOS devices the "
+            f"voltages are VSG and VSD.\n\n{text}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "--doc":
+        sys.stdout.write(document(sys.argv[2]))
+        sys.exit(0)
+    sys.exit(main())
