@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the
+requirements and the plan alone. The first round found findings 1 to 10, with finding 1 met while the
+plan was drafted. A second reading of the plan found case 11. Each row gives the failing case, its
+severity, the fix and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A separate common-source stage between d1 and the class-AB loop gives three high-impedance
+       nodes, and the output pole near 3 MHz lands inside the 4 MHz crossover at gain 2.
+     - serious
+     - d1 drives MN1 and one end of the floating pair, gp1 drives MP1, and CC with RZ wraps the driver
+       from the output back to d1. Two gain stages.
+     - lg_dm (pm_diff) and step2 (settle_gain2) at every corner
+   * - 2
+     - The first diagram's feedback gave (outp - outn) = -2 (inp - inn), and swapping outputs to fix
+       the sign makes the loop positive.
+     - moderate
+     - inp reaches ip through Rin, Rf returns to ip from outn, and side 1 (d1) drives outn.
+     - step2.gain, signed, against function_tt and function
+   * - 3
+     - A trim DAC fed from a plain PMOS copy of Ib changes its current with vdd, which lowers PSRR on a
+       trimmed part, and a psrr bench at code 0 would not see it.
+     - serious
+     - The DAC's feed is cascoded by vcp. psrr runs at codes +31 and -31 on every sample and prints
+       the worse, which bounds every code.
+     - psrr (psrr_1k, 30 samples, both codes)
+   * - 4
+     - A binary search on the output's sign ends at the largest code that does not overshoot, so one
+       long carry step can leave more than 0.4 mV.
+     - serious
+     - The search also measures the next code across the sign change and keeps the smaller output.
+     - tests/test_trim.py (carry errors of both signs at 7 to 8 and 15 to 16, offsets of both signs);
+       trim (offset_trimmed, 30 samples)
+   * - 5
+     - With M28's drain on the PMOS diode M31, M28 reverses at fast_hot and the common-mode feedback
+       turns positive.
+     - serious
+     - The pair is loaded by NMOS diodes only, and M32 copies M29 into M31.
+     - op (ocm_error) and lg_cm (pm_cm) at every corner; oppoint (every cmfb device saturated)
+   * - 6
+     - A tail one unit short moves no row far enough, so the planted fault would not be caught.
+     - serious
+     - The planted fault is cc_tenth, CC at a tenth of its value.
+     - faults: cc_tenth fails pm_diff (near 0 deg at each corner in a hand run of the patch)
+   * - 7
+     - The OTA alone has no common-mode control, so step1 and ota_ol would measure an output at a rail.
+     - moderate
+     - step1 places bias and cmfb around the OTA, with cmo joined to cmg.
+     - step1 (settle_unity); ota_ol waits for the layout (pending)
+   * - 8
+     - About 300 runs of up to 60 s, with each trim search spread over many runs, do not fit a
+       30-minute CI.
+     - moderate
+     - Budgets by run type, and one ngspice session for a whole trim search.
+     - trim (one libngspice session for each sample); the wall time of .ci/run in runs/
+   * - 9
+     - With a fixed 1 uA reference Gm falls with temperature, so fast_hot, not slow_cold, is the
+       slowest corner.
+     - moderate
+     - The speed budgets hold at every corner.
+     - ol.ugf_mhz and lg_dm.fc_mhz printed at every corner
+   * - 10
+     - At fast_hot d1 is about 0.28 V, which starves the cascode and mirror beneath it.
+     - moderate
+     - Budget: d1 at least 0.3 V at fast_hot.
+     - op prints d1_v at every corner, held by a goal of at least 0.3 V; oppoint
+   * - 11
+     - The output common mode is checked only at code 0, but full-scale trim pulls about 0.7 uA of
+       common-mode current from each side, which moves the outputs by 9 to 18 mV through the
+       common-mode loop.
+     - serious
+     - op runs at codes 0, +31 and -31 and prints the error of largest magnitude with its sign. M11
+       and M12 carry 8 of the 10 uA at each d node, which gives the loop about 100 uA/V, and M9 centres
+       the error between code 0 and full scale.
+     - op (ocm_error, the worst of three codes, at every corner); faults: cm_swapped fails ocm_error
