@@ -47,7 +47,7 @@ severity, the fix and the test or run that covers it now.
        turns positive.
      - serious
      - The pair is loaded by NMOS diodes only, and M32 copies M29 into M31.
-     - op (ocm_error) and lg_cm (pm_cm) at every corner; oppoint (every cmfb device saturated)
+     - op (ocm_error) and lg_cm (pm_cm) at every corner; oppoint (project row saturated_cmfb)
    * - 6
      - A tail one unit short moves no row far enough, so the planted fault would not be caught.
      - serious
@@ -74,7 +74,7 @@ severity, the fix and the test or run that covers it now.
      - At fast_hot d1 is about 0.28 V, which starves the cascode and mirror beneath it.
      - moderate
      - Budget: d1 at least 0.3 V at fast_hot.
-     - op prints d1_v at every corner, held by a goal of at least 0.3 V; oppoint
+     - op prints d1_v at every corner, held at 0.3 V or more by the project row d1_headroom; oppoint (saturated_ota)
    * - 11
      - The output common mode is checked only at code 0, but full-scale trim pulls about 0.7 uA of
        common-mode current from each side, which moves the outputs by 9 to 18 mV through the
@@ -83,4 +83,4 @@ severity, the fix and the test or run that covers it now.
      - op runs at codes 0, +31 and -31 and prints the error of largest magnitude with its sign. M11
        and M12 carry 8 of the 10 uA at each d node, which gives the loop about 100 uA/V, and M9 centres
        the error between code 0 and full scale.
-     - op (ocm_error, the worst of three codes, at every corner); faults: cm_swapped fails ocm_error
+     - op (ocm_error, the worst of three codes, and the project rows ocm_error_p31 and ocm_error_m31, at every corner); faults: cm_swapped fails ocm_error

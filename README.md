@@ -48,11 +48,17 @@ fixed seeds.
 | offset_sigma (reported) | | 3.43 mV | | | trim |
 | trim_lsb (reported), mean | | 0.416 mV | | | trim |
 | model_bw | at most 15 % | not built | | | model |
+| d1_headroom (project) | at least 0.3 V | 0.460 V | 0.527 V | 0.372 V | op |
+| ocm_error_p31, ocm_error_m31 (project) | -15 to 15 mV | +3.5 mV | +5.1 mV | +2.1 mV | op |
+| saturated_ota (project), least VDS - VDSAT | at least 0 mV | 16.8 mV | 11.1 mV | 3.6 mV | oppoint |
+| saturated_cmfb (project) | at least 0 mV | 160 mV | 107 mV | 58 mV | oppoint |
+| saturated_bias (project) | at least 0 mV | 153 mV | 239 mV | 41 mV | oppoint |
 
 The outputs settle within 10 mV while the supply is still ramping, 5.7 to 8.5 us after it starts, so
 startup reads 0 us. The THD figure is near the accuracy of the transient. Every transistor of ota, cmfb and
-bias is saturated at idle at all three corners (the oppoint bench; the table at tt is in
-doc/operating_point.md). What is not built yet, and every row not met, stands in signoff/pending.
+bias is saturated at idle at all three corners; the project rows d1_headroom, saturated_ota,
+saturated_cmfb, saturated_bias, ocm_error_p31 and ocm_error_m31 in signoff/damtrim.toml hold that and the
+review's headroom and trim cases (the table at tt is in doc/operating_point.md). What is not built yet, and every row not met, stands in signoff/pending.
 
 ## Use
 
