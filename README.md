@@ -25,10 +25,11 @@ output back to its d node. The common-mode loop senses the outputs through rhigh
 
 ## Results
 
-Every figure is from the schematic (no cell is drawn yet) of this revision, in ngspice with the kit's
-corner models, from `signoff sim signoff/damtrim.toml BENCH --corner CORNER`. The sign-off run in CI
-(`make test`) repeats the same benches. Rows with 30 samples run at tt with the kit's mismatch models and
-fixed seeds.
+Every figure is from the schematic (no cell is drawn yet), in ngspice with the kit's corner models, from
+`signoff run signoff/damtrim.toml` as `make test` runs it on a clean clone of this revision (verdict
+SIGNOFF OPEN, with only model_bw open; its wall time is in runs/ci_wall_time.txt). `signoff sim` of each
+bench at each corner gave the same figures. Rows with 30 samples run at tt with the kit's mismatch models
+and fixed seeds.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
