@@ -52,7 +52,7 @@ severity, the fix and the test or run that covers it now.
      - A tail one unit short moves no row far enough, so the planted fault would not be caught.
      - serious
      - The planted fault is cc_tenth, CC at a tenth of its value.
-     - faults: cc_tenth fails pm_diff (near 0 deg at each corner in a hand run of the patch)
+     - faults: cc_tenth fails pm_diff in the sign-off run
    * - 7
      - The OTA alone has no common-mode control, so step1 and ota_ol would measure an output at a rail.
      - moderate
