@@ -15,6 +15,7 @@ CELLS = {"ota": "xdut.xdrv.xamp.xota", "cmfb": "xdut.xdrv.xamp.xcmfb", "bias": "
 QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss")
 DEVICE = re.compile(r"^(x\w+)\s.*\b(sg13_lv_[np]mos)\b", re.I)
 
+
 def transistors(netlist, cell):
     """Instance names and kinds of the MOS devices in a cell's subcircuit of the netlist."""
     text = Path(netlist).read_text()
@@ -42,6 +43,14 @@ def measure(session, path, name, kind):
     return values
 
 
+def least_margins(rows):
+    """The least saturation margin of each cell, in volts."""
+    least = {}
+    for cell, name, kind, values in rows:
+        least[cell] = min(least.get(cell, values["margin"]), values["margin"])
+    return least
+
+
 def table(rows):
     lines = ["| cell | device | kind | ids (uA) | vgs (V) | vds (V) | vdsat (V) | vds - vdsat (mV) | region |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -67,8 +76,7 @@ def main():
         print(f"damtrim.oppoint: {error}", file=sys.stderr)
         return 1
     Path("oppoint.md").write_text(table(rows))
-    for cell in CELLS:
-        least = min(values["margin"] for row_cell, name, kind, values in rows if row_cell == cell)
+    for cell, least in least_margins(rows).items():
         print(f"sat_margin_{cell}_mv = {least * 1e3:.4g}")
     return 0
 
