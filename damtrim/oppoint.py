@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from damtrim.ngspice import Session, SimulationError
-from damtrim.trim_bench import Bench, deck
+from damtrim.trim_bench import Bench, command_bench, deck
 
 CELLS = {"ota": "xdut.xdrv.xamp.xota", "cmfb": "xdut.xdrv.xamp.xcmfb", "bias": "xdut.xdrv.xamp.xbias"}
 QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss")
@@ -61,14 +61,12 @@ def table(rows):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-    if missing:
-        print(f"damtrim.oppoint: {', '.join(missing)} not set", file=sys.stderr)
+    paths = command_bench("damtrim.oppoint")
+    if paths is None:
         return 2
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    os.chdir(os.environ["SIGNOFF_DIR"])
+    header, netlist = paths
     try:
-        session = Session(deck(os.environ["SIGNOFF_HEADER"], netlist))
+        session = Session(deck(header, netlist))
         Bench(session).operate(0, 0)
         rows = [(cell, name, kind, measure(session, path, name, kind))
                 for cell, path in CELLS.items() for name, kind in transistors(netlist, cell)]

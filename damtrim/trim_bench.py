@@ -35,6 +35,19 @@ def deck(header, netlist):
             "xdut inp inn outp outn vocm ib t5 t4 t3 t2 t1 t0 vdd 0 damtrim", "cl1 outp 0 2p", "cl2 outn 0 2p"]
 
 
+def command_bench(program):
+    """Header and netlist paths of a signoff command bench, after moving into its run folder.
+
+    Returns None, with the reason on stderr, when signoff has not set them.
+    """
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        print(f"{program}: {', '.join(missing)} not set", file=sys.stderr)
+        return None
+    os.chdir(os.environ["SIGNOFF_DIR"])
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
 class Bench:
     def __init__(self, session):
         self.session = session
@@ -61,13 +74,11 @@ class Bench:
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-    if missing:
-        print(f"damtrim.trim_bench: {', '.join(missing)} not set", file=sys.stderr)
+    paths = command_bench("damtrim.trim_bench")
+    if paths is None:
         return 2
-    os.chdir(os.environ["SIGNOFF_DIR"])
     try:
-        bench = Bench(Session(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])))
+        bench = Bench(Session(deck(*paths)))
         gain = bench.gain()
         trim = search(bench.output)
         figures = trim.referred(gain)

@@ -2,6 +2,7 @@ import pytest
 
 from damtrim import oppoint
 from damtrim.ngspice import SimulationError
+from damtrim import trim_bench
 from damtrim.trim_bench import Bench
 
 
@@ -92,3 +93,15 @@ def test_bench_gain_and_code_pins(gain):
 def test_bench_refuses_a_driver_off_its_common_mode():
     with pytest.raises(SimulationError, match="not working"):
         Bench(driver_session(1e-3, vocm=0.05)).operate(0, 0)
+
+
+def test_command_bench_needs_signoff_settings(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim_bench.main() == 2
+    assert oppoint.main() == 2
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert trim_bench.command_bench("test") == ("h.spice", "n.spice")
