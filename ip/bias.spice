@@ -9,18 +9,19 @@ xrb ib vbp vss rppd w=1u l=40u b=0
 xcb vbp vdd cap_cmim w=20u l=20u
 
 * nmos cascode gate, vcn = vgn + 7 Ib RN
-* rn about 26 kohm, 0.18 V: m5 and its cascode m7 share d1, which is 0.37 V at fast_hot
+* rn about 18 kohm: m5 and its cascode m7 share d1, 0.34 to 0.36 V when fast and hot,
+* and the drop sits mid-window so that the resistor spread leaves both about 10 mV
 xmb1 vcn vbp vdd vdd sg13_lv_pmos w=28u l=2u ng=7
-xrn1 vcn rn vss rppd w=1u l=50u b=0
-xrn2 rn vgn vss rppd w=1u l=50u b=0
+xrn1 vcn rn vss rppd w=1u l=35u b=0
+xrn2 rn vgn vss rppd w=1u l=35u b=0
 * nmos unit 2u/2u, seven of them at 7 uA
 xmb2 vgn vgn vss vss sg13_lv_nmos w=14u l=2u ng=7
 
 * pmos cascode gate, vcp = vbp - 7 Ib RP
-* rp about 12 kohm, 80 mV, so m9 and m13 share mp1's vsg at fast_hot
+* rp about 10 kohm: m11 and m13 share mp1's vsg, centred for the resistor spread when fast and hot
 * mb4 is its own diode at the density of mb, so its drain sits at vbp without closing a loop
 xmb4 rp4 rp4 vdd vdd sg13_lv_pmos w=28u l=2u ng=7
-xrp1 rp4 rp vss rppd w=1u l=22u b=0
-xrp2 rp vcp vss rppd w=1u l=22u b=0
+xrp1 rp4 rp vss rppd w=1u l=19u b=0
+xrp2 rp vcp vss rppd w=1u l=19u b=0
 xmb3 vcp vgn vss vss sg13_lv_nmos w=14u l=2u ng=7
 .ends bias

@@ -23,7 +23,7 @@ xm30 dsen dsen vss vss sg13_lv_nmos w=0.5u l=3u
 * output diode
 * m32 sits 0.3 V higher than m29 and carries about 4 % more, which makes up what m11 loses at its low vds
 xm32 cmo dref vss vss sg13_lv_nmos w=0.5u l=3u
-* a quarter of m11, 2 uA at balance
+* a fifth of m11, 2 uA at balance
 * no pmos drain goes on cmo: m28's drain there reverses m28 at fast_hot
-xm31 cmo cmo vdd vdd sg13_lv_pmos w=4u l=0.5u
+xm31 cmo cmo vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 .ends cmfb
