@@ -5,8 +5,9 @@
 xmp copy vbp vdd vdd sg13_lv_pmos w=4u l=2u
 * wide cascode for copy headroom
 xmc vgate vcp copy vdd sg13_lv_pmos w=16u l=0.5u
-* the diode width sets the lsb: 21 fingers near the unit width, 8.42u gives 47 nA per unit at tt
-xmd vgate vgate vss vss sg13_lv_nmos w=8.42u l=40u ng=21
+* the diode width sets the lsb: 21 fingers near the unit width, 9.8u gives 41 nA per unit at tt,
+* so 31 lsb cover the worst of the 30 mismatch samples about 1.5 times
+xmd vgate vgate vss vss sg13_lv_nmos w=9.8u l=40u ng=21
 
 * every unit is its own instance so that each draws its own mismatch
 * units of 16 um2, 1.3 % sigma
