@@ -8,7 +8,7 @@ iib ib 0 1u
 vin in0 0 0.40
 rsp in0 inp 100
 rsn in0 inn 100
-xfb inp inn fp fn outp outn fbnet
+xfb inp inn fp fn outp outn 0 fbnet
 
 * fp, fn return the loop; ip, in are its forward side
 vmxp fp mp dc 0

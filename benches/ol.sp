@@ -8,7 +8,7 @@ iib ib 0 1u
 vin in0 0 0.40
 rsp in0 inp 100
 rsn in0 inn 100
-xfb inp inn fp fn outp outn fbnet
+xfb inp inn fp fn outp outn 0 fbnet
 
 * dc path through the inductors, ac drive through the capacitors
 lp fp ip 1T

@@ -14,10 +14,10 @@ rsp sp inp 100
 rsn sn inn 100
 
 * one feedback unit each way, as in fbnet
-xrin1 inp ip inp rppd w=1u l=75u b=0
-xrin2 inn in inn rppd w=1u l=75u b=0
-xrf1 outn ip outn rppd w=1u l=75u b=0
-xrf2 outp in outp rppd w=1u l=75u b=0
+xrin1 inp ip 0 rppd w=1u l=75u b=0
+xrin2 inn in 0 rppd w=1u l=75u b=0
+xrf1 outn ip 0 rppd w=1u l=75u b=0
+xrf2 outp in 0 rppd w=1u l=75u b=0
 
 xota ip in outp outn d1 d2 cm vbp vcp vgn vcn vdd 0 ota
 xcmfb outp outn vocm cm vbp vdd 0 cmfb

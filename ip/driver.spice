@@ -33,6 +33,6 @@ xwcn vcn vss cparasitic c=20f
 .ends amplifier
 
 .subckt driver inp inn outp outn vocm ib t5 t4 t3 t2 t1 t0 cmo cmg vdd vss
-xfb inp inn ip in outp outn fbnet
+xfb inp inn ip in outp outn vss fbnet
 xamp ip in outp outn vocm ib t5 t4 t3 t2 t1 t0 cmo cmg vdd vss amplifier
 .ends driver
