@@ -96,15 +96,20 @@ def psrr(folder):
     return figures
 
 
-def startup(folder):
-    t, outp, outn, vdd = measure.read_table(folder / "startup.txt", ["time", "outp", "outn", "vdd"])
-    supply = read_scalars(folder / "startup_vdd.txt", ["vdd"])["vdd"]
+def power_up(path, supply):
+    """Time from the supply reaching 90 % to both outputs staying within 10 mV of their final values."""
+    t, outp, outn, vdd = measure.read_table(path, ["time", "outp", "outn", "vdd"])
     reached = np.where(vdd >= 0.9 * supply)[0]
     if len(reached) == 0:
-        raise MeasureError("the supply never reaches 90 %")
-    t90 = t[reached[0]]
+        raise MeasureError(f"{path}: the supply never reaches 90 %")
     settled = max(measure.settled_time(t, v, 0.010) for v in (outp, outn))
-    return {"t_up_us": max(settled - t90, 0.0) * 1e6, "t_settled_from_ramp_start_us": (settled - t[0]) * 1e6}
+    return max(settled - t[reached[0]], 0.0)
+
+
+def startup(folder):
+    supply = read_scalars(folder / "startup_vdd.txt", ["vdd"])["vdd"]
+    slow, fast = (power_up(folder / f"startup_{ramp}.txt", supply) for ramp in ("slow", "fast"))
+    return {"t_up_us": max(slow, fast) * 1e6, "t_up_slow_ramp_us": slow * 1e6, "t_up_fast_ramp_us": fast * 1e6}
 
 
 def thd(folder):
@@ -115,7 +120,7 @@ def thd(folder):
     return {"thd_dbc": measure.harmonic_distortion(v[:-1], periods), "out_peak_mv": np.max(np.abs(v)) * 1e3}
 
 
-BENCHES = {"op": op, "ol": ol, "lg_dm": loop, "lg_cm": loop, "step2": step,
+BENCHES = {"op": op, "ol": ol, "ota_ol": ol, "lg_dm": loop, "lg_cm": loop, "step2": step,
            "step1": lambda folder: step(folder, gain_figures=False), "psrr": psrr, "startup": startup, "thd": thd}
 
 

@@ -88,3 +88,40 @@ def test_main_needs_its_folder(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "op_high"))
     assert post.main(["post", "op"]) == 0
     assert "ocm_err_mv = 9.5" in capsys.readouterr().out
+
+
+def write_power_up(path, ramp, settle, supply=1.2):
+    """Supply ramps to its final value in `ramp`; each output reaches 0.45 V exponentially, 1 mV at `settle` past 90 %."""
+    t = np.linspace(0, 20e-6, 20001)
+    vdd = supply * np.clip(t / ramp, 0, 1)
+    t90 = 0.9 * ramp
+    tau = settle / np.log(450)
+    out = 0.45 * (1 - np.exp(-np.clip(t - t90, 0, None) / tau)) * (t >= t90)
+    write_table(path, {"time": t, "outp": out, "outn": out, "vdd": vdd})
+
+
+@pytest.mark.parametrize("slow, fast", [(2e-6, 5e-6), (5e-6, 2e-6)])
+def test_startup_takes_the_later_ramp(tmp_path, slow, fast):
+    write_power_up(tmp_path / "startup_slow.txt", 10e-6, slow)
+    write_power_up(tmp_path / "startup_fast.txt", 0.1e-6, fast)
+    (tmp_path / "startup_vdd.txt").write_text("vdd = 1.2\n")
+    figures = post.startup(tmp_path)
+    # 10 mV of 450 mV is reached at tau ln(45), short of the 1 mV time the records were made with
+    later = max(slow, fast) * np.log(45) / np.log(450)
+    assert figures["t_up_us"] == pytest.approx(later * 1e6, rel=0.01)
+    assert figures["t_up_slow_ramp_us"] == pytest.approx(slow * np.log(45) / np.log(450) * 1e6, rel=0.01)
+
+
+def test_startup_refuses_a_missing_ramp(tmp_path):
+    write_power_up(tmp_path / "startup_slow.txt", 10e-6, 2e-6)
+    (tmp_path / "startup_vdd.txt").write_text("vdd = 1.2\n")
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
+
+
+def test_startup_refuses_a_supply_short_of_90_percent(tmp_path):
+    for ramp in ("slow", "fast"):
+        write_power_up(tmp_path / f"startup_{ramp}.txt", 10e-6, 2e-6, supply=1.0)
+    (tmp_path / "startup_vdd.txt").write_text("vdd = 1.2\n")
+    with pytest.raises(MeasureError, match="90"):
+        post.startup(tmp_path)
