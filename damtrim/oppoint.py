@@ -13,6 +13,8 @@ from damtrim.trim_bench import Bench, command_bench, deck
 
 CELLS = {"ota": "xdut.xdrv.xamp.xota", "cmfb": "xdut.xdrv.xamp.xcmfb", "bias": "xdut.xdrv.xamp.xbias"}
 QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss")
+# differential input at gain 2: idle, and each output 0.2 V either side of 0.45 V, where step2 settles
+STATES = {"idle": 0.0, "high": 0.2, "low": -0.2}
 DEVICE = re.compile(r"^(x\w+)\s.*\b(sg13_lv_[np]mos)\b", re.I)
 
 
@@ -65,17 +67,23 @@ def main():
     if paths is None:
         return 2
     header, netlist = paths
+    devices = [(cell, path, name, kind) for cell, path in CELLS.items() for name, kind in transistors(netlist, cell)]
     try:
-        session = Session(deck(header, netlist))
-        Bench(session).operate(0, 0)
-        rows = [(cell, name, kind, measure(session, path, name, kind))
-                for cell, path in CELLS.items() for name, kind in transistors(netlist, cell)]
+        bench = Bench(Session(deck(header, netlist)))
+        states = {}
+        for state, vd in STATES.items():
+            bench.operate(0, 0, vd)
+            states[state] = [(cell, name, kind, measure(bench.session, path, name, kind)) for cell, path, name, kind in devices]
     except SimulationError as error:
         print(f"damtrim.oppoint: {error}", file=sys.stderr)
         return 1
-    Path("oppoint.md").write_text(table(rows))
-    for cell, least in least_margins(rows).items():
+    Path("oppoint.md").write_text(table(states["idle"]))
+    for state in ("high", "low"):
+        Path(f"oppoint_{state}.md").write_text(table(states[state]))
+    for cell, least in least_margins(states["idle"]).items():
         print(f"sat_margin_{cell}_mv = {least * 1e3:.4g}")
+    for cell, least in least_margins(states["high"] + states["low"]).items():
+        print(f"sat_margin_{cell}_swing_mv = {least * 1e3:.4g}")
     return 0
 
 
