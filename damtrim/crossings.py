@@ -1,0 +1,98 @@
+"""Each cell's shortest benches at the corner crossings, outside CI: python3 -m damtrim.crossings OUT.md"""
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from datetime import datetime, timezone
+from pathlib import Path
+
+from damtrim.measure import MeasureError
+from damtrim.post import LINE
+
+CONFIG = "corners/crossings.toml"
+NAME = "crossings"
+# the limits and signoff/damtrim.toml hold the corners of CI, CONFIG the rest of the crossings
+SOURCES = ("signoff/damtrim.limits.toml", "signoff/damtrim.toml", CONFIG)
+BENCHES = ("op", "ol", "lg_dm", "lg_cm", "step2", "startup", "oppoint")
+WORKERS = 3
+
+
+def corners(sources=SOURCES):
+    found = []
+    for source in sources:
+        listed = tomllib.loads(Path(source).read_text()).get("corner", [])
+        if source == sources[-1] and not listed:
+            raise MeasureError(f"{source}: no crossing")
+        found += listed
+    return found
+
+
+def figures(text):
+    """The 'name = value' lines that a post step or command bench printed, in order."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            found[match[1]] = match[2]
+    return found
+
+
+def run(bench, corner):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + (["--schematic"] if bench == "oppoint" else [])
+    result = subprocess.run(command, capture_output=True, text=True)
+    folder = Path("build/signoff", f"{NAME}.sim.{bench}", "spec", bench, corner)
+    log = folder / ("command.log" if bench == "oppoint" else "post.log")
+    values = figures(log.read_text()) if log.exists() else {}
+    missed = [line.strip() for line in result.stdout.splitlines() if line.startswith("row ") and " missed " in line]
+    failure = "" if values else (result.stderr.strip().splitlines() or ["no figures written"])[-1]
+    return {"values": values, "missed": missed, "status": result.returncode, "failure": failure}
+
+
+def bench_runs(bench, names):
+    # runs of one bench share its run folder, so they go one after another
+    return bench, {corner: run(bench, corner) for corner in names}
+
+
+def table(bench, results, names):
+    columns = list(names)
+    quantities = []
+    for corner in columns:
+        quantities += [name for name in results[corner]["values"] if name not in quantities]
+    lines = [f"### {bench}", "", "| figure | " + " | ".join(columns) + " |", "|---" * (len(columns) + 1) + "|"]
+    for quantity in quantities:
+        cells = [results[corner]["values"].get(quantity, "") for corner in columns]
+        lines.append(f"| {quantity} | " + " | ".join(cells) + " |")
+    notes = [f"- {corner}: {line}" for corner in columns for line in results[corner]["missed"]]
+    notes += [f"- {corner}: no figures ({results[corner]['failure']})" for corner in columns if results[corner]["failure"]]
+    return "\n".join(lines + ([""] + notes if notes else [])) + "\n"
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m damtrim.crossings OUT.md", file=sys.stderr)
+        return 2
+    conditions = corners()
+    names = [corner["name"] for corner in conditions]
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    if subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip():
+        commit += " with uncommitted changes"
+    with ThreadPoolExecutor(WORKERS) as pool:
+        done = dict(pool.map(lambda bench: bench_runs(bench, names), BENCHES))
+    header = [
+        "# Crossings", "",
+        f"Written by `make crossings` (damtrim/crossings.py) on {datetime.now(timezone.utc):%Y-%m-%d} at commit {commit}. "
+        f"Each bench ran once a corner as `signoff sim {CONFIG} BENCH --corner CORNER` (oppoint with --schematic), "
+        "with every cell from its schematic. The corners of CI stand beside the crossings for reference. "
+        "A missed row is quoted as signoff printed it, and a run that wrote no figures is listed with its last error line.", "",
+        "| corner | process | vdd (V) | temp (C) | res, cap |", "|---|---|---|---|---|"]
+    header += [f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | {c.get('res', 'typ')} |" for c in conditions]
+    body = [table(bench, done[bench], names) for bench in BENCHES]
+    Path(argv[1]).write_text("\n".join(header) + "\n\n" + "\n".join(body))
+    failed = [f"{bench} {corner}" for bench in BENCHES for corner in names if done[bench][corner]["failure"]]
+    if failed:
+        print("crossings: no figures from " + ", ".join(failed), file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
