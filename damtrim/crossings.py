@@ -7,7 +7,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from damtrim.measure import MeasureError
-from damtrim.post import LINE
+from damtrim.post import read_scalars
 
 CONFIG = "corners/crossings.toml"
 NAME = "crossings"
@@ -27,25 +27,17 @@ def corners(sources=SOURCES):
     return found
 
 
-def figures(text):
-    """The 'name = value' lines that a post step or command bench printed, in order."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            found[match[1]] = match[2]
-    return found
-
-
 def run(bench, corner):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + (["--schematic"] if bench == "oppoint" else [])
     result = subprocess.run(command, capture_output=True, text=True)
     folder = Path("build/signoff", f"{NAME}.sim.{bench}", "spec", bench, corner)
-    log = folder / ("command.log" if bench == "oppoint" else "post.log")
-    values = figures(log.read_text()) if log.exists() else {}
     missed = [line.strip() for line in result.stdout.splitlines() if line.startswith("row ") and " missed " in line]
-    failure = "" if values else (result.stderr.strip().splitlines() or ["no figures written"])[-1]
-    return {"values": values, "missed": missed, "status": result.returncode, "failure": failure}
+    try:
+        values = read_scalars(folder / ("command.log" if bench == "oppoint" else "post.log"), [])
+        failure = "" if values else "no figures written"
+    except MeasureError as error:
+        values, failure = {}, (result.stderr.strip().splitlines() or [str(error)])[-1]
+    return {"values": {name: f"{value:.6g}" for name, value in values.items()}, "missed": missed, "failure": failure}
 
 
 def bench_runs(bench, names):

@@ -1,0 +1,30 @@
+import pytest
+
+from damtrim import crossings
+from damtrim.measure import MeasureError
+
+
+def test_corners_of_ci_come_first(tmp_path):
+    limits, config, extra = tmp_path / "limits.toml", tmp_path / "config.toml", tmp_path / "crossings.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    config.write_text('[[corner]]\nname = "kept"\nprocess = "ff"\n')
+    extra.write_text('[[corner]]\nname = "x1"\nprocess = "ss"\n[[corner]]\nname = "x2"\nprocess = "ff"\n')
+    assert [corner["name"] for corner in crossings.corners((limits, config, extra))] == ["tt", "kept", "x1", "x2"]
+
+
+def test_no_crossing_is_refused(tmp_path):
+    limits, extra = tmp_path / "limits.toml", tmp_path / "crossings.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    extra.write_text('include = "limits.toml"\n')
+    with pytest.raises(MeasureError, match="no crossing"):
+        crossings.corners((limits, extra))
+
+
+def test_table_puts_each_figure_under_its_corner():
+    results = {"a": {"values": {"gain_db": "70"}, "missed": [], "failure": ""},
+               "b": {"values": {"gain_db": "60", "pm_deg": "50"}, "missed": ["row x, missed"], "failure": ""},
+               "c": {"values": {}, "missed": [], "failure": "crashed"}}
+    text = crossings.table("ol", results, ["a", "b", "c"])
+    assert "| gain_db | 70 | 60 |  |" in text
+    assert "| pm_deg |  | 50 |  |" in text
+    assert "- b: row x, missed" in text and "- c: no figures (crashed)" in text
