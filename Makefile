@@ -1,17 +1,20 @@
 CONFIG := signoff/damtrim.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test unit signoff pending demo sim oppoint
+.PHONY: test unit signoff pending demo sim oppoint gds layout-png crossings rules
 
-# the pending list is printed whatever the verdict, and the verdict is the exit status
-test: unit
-	status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# every configuration runs and the pending list is printed whatever the verdicts; any failure fails the target
+test: unit gds
+	status=0; $(MAKE) --no-print-directory rules || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 unit:
 	python3 -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending:"
@@ -31,3 +34,19 @@ sim:
 oppoint:
 	signoff sim $(CONFIG) oppoint --corner tt --schematic
 	python3 -m damtrim.oppoint --doc build/signoff/damtrim.sim.oppoint/spec/oppoint/tt > doc/operating_point.md
+
+# each cell's shortest benches at the corner crossings, outside CI
+crossings:
+	python3 -m damtrim.crossings runs/crossings.md
+
+# the ota core's layout, drawn by layout/ota.py from the kit's PCells (build/ is not committed)
+gds:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/ota.py
+
+# the project's own LU.b and wide-line spacing figures, failing on a violation
+rules: gds
+	python3 -m damtrim.layout_rules --check build/gds/ota.gds
+
+# a small picture of it for the README
+layout-png: gds
+	python3 -m damtrim.layout_png build/gds/ota.gds doc/ota_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp

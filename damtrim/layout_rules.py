@@ -150,16 +150,24 @@ def measure(path):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m damtrim.layout_rules GDS_PATH", file=sys.stderr)
+    check = "--check" in argv
+    paths = [arg for arg in argv[1:] if arg != "--check"]
+    if len(paths) != 1:
+        print("usage: python3 -m damtrim.layout_rules [--check] GDS_PATH", file=sys.stderr)
         return 2
     try:
-        figures = measure(argv[1])
+        figures = measure(paths[0])
     except LayoutError as error:
         print(f"damtrim.layout_rules: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value}")
+
+    # --check stands in for the project rows lu_b_distance and wide_space, which signoff can't run
+    broken = [name for name in ("lu_b_violations", "wide_space_violations") if figures[name]]
+    if check and broken:
+        print(f"damtrim.layout_rules: {paths[0]} breaks the rules: " + ", ".join(broken), file=sys.stderr)
+        return 1
     return 0
 
 

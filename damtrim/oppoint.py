@@ -15,29 +15,40 @@ CELLS = {"ota": "xdut.xdrv.xamp.xota", "cmfb": "xdut.xdrv.xamp.xcmfb", "bias": "
 QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss")
 # differential input at gain 2: idle, and each output 0.2 V either side of 0.45 V, where step2 settles
 STATES = {"idle": 0.0, "high": 0.2, "low": -0.2}
-DEVICE = re.compile(r"^(x\w+)\s.*\b(sg13_lv_[np]mos)\b", re.I)
+DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\b", re.I)
 
 
 def transistors(netlist, cell):
-    """Instance names and kinds of the MOS devices in a cell's subcircuit of the netlist."""
+    """Instance names and kinds of the MOS devices in a cell's subcircuit of the netlist.
+
+    A device whose drain and source share a net is a dummy of the layout and is left out.
+    """
     text = Path(netlist).read_text()
     body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.S | re.M | re.I)
     if not body:
         raise SimulationError(f"no subcircuit {cell} in {netlist}")
-    found = [match.groups() for match in map(DEVICE.match, body[0].splitlines()) if match]
+    found = [(name, kind) for name, drain, source, kind in
+             (match.groups() for match in map(DEVICE.match, body[0].splitlines()) if match)
+             if drain.lower() != source.lower()]
     if not found:
         raise SimulationError(f"no transistors in {cell}")
     return found
 
 
 def measure(session, path, name, kind):
-    device = f"n.{path}.{name}.n{kind}"
+    # ngspice keeps device names in lower case, and an extracted netlist writes X0, X1 and so on
+    device = f"n.{path}.{name}.n{kind}".lower()
     values = {}
     for quantity in QUANTITIES:
         session.command(f"let probe = @{device}[{quantity}]")
         values[quantity] = session.value("probe")
     # psp103 gives pmos voltages as magnitudes, in the device's own sense
     values["ids"] = abs(values["ids"])
+
+    # an extracted device may have drain and source named the other way round
+    if values["vds"] < 0:
+        values["vgs"] -= values["vds"]
+        values["vds"] = -values["vds"]
     values["margin"] = values["vds"] - values["vdss"]
     overdrive = values["vgs"] - values["vth"]
     inversion = "weak" if overdrive < 0 else "moderate" if overdrive < 0.15 else "strong"

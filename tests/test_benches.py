@@ -58,7 +58,7 @@ def test_least_margin_in_both_orders():
 def test_transistors_of_a_cell(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt other a b\nxq a b a a sg13_lv_nmos w=1u l=1u\n.ends\n"
-                       ".subckt ota a b\nxm1 a b a a sg13_lv_pmos w=1u l=1u\nxr a b a rppd w=1u l=1u\n"
+                       ".subckt ota a b\nxm1 a b c a sg13_lv_pmos w=1u l=1u\nxr a b a rppd w=1u l=1u\n"
                        "xm2 a b 0 0 sg13_lv_nmos w=1u l=1u\n.ends ota\n")
     assert oppoint.transistors(netlist, "ota") == [("xm1", "sg13_lv_pmos"), ("xm2", "sg13_lv_nmos")]
     with pytest.raises(SimulationError):
@@ -105,3 +105,20 @@ def test_command_bench_needs_signoff_settings(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert trim_bench.command_bench("test") == ("h.spice", "n.spice")
+
+
+def test_extracted_names_and_swapped_terminals():
+    # an extracted X7 is probed in lower case, and its drain and source may be swapped
+    values = device_values("n.x.x7.nsg13_lv_nmos", 5e-6, 0.10, -0.40, 0.35, 0.10)
+    nmos = oppoint.measure(FakeSession(values), "x", "X7", "sg13_lv_nmos")
+    assert nmos["vds"] == pytest.approx(0.40)
+    assert nmos["vgs"] == pytest.approx(0.50)
+    assert nmos["margin"] == pytest.approx(0.30)
+    assert nmos["region"] == "strong inversion, saturated"
+
+
+def test_shorted_dummies_are_left_out(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota a b vss\nX0 a b vss vss sg13_lv_nmos w=1u l=1u\n"
+                       "X1 vss vss vss vss sg13_lv_nmos w=1u l=1u\n.ends ota\n")
+    assert oppoint.transistors(netlist, "ota") == [("X0", "sg13_lv_nmos")]

@@ -317,3 +317,17 @@ def test_bad_input_is_refused(tmp_path, make):
 
 def test_command_needs_one_argument():
     assert run().returncode != 0
+
+
+@pytest.mark.parametrize("shapes, status", [(n_plus(0) + tie(12), 0), (n_plus(0) + tie(25), 1)], ids=["clean", "far_tie"])
+def test_check_fails_only_a_layout_that_breaks_a_rule(tmp_path, shapes, status):
+    path = write(tmp_path / "case.gds", shapes)
+    assert run(path).returncode == 0
+    result = run("--check", path)
+    assert result.returncode == status
+    assert "lu_b_max_distance_um" in result.stdout
+
+
+def test_check_fails_on_a_wide_line_too_close(tmp_path):
+    path = write(tmp_path / "case.gds", n_plus(0) + tie(5) + [line("m1", 5, 0.31), line("m1", 5.52, 0.2)])
+    assert run("--check", path).returncode == 1
