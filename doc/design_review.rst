@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 requirements and the plan alone. The first round found findings 1 to 10, with finding 1 met while the
-plan was drafted. A second reading of the plan found case 11. Each row gives the failing case, its
-severity, the fix and the test or run that covers it now.
+plan was drafted. A second reading of the plan found case 11. The reading of the first whole driver, with
+its shortest benches run at three crossings, found cases 12 to 14. The mend of case 12 removed the fixed
+PMOS sources M9 and M10, so the changed plan was reviewed again from the requirements and the changed
+plan alone, which found cases 15 to 18. Each row gives the failing case, its severity, the fix and the
+test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -84,3 +87,56 @@ severity, the fix and the test or run that covers it now.
        and M12 carry 8 of the 10 uA at each d node, which gives the loop about 100 uA/V, and M9 centres
        the error between code 0 and full scale.
      - op (ocm_error, the worst of three codes, and the project rows ocm_error_p31 and ocm_error_m31, at every corner); faults: cm_swapped fails ocm_error
+   * - 12
+     - The stage-1 column of ota had no room at the crossings: M7 and M8 at -28 mV of VDS - VDSAT
+       at ff, 1.08 V, 100 C with the resistors at wcs, M13 and M14 at -13 mV at 1.32 V there, and
+       M9 and M10 at -3 mV at ss, 1.08 V, 100 C. The cascode drops follow the resistors while VDSAT
+       follows the transistors.
+     - serious
+     - M9 and M10 removed (M11 and M12 carry all 10 uA), M3 to M6 four times as wide, the drops
+       re-centred and the output densities balanced between the hot and the cold end. The least
+       margin is 11.0 mV after three attempts, short of the 25 mV asked, which is listed.
+     - oppoint at every corner of CI, the kept crossing ff_wcs_1v08_100 included (project row
+       saturated_ota, at least 10 mV); `make crossings` (runs/crossings.md); runs/attempts/saturated_ota.md
+   * - 13
+     - fbnet tied each rppd's body to its own end, so the feedback network simulated without its
+       capacitance to substrate.
+     - moderate
+     - fbnet has a vss port and every body is on it.
+     - lg_dm (pm_diff) and step2 (settle_gain2) at every corner
+   * - 14
+     - startup read 0 us, because the outputs settled while vdd was still on its 10 us ramp, so the
+       figure could not show a slow start.
+     - moderate
+     - startup also ramps vdd and ib in 100 ns and prints the later of the two settling times after
+       the supply reaches 90 %.
+     - startup (t_up_us) at every corner
+   * - 15
+     - With M11 and M12 at five copies of M31 and an 8 uA tail, M5 sinks only 7 to 8 uA, so the
+       common-mode loop must cut M31's current and the outputs sit 12 to 20 mV below 0.45 V.
+     - moderate
+     - None needed. The tail is 10 uA (ten units), and M5 and M6 carry 9.4 to 9.9 uA, so the loop
+       balances with the output common mode 0.4 to 4.8 mV below vocm at code 0 and within 5.9 mV at
+       codes +31 and -31 over every corner and crossing.
+     - op (ocm_error and the project rows ocm_error_p31, ocm_error_m31) at every corner of CI;
+       `make crossings`
+   * - 16
+     - The saturation margins were checked at idle only. The class-AB shift at the settled step
+       levels moves d1 and gp1 by 10 to 20 mV, about the whole 11 mV margin.
+     - moderate
+     - oppoint also runs with each output at 0.45 V +- 0.2 V and prints the least margin there. It is
+       -3 mV (M13 or M14 at ff_wcs_1v32_100) and -2 mV (the floating pair at ss_bcs_1v08_m20), which
+       is listed until it is mended.
+     - oppoint (sat_margin_ota_swing_mv) at every corner; `make crossings`
+   * - 17
+     - The crossings covered one resistor diagonal only, so the bcs resistors when fast and hot at
+       1.08 V and the wcs resistors when slow and cold at 1.32 V were not run.
+     - moderate
+     - Both added to the crossings (the other two are the corners fast_hot and slow_cold of CI).
+     - `make crossings` (ff_bcs_1v08_100 and ss_wcs_1v32_m20)
+   * - 18
+     - The layout section of the plan still named M9 among the mirrored devices, so a script written
+       from its text would not match the netlist.
+     - minor
+     - The layout script draws the devices of the netlist, M11 to M14 on each side.
+     - lvs of signoff/damtrim_ota.toml

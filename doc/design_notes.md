@@ -43,24 +43,51 @@ is named. Runs in scratch decks outside the project are named as such.
 | The trim search stopped with "Unable to find definition of model res_rppd". | libngspice reads `.spiceinit`, which loads the OSDI models, from the current folder only, where the ngspice program also honours SPICE_USERINIT_DIR. | The session starts ngspice in SPICE_USERINIT_DIR when it is set. |
 | A malformed netlist line loaded without error in libngspice. | ngspice only warns and ignores such a line. | The session treats any stderr line that says "ignored", and any stderr line that is not a warning or note, as an error. |
 | The first operating-point table showed every PMOS device in triode. | PSP103 reports PMOS voltages as magnitudes, which the first script negated. | The magnitudes are used as they are. |
+| startup read 0 us at every corner (startup). | The outputs settled within 10 mV while vdd was still on its 10 us ramp. | A second run ramps vdd and ib in 100 ns, and the later of the two settling times is printed: 0.37 to 0.64 us over the corners and crossings. A 1 us ramp still read 0 us at fast_hot. |
+| The feedback network simulated without its capacitance to substrate. | fbnet tied each rppd's body to its own end. | fbnet has a vss port, and every body sits on it. |
+
+## Corners and crossings
+
+Figures are from `make crossings` (runs/crossings_before.md before the mend, runs/crossings.md after it) and
+from `signoff sim corners/crossings.toml oppoint --corner CORNER --schematic`, on the schematic.
+
+| symptom | cause | fix |
+|---|---|---|
+| M7 and M8 at -28 mV of VDS - VDSAT at ff_wcs_1v08_100 and -19 mV at ff_wcs_1v32_100, M13 and M14 at -13 mV there, M9 and M10 at -3 mV at ss_1v08_100 (oppoint). | d1 = VGS(MN1) and vdd - gp1 = VSG(MP1) are only 0.31 to 0.36 V when fast and hot, each must hold two devices whose VDSAT is at least 0.14 V, and the cascode drops (7 Ib through rppd) follow the resistors by 7 %. | Three attempts, recorded in runs/attempts/saturated_ota.md. The least margin is now 11.0 mV (ff_wcs_1v32_100, M13). |
+| M9 and M10 had the largest VDSAT of the PMOS column, 0.167 V at fast_hot, against 0.144 V for M11 beside them (oppoint). | M9 copies MB at MB's density and l = 2 um, so its VDSAT cannot be chosen apart from the bias. | M9 and M10 removed. M11 and M12 are five copies of M31 (8/0.5 um) and carry all of each d node's 10 uA. The output common mode stays within -4.8 to +5.9 mV over the codes and crossings. |
+| M5's VDSAT was 0.189 V at fast_hot, larger than M7's 0.148 V under the same 0.36 V. | M3 to M6 at 1.25 uA/um with l = 2 um sit in moderate inversion. | M3 to M6 four times as wide (0.3 uA/um, 4 um units): 0.151 V. A diode keeps VGS - VDSAT of only 13 to 20 mV when fast and hot at this density, which is why M3 and M4 show there. |
+| Longer output devices did not widen the window: MP1 and MS3 at l = 1 um lowered VSG(MP1) by 8 to 9 mV at both ends, at l = 0.2 um they raised it by 16 mV hot and 33 mV cold, and MN1 at l = 0.3 um lowered VGS(MN1) by 137 mV. | The shortest lv devices have the highest threshold, and the corner spread of VGS is mostly process and temperature, not length. | Output lengths kept (0.13 and 0.5 um). Densities moved instead, MN1 and MS1 to 1.7 uA/um and MP1 and MS3 to 0.44 uA/um. |
+| At the settled level of step2 (outputs at 0.25 and 0.65 V) M13 or M14 falls to -3 mV at ff_wcs_1v32_100 and the floating pair to -2 mV at ss_bcs_1v08_m20 (oppoint, swing states). | The class-AB shift moves d1 and gp1 by 10 to 20 mV with the output. | Printed as sat_margin_ota_swing_mv at every corner and listed; no row holds it yet. |
+| The untrimmed offset sigma fell from 3.43 to 2.75 mV, and the worst of 30 samples to 7.18 mV (trim, 30 samples at tt). | M3 to M6 and M11 are larger. | The DAC's diode widened from 8.42 to 9.8 um, so the LSB is 0.354 to 0.382 mV and 31 LSB cover the worst sample 1.53 times. |
+
+## Layout of the ota
+
+Figures are from `signoff extract signoff/damtrim_ota.toml ota` and `signoff run signoff/damtrim_ota.toml`
+on the GDS that `make gds` writes.
+
+| symptom | cause | fix |
+|---|---|---|
+| LVS left two nets of MT unmatched, each with one PMOS source or drain. | MT is drawn as two halves of five fingers, whose strips run S D S D S D, so the last strip of each half is a drain; only strips 1 and 3 were wired. | Every odd strip is wired to the tail track. |
+| DRC found pSD.b at ten places in the input pair's array. | Each pmos PCell draws its own pSD 0.18 um past its active area, so units 0.4 um apart left 0.04 um slivers between them. | One pSD rectangle covers each row of units. |
+| The pair's dummies could not sit on vdd. | Their well is the tail net, and a vdd-tied P+ area in it would be forward biased. | Every terminal of a pair dummy is on tail, so LVS still drops them as shorted devices. |
+| oppoint stopped on the extracted ota with "no such device" for X0. | ngspice keeps instance names in lower case, the extracted netlist names its devices X0, X1 and so on, and it may name a device's drain and source the other way round. | Probes are written in lower case, a reversed device is read with its drain and source swapped back, and a device with drain and source on one net is taken as a dummy and left out. |
+| signoff refused the figures of the bench layout_rules. | It requires a command bench to read $SIGNOFF_NETLIST, and the rules are measured on the GDS. | Listed with a 'tool:' reason; `make rules` runs the same script in CI and fails on a violation. |
+| cc_tenth as a schematic patch alone no longer reached the simulation. | Every row now simulates the ota extracted from its layout, and a schematic that differs from the layout does not match. | The patch writes CC at a tenth in the schematic and in the layout's size table, and `make gds` rebuilds the GDS in the copy. |
 
 ## Open against the plan's budgets
 
-These miss a design target of the plan, not a limit. Every row of the specification is met at the three
-corners on the schematic (see the README).
+These miss a design target of the plan, not a limit. Every row of the specification is met at every corner
+of CI, with the ota extracted (see the README).
 
 | quantity | budget | now | run |
 |---|---|---|---|
-| stage-1 Gm, unity-gain frequency | about 230 uA/V, at least 9 MHz | about 150 uA/V, 7.9 to 8.2 MHz | ol, three corners |
-| gain-2 crossover | at least 3 MHz | 2.6 to 2.7 MHz | lg_dm, three corners |
-| untrimmed offset sigma at the driver input | at most 2 mV | 3.43 mV | trim, 30 samples at tt |
-| trim LSB | 0.25 to 0.30 mV | 0.40 to 0.43 mV | trim, 30 samples at tt |
-| trim range against the worst of 30 samples | at least 1.5 times | 31 x 0.42 = 13 mV against 10.4 mV, 1.25 times | trim, 30 samples at tt |
-| PSRR at 1 kHz, worst sample | at least 66 dB | 64.6 dB | psrr, 30 samples at tt |
-| saturation margin at the corners | not budgeted | 3.6 mV (M13 at fast_hot) to 17 mV | oppoint, three corners |
+| stage-1 Gm, unity-gain frequency | about 230 uA/V, at least 9 MHz | about 150 uA/V, 6.5 to 9.3 MHz | ol, corners and crossings (runs/crossings.md) |
+| gain-2 crossover | at least 3 MHz | 2.2 to 3.1 MHz | lg_dm, corners and crossings (runs/crossings.md) |
+| untrimmed offset sigma at the driver input | at most 2 mV | 2.34 mV (2.75 mV on the schematic) | trim, 30 samples at tt |
+| trim LSB | 0.25 to 0.30 mV | 0.357 to 0.377 mV | trim, 30 samples at tt |
+| PSRR at 1 kHz, worst sample | at least 66 dB | 65.99 dB | psrr, 30 samples at tt |
+| saturation margin at the corners and crossings | about 25 mV asked | 11.0 mV (ff_wcs_1v32_100) | oppoint (runs/crossings.md, runs/attempts/saturated_ota.md) |
 
-The larger LSB follows from the lower Gm, because the unit current of 47 nA was set for the planned Gm. A hand
-estimate from the area rule puts the upper sources M11 and M12 (8 um2 carrying 8 uA each) first among the
-offset's causes; no device-by-device mismatch run was made. A larger M11 and M31 would lower it, at the
-cost of the pole at cmo. These go with the corner and mismatch work. THD reads -120 dBc
-at tt (thd), which is near the accuracy of the transient rather than a property of the circuit.
+The trim range covers the worst of 30 samples 1.79 times with the ota extracted (31 x 0.357 mV against
+6.19 mV) and 1.53 times on the schematic (against 7.18 mV). The larger LSB follows from the lower Gm. THD reads -116 dBc at tt (thd),
+which is near the accuracy of the transient rather than a property of the circuit.
