@@ -28,34 +28,34 @@ the whole 10 uA that feeds each d node from above.
 The driver's figures come from `signoff run signoff/damtrim.toml` as `make test` runs it on a clean clone
 of this revision, in ngspice with the kit's corner models. The ota is simulated as extracted from its
 layout (capacitance only) and the other cells from their schematics, with estimated wire loads on the
-nets between cells. Rows with 30 samples run at tt with the kit's mismatch models and fixed seeds. The
+nets between cells, which the column netlist calls extracted ota. Rows with 30 samples run at tt with the kit's mismatch models and fixed seeds. The
 corner ff_wcs_1v08_100 (ff, 1.08 V, 100 C, resistors and capacitors at wcs) is the worst of the crossings
 and is kept in CI. The verdict is SIGNOFF OPEN, with only model_bw open and listed, and the wall time of
 the whole of CI is in runs/ci_wall_time.txt.
 
-| row | limit | tt | slow_cold | fast_hot | ff_wcs_1v08_100 | bench |
-|---|---|---|---|---|---|---|
-| dc_gain | at least 66 dB | 79.9 dB | 81.5 dB | 75.6 dB | 75.4 dB | ol |
-| pm_diff | at least 55 deg | 74.0 deg | 72.9 deg | 74.2 deg | 76.5 deg | lg_dm |
-| pm_cm | at least 50 deg | 80.3 deg | 81.3 deg | 77.1 deg | 84.5 deg | lg_cm |
-| settle_gain2 | at most 600 ns | 216 ns | 224 ns | 215 ns | 274 ns | step2 |
-| function_tt, function | 1.98 to 2.02 | 1.9993 | 1.9994 | 1.9989 | 1.9988 | step2 |
-| ocm_error (worst of codes 0, +31, -31) | -15 to 15 mV | -3.3 mV | +2.5 mV | -3.8 mV | +5.9 mV | op |
-| supply_current | at most 180 uA at tt | 104.0 uA | | | | op |
-| startup (later of a 10 us and a 100 ns ramp) | at most 20 us | 0.45 us | 0.65 us | 0.37 us | 0.45 us | startup |
-| psrr_1k, worst of 30 samples | at least 60 dB | 66.0 dB | | | | psrr |
-| offset_trimmed, worst of 30 samples | at most 0.4 mV | 0.182 mV | | | | trim |
-| psrr_1m (stretch), worst of 30 samples | at least 30 dB | 47.0 dB | | | | psrr |
-| thd (stretch) | at most -60 dBc | -116 dBc | | | | thd |
-| settle_unity (stretch) | at most 600 ns | 113 ns | 117 ns | 109 ns | 157 ns | step1 |
-| offset_sigma (reported) | | 2.34 mV | | | | trim |
-| trim_lsb (reported), mean | | 0.369 mV | | | | trim |
-| model_bw | at most 15 % | not built | | | | model |
-| d1_headroom (project) | at least 0.3 V | 0.448 V | 0.517 V | 0.357 V | 0.346 V | op |
-| ocm_error_p31, ocm_error_m31 (project) | -15 to 15 mV | +1.8 mV | +2.5 mV | +2.4 mV | +5.9 mV | op |
-| saturated_ota (project), least VDS - VDSAT | at least 10 mV | 30.0 mV | 13.1 mV | 13.4 mV | 11.6 mV | oppoint |
-| saturated_cmfb (project) | at least 60 mV | 162 mV | 108 mV | 65 mV | 74 mV | oppoint |
-| saturated_bias (project) | at least 40 mV | 153 mV | 239 mV | 40.9 mV | 40.5 mV | oppoint |
+| row | limit | tt | slow_cold | fast_hot | ff_wcs_1v08_100 | bench | netlist |
+|---|---|---|---|---|---|---|---|
+| dc_gain | at least 66 dB | 79.9 dB | 81.5 dB | 75.6 dB | 75.4 dB | ol | extracted ota |
+| pm_diff | at least 55 deg | 74.0 deg | 72.9 deg | 74.2 deg | 76.5 deg | lg_dm | extracted ota |
+| pm_cm | at least 50 deg | 80.3 deg | 81.3 deg | 77.1 deg | 84.5 deg | lg_cm | extracted ota |
+| settle_gain2 | at most 600 ns | 216 ns | 224 ns | 215 ns | 274 ns | step2 | extracted ota |
+| function_tt, function | 1.98 to 2.02 | 1.9993 | 1.9994 | 1.9989 | 1.9988 | step2 | extracted ota |
+| ocm_error (worst of codes 0, +31, -31) | -15 to 15 mV | -3.3 mV | +2.5 mV | -3.8 mV | +5.9 mV | op | extracted ota |
+| supply_current | at most 180 uA at tt | 104.0 uA | | | | op | extracted ota |
+| startup (later of a 10 us and a 100 ns ramp) | at most 20 us | 0.45 us | 0.65 us | 0.37 us | 0.45 us | startup | extracted ota |
+| psrr_1k, worst of 30 samples | at least 60 dB | 66.0 dB | | | | psrr | extracted ota |
+| offset_trimmed, worst of 30 samples | at most 0.4 mV | 0.182 mV | | | | trim | extracted ota |
+| psrr_1m (stretch), worst of 30 samples | at least 30 dB | 47.0 dB | | | | psrr | extracted ota |
+| thd (stretch) | at most -60 dBc | -116 dBc | | | | thd | extracted ota |
+| settle_unity (stretch) | at most 600 ns | 113 ns | 117 ns | 109 ns | 157 ns | step1 | extracted ota |
+| offset_sigma (reported) | | 2.34 mV | | | | trim | extracted ota |
+| trim_lsb (reported), mean | | 0.369 mV | | | | trim | extracted ota |
+| model_bw | at most 15 % | not built | | | | model | not built |
+| d1_headroom (project) | at least 0.3 V | 0.448 V | 0.517 V | 0.357 V | 0.346 V | op | extracted ota |
+| ocm_error_p31, ocm_error_m31 (project) | -15 to 15 mV | +1.8 mV | +2.5 mV | +2.4 mV | +5.9 mV | op | extracted ota |
+| saturated_ota (project), least VDS - VDSAT | at least 10 mV | 30.0 mV | 13.1 mV | 13.4 mV | 11.6 mV | oppoint | extracted ota |
+| saturated_cmfb (project) | at least 60 mV | 162 mV | 108 mV | 65 mV | 74 mV | oppoint | extracted ota |
+| saturated_bias (project) | at least 40 mV | 153 mV | 239 mV | 40.9 mV | 40.5 mV | oppoint | extracted ota |
 
 The THD figure is near the accuracy of the transient. At the settled levels of the step (outputs at 0.25
 and 0.65 V) the least ota margin falls to -1.9 mV at ff_wcs_1v08_100 (oppoint, sat_margin_ota_swing_mv),
