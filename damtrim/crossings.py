@@ -27,6 +27,13 @@ def corners(sources=SOURCES):
     return found
 
 
+def netlists(config=SOURCES[1]):
+    drawn = [cell["name"] for cell in tomllib.loads(Path(config).read_text()).get("cell", []) if cell.get("layout")]
+    if not drawn:
+        return "with every cell from its schematic"
+    return f"with {', '.join(drawn)} extracted from the layout and the other cells from their schematics"
+
+
 def run(bench, corner):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + (["--schematic"] if bench == "oppoint" else [])
     result = subprocess.run(command, capture_output=True, text=True)
@@ -73,8 +80,8 @@ def main(argv):
     header = [
         "# Crossings", "",
         f"Written by `make crossings` (damtrim/crossings.py) on {datetime.now(timezone.utc):%Y-%m-%d} at commit {commit}. "
-        f"Each bench ran once a corner as `signoff sim {CONFIG} BENCH --corner CORNER` (oppoint with --schematic), "
-        "with every cell from its schematic. The corners of CI stand beside the crossings for reference. "
+        f"Each bench ran once a corner as `signoff sim {CONFIG} BENCH --corner CORNER`, {netlists()} "
+        "(oppoint with --schematic, every cell from its schematic). The corners of CI stand beside the crossings for reference. "
         "A missed row is quoted as signoff printed it, and a run that wrote no figures is listed with its last error line.", "",
         "| corner | process | vdd (V) | temp (C) | res, cap |", "|---|---|---|---|---|"]
     header += [f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | {c.get('res', 'typ')} |" for c in conditions]

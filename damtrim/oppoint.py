@@ -78,8 +78,8 @@ def main():
     if paths is None:
         return 2
     header, netlist = paths
-    devices = [(cell, path, name, kind) for cell, path in CELLS.items() for name, kind in transistors(netlist, cell)]
     try:
+        devices = [(cell, path, name, kind) for cell, path in CELLS.items() for name, kind in transistors(netlist, cell)]
         bench = Bench(Session(deck(header, netlist)))
         states = {}
         for state, vd in STATES.items():

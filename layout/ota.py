@@ -113,6 +113,22 @@ class Mos:
             register(net, 1, y, a + ext[0], b + ext[1])
         return y
 
+    def tracks(self, drain, source, heights, x_drain, x_source):
+        """drains to a metal2 track at heights[0], sources to one at heights[1]"""
+        track(drain, heights[0], [self.strip(k) for k in range(1, self.ng + 1, 2)] + [x_drain])
+        track(source, heights[1], [self.strip(k) for k in range(0, self.ng + 1, 2)] + [x_source])
+        for k in range(self.ng + 1):
+            self.sd(k, heights[k % 2 == 0])
+
+    def drains_up(self, drain, height, x_drain, rail_y):
+        """drains to a metal2 track at height, sources straight onto the rail"""
+        for k in range(self.ng + 1):
+            if k % 2:
+                self.sd(k, height)
+            else:
+                self.sd(k, rail_y, False)
+        track(drain, height, [self.strip(k) for k in range(1, self.ng + 1, 2)] + [x_drain])
+
     def riser(self, x, y):
         rect("Metal1", x - 0.08, self.yg + self.d * 0.35, x + 0.08, y)
         via(1, x, y)
@@ -223,65 +239,38 @@ for mirror, side in SIDES:
 
     # mn1
     mn = nmos(side["MN"], -8.0, y1)
-    for k in range(11):
-        if k % 2:
-            mn.sd(k, t1[0])
-        else:
-            mn.sd(k, r1 + 0.3, False)
-    track(side["o"], t1[0], [mn.strip(k) for k in range(1, 11, 2)] + [X["o"]])
+    mn.drains_up(side["o"], t1[0], X["o"], r1 + 0.3)
     mn.bar(side["d"])
 
     # m15
     m15 = nmos(side["M15"], -11.0, y2)
-    track(side["g"], t2[0], [m15.strip(k) for k in range(1, 11, 2)] + [X["g"]])
-    track(side["d"], t2[1], [m15.strip(k) for k in range(0, 11, 2)] + [X["d"]])
-    for k in range(11):
-        m15.sd(k, t2[k % 2 == 0])
+    m15.tracks(side["g"], side["d"], t2, X["g"], X["d"])
     m15.bar()
 
     # m7
     m7 = nmos(side["M7"], -12.0, y4)
-    track(side["d"], t4[0], [m7.strip(1), m7.strip(3), X["d"]])
-    track(side["c"], t4[1], [m7.strip(k) for k in (0, 2, 4)] + [X["c"]])
-    for k in range(5):
-        m7.sd(k, t4[k % 2 == 0])
+    m7.tracks(side["d"], side["c"], t4, X["d"], X["c"])
     m7.bar()
 
     # m17
     m17 = pmos(side["M17"], -11.0, y5)
-    track(side["d"], t5[0], [m17.strip(k) for k in range(1, 11, 2)] + [X["d"]])
-    track(side["g"], t5[1], [m17.strip(k) for k in range(0, 11, 2)] + [X["g"]])
-    for k in range(11):
-        m17.sd(k, t5[k % 2 == 0])
+    m17.tracks(side["d"], side["g"], t5, X["d"], X["g"])
     m17.bar()
 
     # mp1
     mp = pmos(side["MP"], -20.0, y6)
-    track(side["o"], t6[0], [mp.strip(k) for k in range(1, 21, 2)] + [X["o"]])
-    for k in range(21):
-        if k % 2:
-            mp.sd(k, t6[0])
-        else:
-            mp.sd(k, r6 + 0.5, False)
+    mp.drains_up(side["o"], t6[0], X["o"], r6 + 0.5)
     mp.bar(side["g"])
 
     # m13
     m13 = pmos(side["M13"], -14.5, y7)
-    track(side["g"], t7[0], [m13.strip(k) for k in range(1, 13, 2)] + [X["g"]])
-    track(side["e"], t7[1], [m13.strip(k) for k in range(0, 13, 2)] + [X["e"]])
-    for k in range(13):
-        m13.sd(k, t7[k % 2 == 0])
+    m13.tracks(side["g"], side["e"], t7, X["g"], X["e"])
     m13.bar()
     m13.riser((m13.x0 + m13.x1) / 2, g7)
 
     # m11
     m11 = pmos(side["M11"], -11.0, y8)
-    track(side["e"], t8[0], [m11.strip(k) for k in range(1, 11, 2)] + [X["e"]])
-    for k in range(11):
-        if k % 2:
-            m11.sd(k, t8[0])
-        else:
-            m11.sd(k, r8 + 0.5, False)
+    m11.drains_up(side["e"], t8[0], X["e"], r8 + 0.5)
     m11.bar()
 
     # half of mt, beside the pair
@@ -309,23 +298,15 @@ for r in (r5, r6, r7, r8):
 
 # ms1 between mn1 and mn2, msp at the left end
 ms1 = nmos("MS1", -0.405, y1)
-ms1.sd(0, r1 + 0.3, False)
-track("sn", t1[0], [ms1.strip(1), X["sn"]])
-ms1.sd(1, t1[0])
+ms1.drains_up("sn", t1[0], X["sn"], r1 + 0.3)
 ms1.bar("sn", (-1.1, 0))
 msp = nmos("MSP", -16.06, y1)
-msp.sd(0, r1 + 0.3, False)
-msp.sd(2, r1 + 0.3, False)
-track("vbp2", t1[1], [msp.strip(1), X["vbp2"]])
-msp.sd(1, t1[1])
+msp.drains_up("vbp2", t1[1], X["vbp2"], r1 + 0.3)
 label("vgn", 1, msp.centre() + msp.p / 2, msp.bar())
 
 # ms2 between m15 and m16, one bar on the three vbn2 gates
 ms2 = nmos("MS2", -1.51, y2)
-track("vbn2", t2[0], [ms2.strip(1), ms2.strip(3), X["vbn2"]])
-track("sn", t2[1], [ms2.strip(k) for k in (0, 2, 4)] + [X["sn"]])
-for k in range(5):
-    ms2.sd(k, t2[k % 2 == 0])
+ms2.tracks("vbn2", "sn", t2, X["vbn2"], X["sn"])
 yb = ms2.bar()
 rect("Metal1", -10.66, yb - 0.13, 10.66, yb + 0.13)
 register("vbn2", 1, yb, -10.66, 10.66)
@@ -356,28 +337,19 @@ label("vcn", 1, 0, yb)
 
 # ms4 between m17 and m18, one bar on the three vbp2 gates
 ms4 = pmos("MS4", -1.51, y5)
-track("vbp2", t5[0], [ms4.strip(1), ms4.strip(3), X["vbp2"]])
-track("sp", t5[1], [ms4.strip(k) for k in (0, 2, 4)] + [X["sp"]])
-for k in range(5):
-    ms4.sd(k, t5[k % 2 == 0])
+ms4.tracks("vbp2", "sp", t5, X["vbp2"], X["sp"])
 yb = ms4.bar()
 rect("Metal1", -10.66, yb - 0.13, 10.66, yb + 0.13)
 register("vbp2", 1, yb, -10.66, 10.66)
 
 # ms3 between mp1 and mp2
 ms3 = pmos("MS3", -1.03, y6)
-ms3.sd(0, r6 + 0.5, False)
-ms3.sd(2, r6 + 0.5, False)
-track("sp", t6[0], [ms3.strip(1), X["sp"]])
-ms3.sd(1, t6[0])
+ms3.drains_up("sp", t6[0], X["sp"], r6 + 0.5)
 ms3.bar("sp", (-1.2, 0))
 
 # msn between m13 and m14, vcp track above
 msn = pmos("MSN", -2.53, y7)
-msn.sd(0, r7 + 0.5, False)
-msn.sd(2, r7 + 0.5, False)
-track("vbn2", t7[0], [msn.strip(1), X["vbn2"]])
-msn.sd(1, t7[0])
+msn.drains_up("vbn2", t7[0], X["vbn2"], r7 + 0.5)
 msn.bar("vbp")
 track("vcp", g7, [-9.07, 9.07])
 label("vcp", 2, 0, g7)

@@ -28,3 +28,11 @@ def test_table_puts_each_figure_under_its_corner():
     assert "| gain_db | 70 | 60 |  |" in text
     assert "| pm_deg |  | 50 |  |" in text
     assert "- b: row x, missed" in text and "- c: no figures (crashed)" in text
+
+
+def test_netlists_name_the_drawn_cells(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "ota"\nlayout = "build/gds/ota.gds"\n[[cell]]\nname = "bias"\n')
+    assert crossings.netlists(config) == "with ota extracted from the layout and the other cells from their schematics"
+    config.write_text('include = "limits.toml"\n')
+    assert crossings.netlists(config) == "with every cell from its schematic"
