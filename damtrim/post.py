@@ -16,7 +16,10 @@ LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def read_scalars(path, names):
-    """Values printed by ngspice as 'name = value', one a line; every name must be there once."""
+    """Values printed as 'name = value', one a line; every name must be there once.
+
+    With no names asked, every value printed is returned, and there must be at least one.
+    """
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -38,7 +41,7 @@ def read_scalars(path, names):
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)}")
-    measure.finite([found[name] for name in names], str(path))
+    measure.finite([found[name] for name in names or found], str(path))
     return found
 
 

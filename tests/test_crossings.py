@@ -36,3 +36,28 @@ def test_netlists_name_the_drawn_cells(tmp_path):
     assert crossings.netlists(config) == "with ota extracted from the layout and the other cells from their schematics"
     config.write_text('include = "limits.toml"\n')
     assert crossings.netlists(config) == "with every cell from its schematic"
+
+
+class Finished:
+    def __init__(self, stdout="", stderr="", returncode=0):
+        self.stdout, self.stderr, self.returncode = stdout, stderr, returncode
+
+
+def test_run_reads_the_figures_and_quotes_a_missed_row(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    folder = tmp_path / "build/signoff/crossings.sim.ol/spec/ol/tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("dc_gain_db = 70.25\nugf_mhz = 7.5\n")
+    said = "ol tt: dc_gain_db=70.25\nrow dc_gain, missed on the schematic: 70.25 dB (at least 80) at tt\n"
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Finished(said, "", 1))
+    result = crossings.run("ol", "tt")
+    assert result["values"] == {"dc_gain_db": "70.25", "ugf_mhz": "7.5"}
+    assert result["missed"] == ["row dc_gain, missed on the schematic: 70.25 dB (at least 80) at tt"]
+    assert result["failure"] == ""
+
+
+def test_run_without_figures_is_a_failure(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Finished("", "ngspice: timestep too small\n", 1))
+    result = crossings.run("step2", "tt")
+    assert result["values"] == {} and result["failure"] == "ngspice: timestep too small"

@@ -125,3 +125,14 @@ def test_startup_refuses_a_supply_short_of_90_percent(tmp_path):
     (tmp_path / "startup_vdd.txt").write_text("vdd = 1.2\n")
     with pytest.raises(MeasureError, match="90"):
         post.startup(tmp_path)
+
+
+def test_read_scalars_without_names_takes_every_value(tmp_path):
+    (tmp_path / "x.txt").write_text("a = 1\nb = -2.5e-3\n")
+    assert post.read_scalars(tmp_path / "x.txt", []) == {"a": 1.0, "b": -2.5e-3}
+    (tmp_path / "empty.txt").write_text("\n")
+    with pytest.raises(MeasureError):
+        post.read_scalars(tmp_path / "empty.txt", [])
+    (tmp_path / "nan.txt").write_text("a = nan\n")
+    with pytest.raises(MeasureError):
+        post.read_scalars(tmp_path / "nan.txt", [])
