@@ -62,9 +62,9 @@ and 0.65 V) the least ota margin falls to -1.9 mV at ff_wcs_1v08_100 (oppoint, s
 which is listed. The saturation margins asked for at the crossings (about 25 mV) are not reached: the best
 is 11.0 mV after three recorded attempts (runs/attempts/saturated_ota.md), and the row holds 10 mV. Each
 cell's shortest benches ran at ten crossings of process, supply, temperature and passives before the ota
-was drawn (`make crossings`, on the schematic): runs/crossings_before.md shows the design that had no
-room there, and runs/crossings.md the mended one, which meets every row at every crossing. The operating
-point of every transistor at tt is in doc/operating_point.md.
+was drawn (`make crossings`, on the schematic), and again with the ota extracted. runs/crossings_before.md
+shows the design that had no room there, and runs/crossings.md the mended and drawn one, which meets every
+row at every crossing. The operating point of every transistor at tt is in doc/operating_point.md.
 
 ### The drawn ota
 

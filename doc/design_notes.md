@@ -48,8 +48,9 @@ is named. Runs in scratch decks outside the project are named as such.
 
 ## Corners and crossings
 
-Figures are from `make crossings` (runs/crossings_before.md before the mend, runs/crossings.md after it) and
-from `signoff sim corners/crossings.toml oppoint --corner CORNER --schematic`, on the schematic.
+Figures are from `make crossings` (runs/crossings_before.md before the mend on the schematic, runs/crossings.md
+after it with the ota extracted) and from `signoff sim corners/crossings.toml oppoint --corner CORNER
+--schematic`. The operating point is the same on the schematic and the extracted ota, which adds capacitance only.
 
 | symptom | cause | fix |
 |---|---|---|
@@ -81,7 +82,7 @@ of CI, with the ota extracted (see the README).
 
 | quantity | budget | now | run |
 |---|---|---|---|
-| stage-1 Gm, unity-gain frequency | about 230 uA/V, at least 9 MHz | about 150 uA/V, 6.5 to 9.3 MHz | ol, corners and crossings (runs/crossings.md) |
+| stage-1 Gm, unity-gain frequency | about 230 uA/V, at least 9 MHz | about 150 uA/V, 6.4 to 9.2 MHz | ol, corners and crossings (runs/crossings.md) |
 | gain-2 crossover | at least 3 MHz | 2.2 to 3.1 MHz | lg_dm, corners and crossings (runs/crossings.md) |
 | untrimmed offset sigma at the driver input | at most 2 mV | 2.34 mV (2.75 mV on the schematic) | trim, 30 samples at tt |
 | trim LSB | 0.25 to 0.30 mV | 0.357 to 0.377 mV | trim, 30 samples at tt |
