@@ -1,6 +1,6 @@
 """Latch-up tie distance (LU.b) and wide-line spacing of the drawn GDS.
 
-`python3 -m damtrim.layout_rules GDS_PATH` prints one `name = number` line per figure.
+`python3 -m damtrim.layout_rules [--check] GDS_PATH` prints one `name = number` line per figure.
 """
 import math
 import sys
