@@ -84,7 +84,7 @@ class Mos:
     """A kit nmos or pmos with its activ's left edge at x and its source/drain edge at y; gates above if d = 1."""
 
     def __init__(self, kind, w, l, ng, x, y, d=1):
-        self.l, self.ng, self.wf, self.p, self.d = l, ng, w / ng, l + 0.38, d
+        self.l, self.ng, self.p, self.d = l, ng, l + 0.38, d
         self.x0, self.x1 = x, x + ng * self.p + 0.3
         self.ysd, self.yg = y, y + d * w / ng
         pcell(kind, x, y, db.DTrans.R0 if d > 0 else db.DTrans.M0, w=w, l=l, ng=str(ng))
@@ -276,11 +276,7 @@ for mirror, side in SIDES:
     # half of mt, beside the pair
     mt = pmos(HALF_MT, -28.0, TAIL_Y + 0.6)
     rail("ntap1", -28.2, -15.6, R9, 1.0, "vdd", -VDD_M1, -15.6)
-    for k in (0, 2, 4):
-        mt.sd(k, R9 + 0.5, False)
-    track("tail", TAIL_Y, [mt.strip(1), mt.strip(3), mt.strip(5), -10.3])
-    for k in (1, 3, 5):
-        mt.sd(k, TAIL_Y)
+    mt.drains_up("tail", TAIL_Y, -10.3, R9 + 0.5)
     via(1, -10.3, TAIL_Y)
     mt.bar()
     mt.riser(mt.centre() + 2 * mt.p, VBP_Y)
