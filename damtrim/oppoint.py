@@ -8,8 +8,8 @@ import re
 import sys
 from pathlib import Path
 
-from damtrim.ngspice import Session, SimulationError
-from damtrim.trim_bench import Bench, command_bench, deck
+from damtrim.bench import command_bench, macro
+from damtrim.ngspice import SimulationError
 
 CELLS = {"ota": "xdut.xdrv.xamp.xota", "cmfb": "xdut.xdrv.xamp.xcmfb", "bias": "xdut.xdrv.xamp.xbias"}
 QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss")
@@ -80,7 +80,7 @@ def main():
     header, netlist = paths
     try:
         devices = [(cell, path, name, kind) for cell, path in CELLS.items() for name, kind in transistors(netlist, cell)]
-        bench = Bench(Session(deck(header, netlist)))
+        bench = macro(header, netlist)
         states = {}
         for state, vd in STATES.items():
             bench.operate(0, 0, vd)

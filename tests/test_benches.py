@@ -1,9 +1,8 @@
 import pytest
 
-from damtrim import oppoint
+from damtrim import bench, oppoint, trim_bench
 from damtrim.ngspice import SimulationError
-from damtrim import trim_bench
-from damtrim.trim_bench import Bench
+from damtrim.bench import Bench
 
 
 class FakeSession:
@@ -82,9 +81,9 @@ def driver_session(offset, gain=2.0, vocm=0.45):
 @pytest.mark.parametrize("gain", [2.0, 4.0])
 def test_bench_gain_and_code_pins(gain):
     session = driver_session(1e-3, gain)
-    bench = Bench(session)
-    assert bench.gain() == pytest.approx(gain, rel=1e-9)
-    bench.operate(1, 0b10110)
+    driver = Bench(session)
+    assert driver.gain() == pytest.approx(gain, rel=1e-9)
+    driver.operate(1, 0b10110)
     settings = [c for c in session.commands if c.startswith("alterparam b")][-6:]
     assert settings == ["alterparam b0=0", "alterparam b1=1", "alterparam b2=1", "alterparam b3=0",
                         "alterparam b4=1", "alterparam b5=1"]
@@ -104,7 +103,7 @@ def test_command_bench_needs_signoff_settings(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert trim_bench.command_bench("test") == ("h.spice", "n.spice")
+    assert bench.command_bench("test") == ("h.spice", "n.spice")
 
 
 def test_extracted_names_and_swapped_terminals():
