@@ -2,10 +2,10 @@ CONFIG := signoff/damtrim.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test unit signoff pending demo sim oppoint gds layout-png crossings rules
+.PHONY: test unit signoff pending demo sim oppoint gds layout-png crossings rules model model-offset records
 
 # every configuration runs and the pending list is printed whatever the verdicts; any failure fails the target
-test: unit gds
+test: unit gds model
 	status=0; $(MAKE) --no-print-directory rules || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
@@ -38,6 +38,24 @@ oppoint:
 # each cell's shortest benches at the corner crossings, outside CI
 crossings:
 	python3 -m damtrim.crossings runs/crossings.md
+
+# the amplifier's Verilog-A model, compiled for ngspice (build/ is not committed)
+model: build/model/damtrim.osdi
+
+build/model/damtrim.osdi: model/damtrim.va model/offset.vams
+	mkdir -p build/model
+	openvaf model/damtrim.va -o $@
+
+# the model's default offset, from the trim run's 30 mismatch samples at tt
+model-offset:
+	signoff sim $(CONFIG) trim --corner tt
+	python3 -m damtrim.model_offset build/signoff/damtrim.sim.trim/spec/trim > model/offset.vams
+
+# records too long for CI, through the model fitted at tt (runs/records.md, failures too)
+records: model
+	signoff sim $(CONFIG) model --corner tt
+	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/damtrim.sim.model/spice \
+	  python3 -m damtrim.records build/signoff/damtrim.sim.model/spec/model/tt runs/records.md
 
 # the ota core's layout, drawn by layout/ota.py from the kit's PCells (build/ is not committed)
 gds:

@@ -31,11 +31,21 @@ def supplies():
     return ["vdd vdd 0 {vdd}", "iib ib 0 1u", f"vocm vocm 0 {VOCM}"]
 
 
-def deck(header, netlist, title="damtrim trim search"):
-    """The macro at gain 2 with its inputs at 0.40 V plus vd/2 and minus vd/2, through 100 ohm, and 2 pF a side."""
-    return [f"* {title}", f".include {header}", f".include {netlist}", *level_definitions(), *supplies(), *code_pins(),
-            ".param vd=0", f"vsp sp 0 {{{INPUT_CM}+vd/2}}", f"vsn sn 0 {{{INPUT_CM}-vd/2}}", "rsp sp inp 100", "rsn sn inn 100",
-            "xdut inp inn outp outn vocm ib t5 t4 t3 t2 t1 t0 vdd 0 damtrim", "cl1 outp 0 2p", "cl2 outn 0 2p"]
+def static_drive():
+    return [".param vd=0", f"vsp sp 0 {{{INPUT_CM}+vd/2}}", f"vsn sn 0 {{{INPUT_CM}-vd/2}}"]
+
+
+def deck(header, netlist, title="damtrim trim search", drive=None, amplifier=None):
+    """The macro at gain 2, fed through 100 ohm a side from sp and sn, with 2 pF a side.
+
+    drive gives the sources of sp and sn (by default 0.40 V plus vd/2 and minus vd/2), and
+    amplifier, when given, stands for the instance lines of the driver less its feedback network,
+    and the netlist need then hold fbnet alone.
+    """
+    core = (["xfb inp inn ip in outp outn 0 fbnet", *amplifier] if amplifier else
+            [*level_definitions(), "xdut inp inn outp outn vocm ib t5 t4 t3 t2 t1 t0 vdd 0 damtrim"])
+    return [f"* {title}", f".include {header}", f".include {netlist}", *supplies(), *code_pins(),
+            *(drive or static_drive()), "rsp sp inp 100", "rsn sn inn 100", *core, "cl1 outp 0 2p", "cl2 outn 0 2p"]
 
 
 def command_bench(program):

@@ -4,6 +4,8 @@ import ctypes.util
 import math
 import os
 
+import numpy as np
+
 
 class SimulationError(RuntimeError):
     pass
@@ -95,5 +97,15 @@ class Session:
             raise SimulationError(f"no vector {name}")
         result = info.contents.realdata[info.contents.length - 1]
         if not math.isfinite(result):
+            raise SimulationError(f"vector {name} is not finite")
+        return result
+
+    def vector(self, name):
+        """A whole real vector of the current plot."""
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.realdata or info.contents.length < 1:
+            raise SimulationError(f"no real vector {name}")
+        result = np.ctypeslib.as_array(info.contents.realdata, shape=(info.contents.length,)).copy()
+        if not np.all(np.isfinite(result)):
             raise SimulationError(f"vector {name} is not finite")
         return result
