@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from damtrim import measure, model_offset
-from damtrim.bench import INPUT_CM, ROOT, Bench, deck
+from damtrim.bench import INPUT_CM, ROOT, Bench, macro
 from damtrim.measure import MeasureError
 from damtrim.ngspice import Session, SimulationError
 from damtrim.trim import TrimError, search
@@ -88,8 +88,7 @@ def line_fit(inputs, outputs):
     return float(slope), float(np.max(np.abs(outputs - (slope * inputs + offset))))
 
 
-def transfer(folder, parameters, gain=2.0):
-    bench = Bench(model_session(folder, parameters))
+def transfer(bench, gain=2.0):
     points = [bench.operate(0, 0, vd) for vd in np.linspace(-TRANSFER_SPAN, TRANSFER_SPAN, TRANSFER_POINTS)]
     outputs, inputs = np.array(points).T
     slope, inl = line_fit(inputs, outputs)
@@ -106,6 +105,8 @@ def trim_draws(folder, parameters, sigma):
     for vos in draws:
         bench.session.command(f"alterparam vos={vos:.9g}")
         trim = search(bench.output)
+        # every op leaves a plot, and ngspice slows as they pile up
+        bench.session.command("destroy all")
         figures = trim.referred(gain)
         residuals.append(figures["offset_trimmed_mv"])
         codes.append(figures["code"])
@@ -117,13 +118,17 @@ def trim_draws(folder, parameters, sigma):
 
 
 def report(folder, results, seconds):
-    lines = [f"# Records through the model", "",
-             f"Written by `python3 -m damtrim.records {folder}` (`make records`), not by hand. Every figure here comes from "
-             f"the Verilog-A model (model/damtrim.va) with the card that the model bench fitted in that run folder, closed "
-             f"at gain 2 with fbnet's rppd resistors from the kit and 2 pF a side, in ngspice at {ACCURACY.split(' ', 1)[1]}. "
-             f"The model is linear apart from its tanh slew limit and the resistors' own nonlinearity, so these "
-             f"records show what the fitted dynamics and the trim procedure give, not the transistors' distortion. "
-             f"The run took {seconds:.0f} s.", ""]
+    lines = ["# Records through the model", "",
+             f"Written by `python3 -m damtrim.records {folder}` (`make records`), not by hand, in {seconds:.0f} s. The "
+             f"figures come from the Verilog-A model (model/damtrim.va) with the card that the model bench fitted in that "
+             f"run folder at tt, closed at gain 2 with fbnet's rppd resistors from the kit and 2 pF a side, in ngspice at "
+             f"{ACCURACY.split(' ', 1)[1]}. The DC transfer is also run on the transistors of the same folder (ota "
+             f"extracted), which is cheap. The model's only distortion is its gain compression, a0 / (1 + c2 v^2), with "
+             f"c2 fitted to the transistors' incremental gain at 0.4 V of differential output. It is a cubic term, so it "
+             f"gives the third harmonic alone and rises 12 dB for each doubling of the amplitude, and at 0.8 V it falls "
+             f"short of the transistors, whose gain falls faster near the ends of the swing. The trim search uses the "
+             f"product's code (damtrim.trim) on the model's ideal DAC at the fitted LSB, with offsets drawn from the "
+             f"default in model/offset.vams (seed {SEED}).", ""]
     for name, outcome in results.items():
         lines += [f"## {name}", ""]
         if isinstance(outcome, Exception):
@@ -156,7 +161,9 @@ def main(argv):
     jobs = {
         "THD at 1 kHz, 16 periods of 4096 points": lambda: table([f"{peak * 1e3:.0f} mV peak" for peak in OUTPUT_PEAKS],
                                                                   [thd(folder, parameters, peak) for peak in OUTPUT_PEAKS]),
-        f"DC transfer, differential input from -{TRANSFER_SPAN} to +{TRANSFER_SPAN} V": lambda: table(["model"], [transfer(folder, parameters)]),
+        f"DC transfer, differential input from -{TRANSFER_SPAN} to +{TRANSFER_SPAN} V": lambda: table(
+            ["model", "transistors"], [transfer(Bench(model_session(folder, parameters))),
+                                       transfer(macro(Path(folder, "header.spice"), Path(folder, "cells.spice")))]),
         f"Trim search on {DRAWS} draws of the offset": lambda: table(["model"], [trim_draws(folder, parameters, sigma)]),
     }
     for name, job in jobs.items():

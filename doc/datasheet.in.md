@@ -1,0 +1,211 @@
+<!-- doc/datasheet.md is written from this file by `make datasheet`, which fills every {{...}} field from the runs it names; edit this file, not that one -->
+# damtrim datasheet
+
+damtrim is a fully differential ADC driver for IHP SG13G2, built as a hard macro from sg13_lv
+devices. It applies a closed-loop gain of 2, set by rppd resistors, and drives a SAR sampling
+capacitor of 2 pF per side from 1.08 to 1.32 V and -20 to 100 C, with the outputs at 0.45 V. The
+amplifier is a two-stage class-AB OTA whose common-source outputs are biased by a Monticelli
+translinear loop. A common-mode loop holds the outputs at vocm, a bias generator runs from a 1 uA
+reference, and a 6-bit sign-magnitude current DAC trims the input offset, searched by the Python
+procedure damtrim.trim at test.
+
+## Block diagram
+
+```
+  inp ──Rin──► ip ─┐               ┌─► outn ──┬── 2 pF
+                   ├──── ota ──────┤          │
+  inn ──Rin──► in ─┘  d1  d2  cmg  └─► outp ──┼── 2 pF
+                      ▲   ▲    ▲              │
+          t5..t0 ─► trimdac    cmo ◄── cmfb ◄─┘  (outp, outn, vocm)
+                 ib ─► bias ─► vbp vcp vgn vcn
+  feedback (fbnet): Rf from outn to ip, Rf from outp to in
+```
+
+(outp - outn) = +2 (inp - inn). Rin is one rppd unit of 1 by 75 um (about 20 kohm) and Rf two in
+series.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| inp, inn | analog input | common mode 0.40 V, differential within +-0.4 V | signal input, through Rin |
+| outp, outn | analog output | vocm +- 0.4 V on each side | differential output, for 2 pF per side and the feedback network |
+| vocm | analog input | 0.45 V | output common-mode reference; drives a gate only |
+| ib | bias | 1 uA out of the pin | reference current, drawn out of the pin by an external source |
+| t5 | digital input | vss or vdd | trim sign; 1 steers the DAC to d1 and lowers (outp - outn) |
+| t4..t0 | digital input | vss or vdd | trim magnitude, t0 the LSB |
+| vdd | supply | 1.08 to 1.32 V | supply |
+| vss | ground | 0 V | ground, and the substrate under the resistors |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | -20 | 27 | 100 | C |
+| reference current out of ib | | 1 | | uA |
+| vocm | | 0.45 | | V |
+| input common mode | see the table below | 0.40 | | V |
+| load on each output | | 2 | | pF |
+
+## Electrical characteristics
+
+The figures come from the runs named in the last column, listed under Runs. Min and max are over
+the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 100 C) and
+ff_wcs_1v08_100 (ff, 1.08 V, 100 C, resistors and capacitors at wcs), and typ is tt, unless the
+condition names mismatch samples, which are 30 fixed-seed samples at tt (60 for the budget). The
+ota is simulated as extracted from its layout (capacitance only) and the other cells from their
+schematics with estimated wire loads, which the netlist column calls extracted ota.
+
+| parameter | condition | min | typ | max | unit | netlist | run |
+|---|---|---|---|---|---|---|---|
+| DC open-loop gain | loop closed at DC through 1 TH, loads as in use | {{ci ol dc_gain_db min .1f}} | {{ci ol dc_gain_db tt .1f}} | {{ci ol dc_gain_db max .1f}} | dB | extracted ota | ci ol |
+| unity-gain frequency | open loop | {{ci ol ugf_mhz min}} | {{ci ol ugf_mhz tt}} | {{ci ol ugf_mhz max}} | MHz | extracted ota | ci ol |
+| loop crossover | gain 2, 2 pF per side | {{ci lg_dm fc_mhz min}} | {{ci lg_dm fc_mhz tt}} | {{ci lg_dm fc_mhz max}} | MHz | extracted ota | ci lg_dm |
+| phase margin, differential loop | gain 2, 2 pF per side | {{ci lg_dm pm_deg min .1f}} | {{ci lg_dm pm_deg tt .1f}} | {{ci lg_dm pm_deg max .1f}} | deg | extracted ota | ci lg_dm |
+| phase margin, common-mode loop | | {{ci lg_cm pm_deg min .1f}} | {{ci lg_cm pm_deg tt .1f}} | {{ci lg_cm pm_deg max .1f}} | deg | extracted ota | ci lg_cm |
+| closed-loop gain | settled step over input step | {{ci step2 gain min .4f}} | {{ci step2 gain tt .4f}} | {{ci step2 gain max .4f}} | V/V | extracted ota | ci step2 |
+| -3 dB bandwidth | gain 2, 2 pF per side | {{ci model bw_transistors_mhz min}} | {{ci model bw_transistors_mhz tt}} | {{ci model bw_transistors_mhz max}} | MHz | extracted ota | ci model |
+| settling to 1 % | 200 mV input step | {{ci step2 settle_ns min .0f}} | {{ci step2 settle_ns tt .0f}} | {{ci step2 settle_ns max .0f}} | ns | extracted ota | ci step2 |
+| slew rate, 20 to 80 % | 400 mV input step | {{ci model slope_transistors_vus min}} | {{ci model slope_transistors_vus tt}} | {{ci model slope_transistors_vus max}} | V/us | extracted ota | ci model |
+| output common mode less vocm | worst of codes 0, +31 and -31 | {{ci op ocm_err_mv min .1f}} | {{ci op ocm_err_mv tt .1f}} | {{ci op ocm_err_mv max .1f}} | mV | extracted ota | ci op |
+| supply current | idle, from a transient | {{ci op idd_ua min .1f}} | {{ci op idd_ua tt .1f}} | {{ci op idd_ua max .1f}} | uA | extracted ota | ci op |
+| power-up time | later of a 10 us and a 100 ns ramp, to 10 mV | {{ci startup t_up_us min .2f}} | {{ci startup t_up_us tt .2f}} | {{ci startup t_up_us max .2f}} | us | extracted ota | ci startup |
+| PSRR at 1 kHz | 30 samples, codes +31 and -31 | {{ci psrr psrr_1k_db min .1f}} | {{ci psrr psrr_1k_db median .1f}} | | dB | extracted ota | ci psrr |
+| PSRR at 1 MHz | 30 samples, codes +31 and -31 | {{ci psrr psrr_1m_db min .1f}} | {{ci psrr psrr_1m_db median .1f}} | | dB | extracted ota | ci psrr |
+| CMRR at 1 kHz | 30 samples, resistor mismatch included | {{ds cmrr cmrr_1k_db min .1f}} | {{ds cmrr cmrr_1k_db median .1f}} | | dB | extracted ota | ds cmrr |
+| input offset, untrimmed | sigma of 30 samples | | {{ci trim offset_untrimmed_mv sigma}} | | mV | extracted ota | ci trim |
+| input offset, trimmed at 27 C | worst of 30 samples | | | {{ci trim offset_trimmed_mv max}} | mV | extracted ota | ci trim |
+| input offset at -20 C | 30 samples, 27 C code kept | | {{ds offset_temp offset_m20_abs_mv median}} | {{ds offset_temp offset_m20_abs_mv max}} | mV | extracted ota | ds offset_temp |
+| input offset at 100 C | 30 samples, 27 C code kept | | {{ds offset_temp offset_100_abs_mv median}} | {{ds offset_temp offset_100_abs_mv max}} | mV | extracted ota | ds offset_temp |
+| trim step, at the input | 30 samples | {{ci trim lsb_mv min}} | {{ci trim lsb_mv median}} | {{ci trim lsb_mv max}} | mV | extracted ota | ci trim |
+| THD at 1 kHz | 400 mV differential peak at the output | | {{ci thd thd_dbc tt .0f}} | | dBc | extracted ota | ci thd |
+| input noise density at 1 kHz | estimated from .noise | {{ds noise in_noise_1k_nv min .0f}} | {{ds noise in_noise_1k_nv tt .0f}} | {{ds noise in_noise_1k_nv max .0f}} | nV/rtHz | extracted ota | ds noise |
+| input noise density at 100 kHz | estimated from .noise | {{ds noise in_noise_100k_nv min .0f}} | {{ds noise in_noise_100k_nv tt .0f}} | {{ds noise in_noise_100k_nv max .0f}} | nV/rtHz | extracted ota | ds noise |
+| output noise, integrated | 1 Hz to pi/2 times the -3 dB bandwidth | {{ds noise out_noise_uv min .0f}} | {{ds noise out_noise_uv tt .0f}} | {{ds noise out_noise_uv max .0f}} | uV rms | extracted ota | ds noise |
+| input common mode, high end | gain within 1 %, output common mode within 15 mV | {{ds range icmr_high_v min .2f}} | {{ds range icmr_high_v tt .2f}} | {{ds range icmr_high_v max .2f}} | V | extracted ota | ds range |
+| input common mode, low end | the same | | {{ds range icmr_low_v tt .2f}} | {{ds range icmr_low_v max .2f}} | V | extracted ota | ds range |
+| output swing | differential peak, incremental gain within 1 % | {{ds range out_swing_vpk min .2f}} | {{ds range out_swing_vpk tt .2f}} | {{ds range out_swing_vpk max .2f}} | V | extracted ota | ds range |
+| input resistance | differential, at the pins | {{ds range rin_diff_kohm min .1f}} | {{ds range rin_diff_kohm tt .1f}} | {{ds range rin_diff_kohm max .1f}} | kohm | extracted ota | ds range |
+| ota core area | as drawn | | {{report damtrim_ota ota.area_um2 value .0f}} | | um2 | layout | report damtrim_ota |
+
+The input common mode holds down to vss at every corner, where the low end is the start of the
+sweep. The high end is where the output common mode leaves its 15 mV band, as the tail source of
+the PMOS pair runs out of headroom, which happens first at slow_cold.
+
+Flicker noise dominates below about 100 kHz. The kit's rppd makes thermal noise in .noise: one unit alone reads
+{{ds noise rppd_noise_over_4ktr tt .3f}} times 4kTR at tt, and the six resistors of fbnet give
+{{ds noise fbnet_share_100k_pct tt .0f}} % of the output noise power at 100 kHz there. ngspice has no
+noise in transient, so every noise figure here is an estimate from .noise.
+
+## Offset and trim
+
+With the inputs shorted at 0.40 V at 27 C, damtrim.trim reads (outp - outn) at magnitude 0 to
+choose t5, searches t4..t0 on the output's sign, then measures the found code and the next one
+across the sign change and keeps the smaller output. The DAC's range, 31 steps, covers
+{{ci trim offset_untrimmed_mv maxabs .2f}} mV, the largest untrimmed offset of the 30 samples, with
+room to spare.
+
+The untrimmed offset comes mostly from the current-mode devices of stage 1 and not from the input
+pair, whose devices are large. Its budget by device pair comes from a regression of each sample's
+offset on the threshold differences of every matched pair (and on the resistor ratios), over 60
+samples. The fit explains {{file build/datasheet/offset_budget.txt fit_r2 value .4f}} of the variance
+with a sigma of {{file build/datasheet/offset_budget.txt offset_sigma_mv value}} mV, and the rest
+(threshold-independent mismatch and the residual) is listed as remainder.
+
+| pair | devices | share of the variance (%) | sigma (mV) |
+|---|---|---|---|
+| M3, M4 | NMOS diode loads of the input pair | {{file build/datasheet/offset_budget.txt share_m3_m4_pct value}} | {{file build/datasheet/offset_budget.txt sigma_m3_m4_mv value}} |
+| M11, M12 | PMOS sources feeding d1 and d2 | {{file build/datasheet/offset_budget.txt share_m11_m12_pct value}} | {{file build/datasheet/offset_budget.txt sigma_m11_m12_mv value}} |
+| M5, M6 | NMOS mirrors with a gain of 2 | {{file build/datasheet/offset_budget.txt share_m5_m6_pct value}} | {{file build/datasheet/offset_budget.txt sigma_m5_m6_mv value}} |
+| M1, M2 | PMOS input pair | {{file build/datasheet/offset_budget.txt share_m1_m2_pct value}} | {{file build/datasheet/offset_budget.txt sigma_m1_m2_mv value}} |
+| Rf1, Rf2 | feedback resistors | {{file build/datasheet/offset_budget.txt share_rf1_rf2_pct value}} | {{file build/datasheet/offset_budget.txt sigma_rf1_rf2_mv value}} |
+| all other pairs | | under 0.2 together | |
+| remainder | | {{file build/datasheet/offset_budget.txt remainder_pct value}} | |
+
+The trim holds at the temperature where it was made. The DAC's current is a fixed share of ib,
+while stage 1 runs near weak inversion, where its transconductance is the current over n kT/q.
+The correction referred to the input therefore grows in proportion to the absolute temperature,
+by about 24 % at 100 C and 16 % less at -20 C, whatever the reference does with temperature. The
+untrimmed offset itself hardly moves, so a part keeps about a fifth of its correction as error at
+the ends of the range: the worst of the 30 samples reads
+{{ds offset_temp offset_100_abs_mv max .2f}} mV at 100 C. A part that must hold 0.4 mV over
+temperature should be trimmed near the temperature it works at.
+
+{{table ds offset_temp code,offset_trimmed_mv,offset_m20_mv,offset_100_mv}}
+
+The table gives each sample's 27 C code, its trimmed offset at 27 C, and the offset that the same
+code leaves at -20 C and 100 C, all in mV at the driver's input.
+
+## Curves
+
+![open-loop gain and phase](curve_open_loop.png)
+
+Open-loop gain and phase at tt, slow_cold and fast_hot (ci ol, extracted ota).
+
+![gain-2 step](curve_step.png)
+
+The 200 mV input step at gain 2 at the three corners (ci step2, extracted ota).
+
+![supply rejection](curve_psrr.png)
+
+Differential supply rejection against frequency at the three corners (ds psrr_sweep, extracted
+ota).
+
+![offset before and after trim](curve_offset.png)
+
+The input offset of the 30 mismatch samples before and after the trim search at tt (ci trim,
+extracted ota).
+
+## Model
+
+model/damtrim.va is a Verilog-A model of the amplifier (the driver less fbnet) for OpenVAF. Its
+parameters are fitted at each corner by the model bench from the transistors, and the model is then
+closed at gain 2 with fbnet and 2 pF per side beside the transistors. Its default offset is the
+sigma of the trim run at the amplifier's input, in model/offset.vams, written by `make
+model-offset`.
+
+| parameter | meaning | tt | slow_cold | fast_hot | ff_wcs_1v08_100 |
+|---|---|---|---|---|---|
+| a0 (dB) | DC gain | {{ci model a0_db tt .1f}} | {{ci model a0_db slow_cold .1f}} | {{ci model a0_db fast_hot .1f}} | {{ci model a0_db ff_wcs_1v08_100 .1f}} |
+| gbw (MHz) | gain-bandwidth of the dominant pole | {{ci model gbw_mhz tt}} | {{ci model gbw_mhz slow_cold}} | {{ci model gbw_mhz fast_hot}} | {{ci model gbw_mhz ff_wcs_1v08_100}} |
+| fp2 (MHz) | second pole | {{ci model fp2_mhz tt}} | {{ci model fp2_mhz slow_cold}} | {{ci model fp2_mhz fast_hot}} | {{ci model fp2_mhz ff_wcs_1v08_100}} |
+| tz (ns) | zero's time constant, negative in the right half-plane | {{ci model tz_ns tt}} | {{ci model tz_ns slow_cold}} | {{ci model tz_ns fast_hot}} | {{ci model tz_ns ff_wcs_1v08_100}} |
+| c2 (1/V2) | gain compression, a0 / (1 + c2 v^2) | {{ci model c2_per_v2 tt}} | {{ci model c2_per_v2 slow_cold}} | {{ci model c2_per_v2 fast_hot}} | {{ci model c2_per_v2 ff_wcs_1v08_100}} |
+| sr (V/us) | slew limit of the first stage | {{ci model sr_vus tt}} | {{ci model sr_vus slow_cold}} | {{ci model sr_vus fast_hot}} | {{ci model sr_vus ff_wcs_1v08_100}} |
+| cin (fF) | input capacitance of each side | {{ci model cin_ff tt .0f}} | {{ci model cin_ff slow_cold .0f}} | {{ci model cin_ff fast_hot .0f}} | {{ci model cin_ff ff_wcs_1v08_100 .0f}} |
+| lsb (uV) | trim step at the amplifier's input | {{ci model lsb_uv tt .0f}} | {{ci model lsb_uv slow_cold .0f}} | {{ci model lsb_uv fast_hot .0f}} | {{ci model lsb_uv ff_wcs_1v08_100 .0f}} |
+| -3 dB bandwidth, model (MHz) | gain 2 | {{ci model bw_model_mhz tt}} | {{ci model bw_model_mhz slow_cold}} | {{ci model bw_model_mhz fast_hot}} | {{ci model bw_model_mhz ff_wcs_1v08_100}} |
+| -3 dB bandwidth, transistors (MHz) | gain 2 | {{ci model bw_transistors_mhz tt}} | {{ci model bw_transistors_mhz slow_cold}} | {{ci model bw_transistors_mhz fast_hot}} | {{ci model bw_transistors_mhz ff_wcs_1v08_100}} |
+| disagreement (%) | row model_bw, at most 15 | {{ci model bw_err_pct tt .2f}} | {{ci model bw_err_pct slow_cold .2f}} | {{ci model bw_err_pct fast_hot .2f}} | {{ci model bw_err_pct ff_wcs_1v08_100 .2f}} |
+
+The input capacitance matters to the fit. The input pair puts about half a picofarad on each of ip
+and in, which with Rin and Rf (about 13 kohm in parallel) adds phase lead to the closed loop near
+its bandwidth. Without cin the model's bandwidth was 15 % below the transistors'.
+
+The records too long for CI run through the model by `make records` and stand in runs/records.md.
+At tt the model's THD at 400 mV differential peak is close to the transistors' figure above, and it
+rises 12 dB for each doubling of the amplitude, as the third harmonic of a gain that falls with the
+swing. runs/thd_accuracy.md shows that the transistors' THD figure is the circuit's and not the
+transient's accuracy.
+
+## Layout
+
+![ota layout](ota_layout.png)
+
+The ota core is drawn by layout/ota.py from the kit's PCells, with a common-centroid input pair,
+interdigitated mirrors and dummies, and one side the mirror image of the other. It is DRC clean and
+matches its schematic in LVS (signoff/damtrim_ota.toml). The common-mode loop, the bias generator,
+the trim DAC and the feedback network are not drawn yet, so the macro's area is not known.
+
+## Runs
+
+| run | command | netlist |
+|---|---|---|
+| ci | `signoff run signoff/damtrim.toml`, the sign-off that CI runs | extracted ota |
+| ds | `signoff sim corners/datasheet.toml BENCH` at the four corners, or at tt with `--samples` | extracted ota |
+| report damtrim_ota | `signoff run signoff/damtrim_ota.toml` | layout |
+| file build/datasheet/offset_budget.txt | `python3 -m damtrim.offset_bench shares` over the offset_budget run | extracted ota |
+
+`make datasheet` runs every one of these, draws the curves and writes this page. Each figure gives
+its run in the table beside it or in its caption.
