@@ -1,8 +1,11 @@
 CONFIG := signoff/damtrim.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+DATASHEET := corners/datasheet.toml
+CI_RUNS := build/signoff/damtrim/spec
+SAMPLES_30 := $(shell seq 1 30)
 
-.PHONY: test unit signoff pending demo sim oppoint gds layout-png crossings rules model model-offset records
+.PHONY: test unit signoff pending demo sim oppoint gds layout-png crossings rules model model-offset records datasheet thd-accuracy
 
 # every configuration runs and the pending list is printed whatever the verdicts; any failure fails the target
 test: unit gds model
@@ -56,6 +59,29 @@ records: model
 	signoff sim $(CONFIG) model --corner tt
 	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/damtrim.sim.model/spice \
 	  python3 -m damtrim.records build/signoff/damtrim.sim.model/spec/model/tt runs/records.md
+
+# every run that the datasheet names, its curves, and doc/datasheet.md from doc/datasheet.in.md
+datasheet: gds model
+	signoff run $(CONFIG)
+	signoff run signoff/damtrim_ota.toml
+	for bench in noise range; do signoff sim $(DATASHEET) $$bench || exit 1; done
+	signoff sim $(DATASHEET) cmrr --corner tt --samples 30
+	signoff sim $(DATASHEET) offset_temp --corner tt --samples 30
+	signoff sim $(DATASHEET) offset_budget --corner tt --samples 60
+	signoff sim $(DATASHEET) psrr_sweep --corner tt --samples 30 --at mag=1
+	mkdir -p build/datasheet
+	python3 -m damtrim.offset_bench shares build/signoff/datasheet.sim.offset_budget/spec/offset_budget > build/datasheet/offset_budget.txt
+	python3 -m damtrim.curves open_loop $(foreach c,tt slow_cold fast_hot,$(CI_RUNS)/ol/$(c)) doc/curve_open_loop.png
+	python3 -m damtrim.curves step $(foreach c,tt slow_cold fast_hot,$(CI_RUNS)/step2/$(c)) doc/curve_step.png
+	python3 -m damtrim.curves psrr $(foreach n,$(SAMPLES_30),build/signoff/datasheet.sim.psrr_sweep/spec/psrr_sweep/tt_mag_1.0_sample_$(n)) doc/curve_psrr.png
+	python3 -m damtrim.curves offset $(foreach n,$(SAMPLES_30),$(CI_RUNS)/trim/tt_sample_$(n)) doc/curve_offset.png
+	$(MAKE) --no-print-directory layout-png
+	python3 -m damtrim.datasheet doc/datasheet.in.md doc/datasheet.md
+
+# the thd row's sine at three amplitudes and two tolerances (runs/thd_accuracy.md), about 17 minutes
+thd-accuracy: gds model
+	signoff sim $(DATASHEET) thd_check --corner tt --at amp=0.05,0.1,0.2 -j 2
+	signoff sim $(DATASHEET) thd_tight --corner tt --at amp=0.05,0.1,0.2 -j 2
 
 # the ota core's layout, drawn by layout/ota.py from the kit's PCells (build/ is not committed)
 gds:

@@ -1,0 +1,35 @@
+* damtrim thd_tight: thd_check at reltol 1e-6, vntol 1 nV, abstol 10 fA and a tenth of its max step
+
+.include ../ip/damtrim.spice
+.include fixture.inc
+.param amp=0.10
+vdd vdd 0 {vdd}
+iib ib 0 1u
+
+* output differential peak is 4 amp: 0.05, 0.10 and 0.20 give 200, 400 and 800 mV
+vsp sp 0 sin(0.40 {amp} 1k)
+vsn sn 0 sin(0.40 {-amp} 1k)
+rsp sp inp 100
+rsn sn inn 100
+
+xdut inp inn outp outn vocm ib t5 t4 t3 t2 t1 t0 vdd 0 damtrim
+cl1 outp 0 2p
+cl2 outn 0 2p
+
+* the second period, sampled 4096 times
+.control
+save v(outp) v(outn)
+
+* these override the configured .option line, and option after the transient prints those it used
+option reltol=1e-6 vntol=1e-9 abstol=1e-14
+tran 244.140625n 2m 1m 24.4140625n
+option
+rusage tranpoints traniter trantime
+let vout = v(outp)-v(outn)
+linearize vout
+set wr_singlescale
+set wr_vecnames
+wrdata thd.txt vout
+echo "periods = 1" > thd_periods.txt
+.endc
+.end
