@@ -11,7 +11,7 @@ import numpy as np
 
 from damtrim import measure
 from damtrim.measure import MeasureError
-from damtrim.post import read_scalars
+from damtrim.post import read_scalars, report
 
 BOLTZMANN = 1.380649e-23
 
@@ -210,18 +210,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m damtrim.characterise {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("damtrim.characterise: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[argv[1]](Path(folder))
-    except MeasureError as error:
-        print(f"damtrim.characterise {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(f"damtrim.characterise {argv[1]}", BENCHES[argv[1]])
 
 
 if __name__ == "__main__":

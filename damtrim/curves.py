@@ -3,7 +3,6 @@
 As the psrr_sweep bench's post step: python3 -m damtrim.curves post psrr_sweep (in the project's root, with SIGNOFF_DIR set)
 """
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -17,7 +16,7 @@ import matplotlib.pyplot as plt
 
 from damtrim import measure
 from damtrim.measure import MeasureError
-from damtrim.post import complex_columns, read_scalars
+from damtrim.post import complex_columns, read_scalars, report
 
 SIZE = (6, 3.4)
 DPI = 100
@@ -165,24 +164,9 @@ CURVES = {"open_loop": plot_open_loop, "step": plot_step, "psrr": plot_psrr, "of
 POSTS = {"psrr_sweep": psrr_figures}
 
 
-def post(bench):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("damtrim.curves: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = POSTS[bench](Path(folder))
-    except MeasureError as error:
-        print(f"damtrim.curves post {bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 def main(argv):
     if len(argv) == 3 and argv[1] == "post" and argv[2] in POSTS:
-        return post(argv[2])
+        return report(f"damtrim.curves post {argv[2]}", POSTS[argv[2]])
     if len(argv) < 4 or argv[1] not in CURVES or not argv[-1].endswith(".png"):
         print(f"usage: python3 -m damtrim.curves {'|'.join(CURVES)} RUN_FOLDER... OUT.png\n"
               f"       python3 -m damtrim.curves post {'|'.join(POSTS)}", file=sys.stderr)

@@ -127,22 +127,27 @@ BENCHES = {"op": op, "ol": ol, "ota_ol": ol, "lg_dm": loop, "lg_cm": loop, "step
            "step1": lambda folder: step(folder, gain_figures=False), "psrr": psrr, "startup": startup, "thd": thd}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m damtrim.post {'|'.join(BENCHES)}", file=sys.stderr)
-        return 2
+def report(program, figures_of):
+    """Prints the figures that figures_of finds in SIGNOFF_DIR; the exit status of a post step."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("damtrim.post: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{program}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]](Path(folder))
+        figures = figures_of(Path(folder))
     except MeasureError as error:
-        print(f"damtrim.post {argv[1]}: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m damtrim.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    return report(f"damtrim.post {argv[1]}", BENCHES[argv[1]])
 
 
 if __name__ == "__main__":

@@ -55,12 +55,13 @@ test or run that covers it now.
      - A tail one unit short moves no row far enough, so the planted fault would not be caught.
      - serious
      - The planted fault is cc_tenth, CC at a tenth of its value.
-     - faults: cc_tenth fails pm_diff in the sign-off run
+     - faults: cc_tenth fails pm_diff, and cc_tenth_model, the same patch, fails the project row
+       model_gbw (the model's fitted gain-bandwidth) in the sign-off run
    * - 7
      - The OTA alone has no common-mode control, so step1 and ota_ol would measure an output at a rail.
      - moderate
      - step1 places bias and cmfb around the OTA, with cmo joined to cmg.
-     - step1 (settle_unity); ota_ol waits for the layout (pending)
+     - step1 (settle_unity); ota_ol (dc_gain of the drawn core in signoff/damtrim_ota.toml)
    * - 8
      - About 300 runs of up to 60 s, with each trim search spread over many runs, do not fit a
        30-minute CI.

@@ -54,12 +54,14 @@ module damtrim_amp(ip, in, outp, outn, vocm, ib, t5, t4, t3, t2, t1, t0, vdd, vs
         I(common) <+ (V(outp, vss) + V(outn, vss)) / 2 - V(vocm, vss) - ocm;
         I(common) <+ ddt(V(common)) / wcm;
 
-        // outputs through rout
+        // outputs through rout, which stays small because the fitted response already holds the
+        // loads that it was measured with
         I(outp, vss) <+ (V(outp, vss) - V(common) - V(stage2) / 2) / rout;
         I(outn, vss) <+ (V(outn, vss) - V(common) + V(stage2) / 2) / rout;
 
         I(ip, vss) <+ cin * ddt(V(ip, vss));
         I(in, vss) <+ cin * ddt(V(in, vss));
+        // supply and reference pin
         I(vdd, vss) <+ idd;
         I(vdd, ib) <+ V(vdd, ib) / rib;
     end

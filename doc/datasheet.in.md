@@ -149,8 +149,9 @@ The 200 mV input step at gain 2 at the three corners (ci step2, extracted ota).
 
 ![supply rejection](curve_psrr.png)
 
-Differential supply rejection against frequency at the three corners (ds psrr_sweep, extracted
-ota).
+Differential supply rejection against frequency at code +31 (mag=1 in the bench) on the 30 mismatch
+samples at tt (ds psrr_sweep, extracted ota). Without mismatch it lies above 100 dB at 1 kHz, so the
+mismatch sets it.
 
 ![offset before and after trim](curve_offset.png)
 

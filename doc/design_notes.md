@@ -61,6 +61,21 @@ after it with the ota extracted) and from `signoff sim corners/crossings.toml op
 | At the settled level of step2 (outputs at 0.25 and 0.65 V) M13 or M14 falls to -3 mV at ff_wcs_1v32_100 and the floating pair to -2 mV at ss_bcs_1v08_m20 (oppoint, swing states). | The class-AB shift moves d1 and gp1 by 10 to 20 mV with the output. | Printed as sat_margin_ota_swing_mv at every corner and listed; no row holds it yet. |
 | The untrimmed offset sigma fell from 3.43 to 2.75 mV, and the worst of 30 samples to 7.18 mV (trim, 30 samples at tt). | M3 to M6 and M11 are larger. | The DAC's diode widened from 8.42 to 9.8 um, so the LSB is 0.354 to 0.382 mV and 31 LSB cover the worst sample 1.53 times. |
 
+## Model and datasheet
+
+Figures are from `signoff sim signoff/damtrim.toml model --corner CORNER`, `make records` and the
+datasheet's benches (`signoff sim corners/datasheet.toml BENCH`), with the ota extracted.
+
+| symptom | cause | fix |
+|---|---|---|
+| The model's closed-loop bandwidth was 15.4 % below the transistors' at tt, although its open loop matched within 0.17 dB. | The input pair puts about 530 fF on each of ip and in. With Rin and Rf in parallel (about 13 kohm) it adds a pole to the feedback factor, which lifts a closed loop whose open loop is already 100 degrees late near its bandwidth. The model had no input capacitance. | The bench reads each side's capacitance from the drive current at 1 MHz, and the model carries it as cin. The disagreement is now 0.03 to 0.23 % at the four corners. |
+| The fitted second pole was 0.2 to 0.5 % off on a synthetic response (tests/test_model.py). | a0 was fixed at the response at 1 Hz, and the weighted passes magnified its small error. | a0 is fitted with the rest, as n0 of N = n0 + n1 s. |
+| Under cc_tenth the model bench stopped with "the output has not settled". | The slope was read between a start and an end taken from a settled record, and the faulty loop rings. | The step's levels come from operating points at its two inputs, and the slope from their first crossings. |
+| The trim search on 1000 model draws slowed from 0.05 s to 0.3 s a draw (records). | Each op leaves a plot in the session, and ngspice slows as they pile up. | The plots are destroyed after each search. |
+| The model's THD read -219 dBc and its dc transfer had no INL (records, first cut). | The model was linear, and the kit's rppd has no voltage coefficient. | The model carries a gain compression, a0 / (1 + c2 v^2), fitted to the transistors' incremental gain at 0.4 V. It reads -117.3 dBc at 400 mV against -116.1 dBc on the transistors. |
+| After a trim at 27 C, 14 of 30 samples leave 0.4 mV at -20 C or 100 C, the worst at 1.35 mV (offset_temp, 30 samples). | The correction is the DAC's current over the weak-inversion Gm of stage 1, so it grows with absolute temperature, while the untrimmed offset hardly moves. The error follows the code, about +0.078 mV a step at 100 C and -0.050 mV at -20 C, close to the 24 % and -16 % that the ratio of absolute temperatures gives. | None in this release, because the specification holds the trimmed offset at 27 C. The datasheet states it and advises a trim near the working temperature. |
+| The offset over temperature read the 27 C figures. | reset brings back the header's .temp. | The bench sets the temperature again after every reset and fails if the supply current did not move. |
+
 ## Layout of the ota
 
 Figures are from `signoff extract signoff/damtrim_ota.toml ota` and `signoff run signoff/damtrim_ota.toml`
@@ -90,5 +105,6 @@ of CI, with the ota extracted (see the README).
 | saturation margin at the corners and crossings | about 25 mV asked | 11.0 mV (ff_wcs_1v32_100) | oppoint (runs/crossings.md, runs/attempts/saturated_ota.md) |
 
 The trim range covers the worst of 30 samples 1.79 times with the ota extracted (31 x 0.357 mV against
-6.19 mV) and 1.53 times on the schematic (against 7.18 mV). The larger LSB follows from the lower Gm. THD reads -116 dBc at tt (thd),
-which is near the accuracy of the transient rather than a property of the circuit.
+6.19 mV) and 1.53 times on the schematic (against 7.18 mV). The larger LSB follows from the lower Gm. THD reads -116 dBc at tt (thd), and
+it is the circuit's third harmonic, not the transient's accuracy: it does not move when the tolerance is
+tightened a hundredfold, and it rises with the amplitude as a third harmonic does (runs/thd_accuracy.md).
