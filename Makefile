@@ -84,8 +84,11 @@ thd-accuracy: gds model
 	signoff sim $(DATASHEET) thd_tight --corner tt --at amp=0.05,0.1,0.2 -j 2
 
 # the ota core's layout, drawn by layout/ota.py from the kit's PCells (build/ is not committed)
+# the kit's PCell library writes and deletes a file of a fixed name in the temporary folder, so
+# builds that run at once (signoff builds faults in parallel) each get a folder of their own
 gds:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/ota.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  $${PYTHON_EXE:-python3} layout/ota.py; status=$$?; rm -rf $$scratch; exit $$status
 
 # the project's own LU.b and wide-line spacing figures, failing on a violation
 rules: gds

@@ -88,6 +88,7 @@ on the GDS that `make gds` writes.
 | The pair's dummies could not sit on vdd. | Their well is the tail net, and a vdd-tied P+ area in it would be forward biased. | Every terminal of a pair dummy is on tail, so LVS still drops them as shorted devices. |
 | oppoint stopped on the extracted ota with "no such device" for X0. | ngspice keeps instance names in lower case, the extracted netlist names its devices X0, X1 and so on, and it may name a device's drain and source the other way round. | Probes are written in lower case, a reversed device is read with its drain and source swapped back, and a device with drain and source on one net is taken as a dummy and left out. |
 | signoff refused the figures of the bench layout_rules. | It requires a command bench to read $SIGNOFF_NETLIST, and the rules are measured on the GDS. | Listed with a 'tool:' reason; `make rules` runs the same script in CI and fails on a violation. |
+| The build of the fault cc_tenth_model failed with "No such file or directory: '/tmp/via_stack_code_pre.py'". | The kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and deletes it after loading, and signoff built the two faults that patch the layout at once. | `make gds` gives each build a temporary folder of its own. |
 | cc_tenth as a schematic patch alone no longer reached the simulation. | Every row now simulates the ota extracted from its layout, and a schematic that differs from the layout does not match. | The patch writes CC at a tenth in the schematic and in the layout's size table, and `make gds` rebuilds the GDS in the copy. |
 
 ## Open against the plan's budgets
