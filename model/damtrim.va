@@ -24,8 +24,9 @@ module damtrim_amp(ip, in, outp, outn, vocm, ib, t5, t4, t3, t2, t1, t0, vdd, vs
     parameter real rib = 300e3 from (0:inf);
     parameter real cin = 0 from [0:inf);
     parameter real vlogic = 0.05 from (0:inf);
+    parameter real vknee = 0.1e-3 from (0:inf);
 
-    real wu, w2, wcm, half, sign, magnitude, trim, vin;
+    real wu, w2, wcm, half, sign, magnitude, trim, vin, rail, held;
 
     analog begin
         wu = 2 * `M_PI * gbw;
@@ -45,6 +46,12 @@ module damtrim_amp(ip, in, outp, outn, vocm, ib, t5, t4, t3, t2, t1, t0, vdd, vs
         // falls as a0 / (1 + c2 v^2) with the differential output v
         I(stage1) <+ V(stage1) * (1 + c2 * V(stage2) * V(stage2)) / a0 - sr / wu * tanh(wu * vin / sr);
         I(stage1) <+ ddt(V(stage1)) / wu;
+
+        // the differential output cannot pass the supply, so stage 1 is held there when the loop is
+        // open or unstable; the smooth clamp is linear to within (vknee / rail)^2 inside it
+        rail = V(vdd, vss);
+        held = (sqrt(pow(V(stage1) + rail, 2) + vknee * vknee) - sqrt(pow(V(stage1) - rail, 2) + vknee * vknee)) / 2;
+        I(stage1) <+ V(stage1) - held;
 
         // stage 2: second pole, and a zero of time constant tz
         I(stage2) <+ V(stage2) - V(stage1) - tz * ddt(V(stage1));

@@ -41,8 +41,8 @@ def test_offset_and_common_mode(printed):
     out, common, supply = printed["out_zero"]
     assert out == pytest.approx(3 * VOS * LOOP, rel=1e-4)
     assert common == pytest.approx(0.45 + OCM, abs=1e-6)
-    # idd and the reference pin's 1 uA leave vdd
-    assert -supply == pytest.approx(IDD + 1e-6, rel=1e-6)
+    # idd and the reference pin's 1 uA leave vdd, for each of the two instances
+    assert -supply == pytest.approx(2 * (IDD + 1e-6), rel=1e-6)
 
 
 def test_gain_two(printed):
@@ -59,3 +59,8 @@ def test_trim_code_steps_and_sign(printed):
 
 def test_slew_limit(printed):
     assert printed["slope"][0] == pytest.approx(SR, rel=0.03)
+
+
+def test_open_loop_output_is_held_at_the_supply(printed):
+    # 10 mV into a gain of 1e4 would ask for 100 V
+    assert printed["open_loop"][0] == pytest.approx(1.2, abs=0.02)

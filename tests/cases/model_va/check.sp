@@ -20,11 +20,19 @@ vt0 t0 0 {mag*1.2}
 n1 ip in outp outn vocm ib t5 t4 t3 t2 t1 t0 vdd 0 amp
 c1 outp 0 2p
 c2 outn 0 2p
+
+* open loop, driven far past its linear range
+vop op 0 0.41
+von on 0 0.40
+n2 op on oop oon vocm ib2 t4 t4 t4 t4 t4 t4 vdd 0 amp
+iib2 ib2 0 1u
 .control
 op
 let d = v(outp)-v(outn)
 let cm = (v(outp)+v(outn))/2
 echo "out_zero = $&d $&cm $&i(vdd)"
+let held = v(oop)-v(oon)
+echo "open_loop = $&held"
 alterparam vd=0.1
 reset
 op
