@@ -9,11 +9,12 @@ xrb ib vbp vss rppd w=1u l=40u b=0
 xcb vbp vdd cap_cmim w=20u l=20u
 
 * nmos cascode gate, vcn = vgn + 7 Ib RN
-* rn about 18 kohm: m5 and its cascode m7 share d1, 0.34 to 0.36 V when fast and hot,
-* and the drop sits mid-window so that the resistor spread leaves both about 10 mV
+* rn about 17.4 kohm: m5 and its cascode m7 share d1, 0.34 to 0.36 V when fast and hot
+* the drop sits below mid-window, since d1 falls by about 11 mV at the low settled output
+* and only m7 sees it
 xmb1 vcn vbp vdd vdd sg13_lv_pmos w=28u l=2u ng=7
-xrn1 vcn rn vss rppd w=1u l=35u b=0
-xrn2 rn vgn vss rppd w=1u l=35u b=0
+xrn1 vcn rn vss rppd w=1u l=33.5u b=0
+xrn2 rn vgn vss rppd w=1u l=33.5u b=0
 * nmos unit 2u/2u, seven of them at 7 uA
 xmb2 vgn vgn vss vss sg13_lv_nmos w=14u l=2u ng=7
 

@@ -29,29 +29,34 @@ xm12 e2 cmg vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10
 xm13 gp1 vcp e1 vdd sg13_lv_pmos w=60u l=0.5u ng=12
 xm14 gp2 vcp e2 vdd sg13_lv_pmos w=60u l=0.5u ng=12
 
-* floating pairs, 5 uA each device, at the densities of ms2 and ms4
+* floating pairs, about 5 uA each device, at the densities of ms2 and ms4
 xm15 gp1 vbn2 d1 vss sg13_lv_nmos w=30u l=0.3u ng=10
 xm16 gp2 vbn2 d2 vss sg13_lv_nmos w=30u l=0.3u ng=10
-xm17 d1 vbp2 gp1 vdd sg13_lv_pmos w=50u l=0.3u ng=10
-xm18 d2 vbp2 gp2 vdd sg13_lv_pmos w=50u l=0.3u ng=10
+* 1.5 times ms4's width per side at the same ratio as before, so vbp2 sits higher for msp
+xm17 d1 vbp2 gp1 vdd sg13_lv_pmos w=75u l=0.3u ng=15
+xm18 d2 vbp2 gp2 vdd sg13_lv_pmos w=75u l=0.3u ng=15
 
 * two-diode stacks, 2 uA each, shared by both sides
-* ms1 at 1.7 uA/um and min l, whose higher threshold keeps d1 near 0.36 V at fast_hot
+* ms1 one 0.3/0.5 um finger, the unit of mn1 (see the outputs)
 * ms2 and ms4 sit in weak inversion, so the stacks fit 1.08 V at slow_cold
 xmsn vbn2 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xms2 vbn2 vbn2 sn vss sg13_lv_nmos w=12u l=0.3u ng=4
-xms1 sn sn vss vss sg13_lv_nmos w=1.2u l=0.13u
-xms3 sp sp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2
-xms4 vbp2 vbp2 sp vdd sg13_lv_pmos w=20u l=0.3u ng=4
+xms1 sn sn vss vss sg13_lv_nmos w=0.3u l=0.5u
+xms3 sp sp vdd vdd sg13_lv_pmos w=3.6u l=0.5u ng=2
+* wide, so msp keeps 14 mV of vds - vdsat at slow_cold
+xms4 vbp2 vbp2 sp vdd sg13_lv_pmos w=30u l=0.3u ng=6
 xmsp vbp2 vgn vss vss sg13_lv_nmos w=4u l=2u ng=2
 
-* outputs, ten copies of ms1 and ms3: 20 uA idle each
+* outputs, ten copies of ms1 and ms3: about 22 uA idle each at tt
 * the output densities split the room between the stage-1 column when fast and hot
 * and the floating pair when slow and cold at 1.08 V
-xmn1 outn d1 vss vss sg13_lv_nmos w=12u l=0.13u ng=10
-xmp1 outn gp1 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=20
-xmn2 outp d2 vss vss sg13_lv_nmos w=12u l=0.13u ng=10
-xmp2 outp gp2 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=20
+* mn1 in fingers of 0.3/0.5 um: its vgs matches a 1.2/0.13 um finger when fast and hot but
+* is about 30 mV lower when slow and cold, which pays for the denser mp1
+xmn1 outn d1 vss vss sg13_lv_nmos w=3u l=0.5u ng=10
+* 0.8 uA/um at fast_hot, so vsg(mp1) holds m11, m13 and the class-ab shift of gp1
+xmp1 outn gp1 vdd vdd sg13_lv_pmos w=36u l=0.5u ng=20
+xmn2 outp d2 vss vss sg13_lv_nmos w=3u l=0.5u ng=10
+xmp2 outp gp2 vdd vdd sg13_lv_pmos w=36u l=0.5u ng=20
 
 * miller compensation, about 3 pF; rz puts its zero near the output pole
 xcc1 outn z1 cap_cmim w=45u l=45u

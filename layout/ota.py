@@ -163,9 +163,9 @@ def row_base(y, h_rail, ntracks):
 # sizes as in ip/ota.spice: w, l, ng
 SIZE = dict(MT=(40, 2, 10), M1=(40, 2, 4), M2=(40, 2, 4), M3=(16, 2, 4), M4=(16, 2, 4), M5=(32, 2, 8), M6=(32, 2, 8),
             M7=(40, 2, 4), M8=(40, 2, 4), M11=(40, 0.5, 10), M12=(40, 0.5, 10), M13=(60, 0.5, 12), M14=(60, 0.5, 12),
-            M15=(30, 0.3, 10), M16=(30, 0.3, 10), M17=(50, 0.3, 10), M18=(50, 0.3, 10), MSN=(8, 2, 2), MS2=(12, 0.3, 4),
-            MS1=(1.2, 0.13, 1), MS3=(5, 0.5, 2), MS4=(20, 0.3, 4), MSP=(4, 2, 2), MN1=(12, 0.13, 10),
-            MP1=(50, 0.5, 20), MN2=(12, 0.13, 10), MP2=(50, 0.5, 20))
+            M15=(30, 0.3, 10), M16=(30, 0.3, 10), M17=(75, 0.3, 15), M18=(75, 0.3, 15), MSN=(8, 2, 2), MS2=(12, 0.3, 4),
+            MS1=(0.3, 0.5, 1), MS3=(3.6, 0.5, 2), MS4=(30, 0.3, 6), MSP=(4, 2, 2), MN1=(3, 0.5, 10),
+            MP1=(36, 0.5, 20), MN2=(3, 0.5, 10), MP2=(36, 0.5, 20))
 UNIT3 = (4, 2, 1)
 UNIT1 = (10, 2, 1)
 HALF_MT = (20, 2, 5)
@@ -238,7 +238,7 @@ for mirror, side in SIDES:
     register(side["d"], 1, RZ_Y, X["d"] - 0.2, X["d"] + 0.2)
 
     # mn1
-    mn = nmos(side["MN"], -8.0, y1)
+    mn = nmos(side["MN"], -10.6, y1)
     mn.drains_up(side["o"], t1[0], X["o"], r1 + 0.3)
     mn.bar(side["d"])
 
@@ -253,7 +253,7 @@ for mirror, side in SIDES:
     m7.bar()
 
     # m17
-    m17 = pmos(side["M17"], -11.0, y5)
+    m17 = pmos(side["M17"], -14.4, y5)
     m17.tracks(side["d"], side["g"], t5, X["d"], X["g"])
     m17.bar()
 
@@ -293,7 +293,7 @@ for r in (r5, r6, r7, r8):
     rail("ntap1", -20.5, 20.5, r, 1.0, "vdd", -VDD_M1, VDD_M1)
 
 # ms1 between mn1 and mn2, msp at the left end
-ms1 = nmos("MS1", -0.405, y1)
+ms1 = nmos("MS1", -0.59, y1)
 ms1.drains_up("sn", t1[0], X["sn"], r1 + 0.3)
 ms1.bar("sn", (-1.1, 0))
 msp = nmos("MSP", -16.06, y1)
@@ -332,7 +332,7 @@ rect("Metal1", -11.66, yb - 0.13, 11.66, yb + 0.13)
 label("vcn", 1, 0, yb)
 
 # ms4 between m17 and m18, one bar on the three vbp2 gates
-ms4 = pmos("MS4", -1.51, y5)
+ms4 = pmos("MS4", -2.19, y5)
 ms4.tracks("vbp2", "sp", t5, X["vbp2"], X["sp"])
 yb = ms4.bar()
 rect("Metal1", -10.66, yb - 0.13, 10.66, yb + 0.13)
