@@ -97,15 +97,19 @@ it reads the GDS and not the netlist. Those two rows stand in signoff/pending wi
 
 ```
 make gds         # build/gds/ota.gds from layout/ota.py
-make test        # what CI runs: the Python tests, the GDS, the rule figures, signoff run on each configuration, signoff/pending
+make model       # build/model/damtrim.osdi from model/damtrim.va (OpenVAF)
+make test        # what CI runs: the Python tests, the GDS, the model, the rule figures, signoff run on each configuration, signoff/pending
+make datasheet   # every run the datasheet names, its curves, and doc/datasheet.md
+make records     # the records too long for CI, through the model (runs/records.md)
 make demo        # the gain-2 step at tt (doc/step2_tt.png) and the trim search on the mismatch samples
 make crossings   # each cell's shortest benches at the crossings, outside CI (runs/crossings.md)
 ```
 
 `make sim BENCH=lg_dm CORNER=fast_hot` runs one bench at one corner, `make oppoint` rewrites
-doc/operating_point.md and `make layout-png` doc/ota_layout.png.
+doc/operating_point.md, `make layout-png` doc/ota_layout.png, `make model-offset` the model's default
+offset (model/offset.vams) from the trim run, and `make thd-accuracy` the runs of runs/thd_accuracy.md.
 
-The project needs `signoff`, the project's sign-off command, and ngspice 45 with libngspice, the IHP
+The project needs `signoff`, the project's sign-off command, ngspice 45 with libngspice, OpenVAF, the IHP
 SG13G2 kit under `$PDK_ROOT` with its KLayout PCells, and Python 3 with the packages in requirements.txt.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
@@ -140,10 +144,11 @@ same session.
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a cell (ota, cmfb, bias, trimdac, fbnet) and the levels driver and damtrim |
 | layout/ | the klayout.db script of each drawn cell (ota) |
+| model/ | the Verilog-A model of the amplifier and its generated default offset |
 | benches/ | plain ngspice decks, one a bench |
-| damtrim/ | the trim search, the figures each bench's post step prints, the operating-point report, the layout rule figures, the crossings record and the layout picture |
+| damtrim/ | the trim search, the decks and sessions of the command benches, the figures each bench's post step prints, the model bench and its fit, the records, the operating-point report, the datasheet's figures and curves, the layout rule figures, the crossings record and the layout picture |
 | signoff/ | the sign-off configurations (damtrim, damtrim_ota), the locked limits they include, and the pending list |
-| corners/ | the crossings configuration, which adds corners to signoff/damtrim.toml outside CI |
+| corners/ | the crossings and datasheet configurations, which add corners and benches to signoff/damtrim.toml outside CI |
 | tests/ | unit tests, their case files (tests/cases/) and the planted faults (tests/faults/) |
-| doc/ | design review, design notes, operating point, plots |
-| runs/ | wall time of CI runs, the crossings records and the recorded attempts (runs/attempts/) |
+| doc/ | the datasheet and its source, design review, design notes, operating point, plots |
+| runs/ | wall time of CI runs, the crossings records, the records through the model, the THD accuracy record and the recorded attempts (runs/attempts/) |
