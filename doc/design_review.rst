@@ -96,7 +96,8 @@ test or run that covers it now.
      - serious
      - M9 and M10 removed (M11 and M12 carry all 10 uA), M3 to M6 four times as wide, the drops
        re-centred and the output densities balanced between the hot and the cold end. The least
-       margin is 11.0 mV after three attempts, short of the 25 mV asked, which is listed.
+       margin was 11.0 mV after three attempts, and 10.1 mV once the output stage was resized for
+       case 16, short of the 25 mV asked, which is listed.
      - oppoint at every corner of CI, the kept crossing ff_wcs_1v08_100 included (project row
        saturated_ota, at least 10 mV); `make crossings` (runs/crossings.md); runs/attempts/saturated_ota.md
    * - 13
@@ -125,10 +126,12 @@ test or run that covers it now.
      - The saturation margins were checked at idle only. The class-AB shift at the settled step
        levels moves d1 and gp1 by 10 to 20 mV, about the whole 11 mV margin.
      - moderate
-     - oppoint also runs with each output at 0.45 V +- 0.2 V and prints the least margin there. It is
-       -3 mV (M13 or M14 at ff_wcs_1v32_100) and -2 mV (the floating pair at ss_bcs_1v08_m20), which
-       is listed until it is mended.
-     - oppoint (sat_margin_ota_swing_mv) at every corner; `make crossings`
+     - oppoint also runs with each output at 0.45 V +- 0.2 V and prints the least margin there. It
+       was -3 mV (M13 or M14 at ff_wcs_1v32_100) and -2 mV (the floating pair at ss_bcs_1v08_m20).
+       MN1 and MS1 in 0.3/0.5 um fingers and a denser MP1 mend it, the third of three recorded
+       attempts, and the project row saturated_ota_swing holds it at 0 mV or more.
+     - oppoint (saturated_ota_swing) at every corner of CI; `make crossings`;
+       runs/attempts/saturated_ota_swing.md
    * - 17
      - The crossings covered one resistor diagonal only, so the bcs resistors when fast and hot at
        1.08 V and the wcs resistors when slow and cold at 1.32 V were not run.

@@ -28,43 +28,62 @@ the whole 10 uA that feeds each d node from above.
 The driver's figures come from `signoff run signoff/damtrim.toml` as `make test` runs it on a clean clone
 of this revision, in ngspice with the kit's corner models. The ota is simulated as extracted from its
 layout (capacitance only) and the other cells from their schematics, with estimated wire loads on the
-nets between cells, which the column netlist calls extracted ota. Rows with 30 samples run at tt with the kit's mismatch models and fixed seeds. The
-corner ff_wcs_1v08_100 (ff, 1.08 V, 100 C, resistors and capacitors at wcs) is the worst of the crossings
-and is kept in CI. The verdict is SIGNOFF OPEN, with only model_bw open and listed, and the wall time of
-the whole of CI is in runs/ci_wall_time.txt.
+nets between cells, which the column netlist calls extracted ota. Rows with 30 samples run at tt with the
+kit's mismatch models and fixed seeds. The corner ff_wcs_1v08_100 (ff, 1.08 V, 100 C, resistors and
+capacitors at wcs) is the worst of the crossings and is kept in CI. The verdict is SIGNOFF PASS, and the
+wall time of the whole of CI is in runs/ci_wall_time.txt. The datasheet (doc/datasheet.md) gives the
+rest: noise, common-mode rejection, input and output ranges, the offset over temperature and its budget,
+the model's parameters and the curves.
 
 | row | limit | tt | slow_cold | fast_hot | ff_wcs_1v08_100 | bench | netlist |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 66 dB | 79.9 dB | 81.5 dB | 75.6 dB | 75.4 dB | ol | extracted ota |
-| pm_diff | at least 55 deg | 74.0 deg | 72.9 deg | 74.2 deg | 76.5 deg | lg_dm | extracted ota |
-| pm_cm | at least 50 deg | 80.3 deg | 81.3 deg | 77.1 deg | 84.5 deg | lg_cm | extracted ota |
-| settle_gain2 | at most 600 ns | 216 ns | 224 ns | 215 ns | 274 ns | step2 | extracted ota |
-| function_tt, function | 1.98 to 2.02 | 1.9993 | 1.9994 | 1.9989 | 1.9988 | step2 | extracted ota |
-| ocm_error (worst of codes 0, +31, -31) | -15 to 15 mV | -3.3 mV | +2.5 mV | -3.8 mV | +5.9 mV | op | extracted ota |
-| supply_current | at most 180 uA at tt | 104.0 uA | | | | op | extracted ota |
-| startup (later of a 10 us and a 100 ns ramp) | at most 20 us | 0.45 us | 0.65 us | 0.37 us | 0.45 us | startup | extracted ota |
-| psrr_1k, worst of 30 samples | at least 60 dB | 66.0 dB | | | | psrr | extracted ota |
-| offset_trimmed, worst of 30 samples | at most 0.4 mV | 0.182 mV | | | | trim | extracted ota |
-| psrr_1m (stretch), worst of 30 samples | at least 30 dB | 47.0 dB | | | | psrr | extracted ota |
-| thd (stretch) | at most -60 dBc | -116 dBc | | | | thd | extracted ota |
-| settle_unity (stretch) | at most 600 ns | 113 ns | 117 ns | 109 ns | 157 ns | step1 | extracted ota |
-| offset_sigma (reported) | | 2.34 mV | | | | trim | extracted ota |
+| dc_gain | at least 66 dB | 80.7 dB | 83.3 dB | 75.0 dB | 76.4 dB | ol | extracted ota |
+| pm_diff | at least 55 deg | 70.6 deg | 71.7 deg | 69.5 deg | 72.4 deg | lg_dm | extracted ota |
+| pm_cm | at least 50 deg | 79.9 deg | 83.3 deg | 75.6 deg | 83.4 deg | lg_cm | extracted ota |
+| settle_gain2 | at most 600 ns | 186 ns | 201 ns | 179 ns | 242 ns | step2 | extracted ota |
+| function_tt, function | 1.98 to 2.02 | 1.9993 | 1.9995 | 1.9986 | 1.9988 | step2 | extracted ota |
+| ocm_error (worst of codes 0, +31, -31) | -15 to 15 mV | -3.6 mV | -2.2 mV | -4.2 mV | +5.5 mV | op | extracted ota |
+| supply_current | at most 180 uA at tt | 102.5 uA | | | | op | extracted ota |
+| startup (later of a 10 us and a 100 ns ramp) | at most 20 us | 0.48 us | 0.62 us | 0.38 us | 0.45 us | startup | extracted ota |
+| psrr_1k, worst of 30 samples | at least 60 dB | 66.9 dB | | | | psrr | extracted ota |
+| offset_trimmed, worst of 30 samples | at most 0.4 mV | 0.183 mV | | | | trim | extracted ota |
+| model_bw | at most 15 % | 0.90 % | 0.50 % | 1.60 % | 0.69 % | model | model and extracted ota |
+| psrr_1m (stretch), worst of 30 samples | at least 30 dB | 46.4 dB | | | | psrr | extracted ota |
+| thd (stretch), the circuit's own (runs/thd_accuracy.md) | at most -60 dBc | -112 dBc | | | | thd | extracted ota |
+| settle_unity (stretch) | at most 600 ns | 150 ns | 149 ns | 159 ns | 156 ns | step1 | extracted ota |
+| offset_sigma (reported) | | 2.21 mV | | | | trim | extracted ota |
 | trim_lsb (reported), mean | | 0.369 mV | | | | trim | extracted ota |
-| model_bw | at most 15 % | not built | | | | model | not built |
-| d1_headroom (project) | at least 0.3 V | 0.448 V | 0.517 V | 0.357 V | 0.346 V | op | extracted ota |
-| ocm_error_p31, ocm_error_m31 (project) | -15 to 15 mV | +1.8 mV | +2.5 mV | +2.4 mV | +5.9 mV | op | extracted ota |
-| saturated_ota (project), least VDS - VDSAT | at least 10 mV | 30.0 mV | 13.1 mV | 13.4 mV | 11.6 mV | oppoint | extracted ota |
-| saturated_cmfb (project) | at least 60 mV | 162 mV | 108 mV | 65 mV | 74 mV | oppoint | extracted ota |
-| saturated_bias (project) | at least 40 mV | 153 mV | 239 mV | 40.9 mV | 40.5 mV | oppoint | extracted ota |
+| d1_headroom (project) | at least 0.3 V | 0.431 V | 0.493 V | 0.360 V | 0.345 V | op | extracted ota |
+| ocm_error_p31, ocm_error_m31 (project) | -15 to 15 mV | +1.4 mV | +2.2 mV | +2.0 mV | +5.5 mV | op | extracted ota |
+| saturated_ota (project), least VDS - VDSAT | at least 10 mV | 30.3 mV | 13.9 mV | 10.8 mV | 12.9 mV | oppoint | extracted ota |
+| saturated_ota_swing (project), outputs at 0.45 V +- 0.2 V | at least 0 mV | 30.3 mV | 12.0 mV | 9.3 mV | 4.2 mV | oppoint | extracted ota |
+| saturated_cmfb (project) | at least 60 mV | 161 mV | 108 mV | 64 mV | 73 mV | oppoint | extracted ota |
+| saturated_bias (project) | at least 40 mV | 153 mV | 239 mV | 40.9 mV | 40.6 mV | oppoint | extracted ota |
+| model_gbw (project), the model's fitted gain-bandwidth | 5 to 12 MHz | 8.03 MHz | 7.84 MHz | 7.80 MHz | 6.56 MHz | model | model |
 
-The THD figure is near the accuracy of the transient. At the settled levels of the step (outputs at 0.25
-and 0.65 V) the least ota margin falls to -1.9 mV at ff_wcs_1v08_100 (oppoint, sat_margin_ota_swing_mv),
-which is listed. The saturation margins asked for at the crossings (about 25 mV) are not reached: the best
-is 11.0 mV after three recorded attempts (runs/attempts/saturated_ota.md), and the row holds 10 mV. Each
-cell's shortest benches ran at ten crossings of process, supply, temperature and passives before the ota
-was drawn (`make crossings`, on the schematic), and again with the ota extracted. runs/crossings_before.md
-shows the design that had no room there, and runs/crossings.md the mended and drawn one, which meets every
-row at every crossing. The operating point of every transistor at tt is in doc/operating_point.md.
+The THD figure is the circuit's third harmonic and not the transient's accuracy: it does not move when the
+tolerance is tightened a hundredfold and rises with the amplitude as a third harmonic does
+(runs/thd_accuracy.md). The saturation margins asked for at the crossings (about 25 mV) are not reached:
+the best is 11.0 mV after three recorded attempts (runs/attempts/saturated_ota.md), 10.1 mV since the output
+stage was resized so that every ota transistor also stays saturated at the settled step levels
+(runs/attempts/saturated_ota_swing.md), and the row holds 10 mV. Each cell's shortest benches ran at ten
+crossings of process, supply, temperature and passives before the ota was drawn (`make crossings`, on the
+schematic), and again with the ota extracted. runs/crossings_before.md shows the design that had no room
+there, and runs/crossings.md the mended and drawn one. The operating point of every transistor at tt is in
+doc/operating_point.md.
+
+### The model
+
+model/damtrim.va models the amplifier (the driver less its feedback network) in Verilog-A for OpenVAF: a
+slew-limited first stage with the dominant pole, a second pole and a zero, a gain that falls with the
+output's swing, the output common mode held to vocm by its own loop, the input offset and the trim step, the
+input capacitance and the idle current. The command bench model characterises the transistors at each corner
+of CI, fits the model, closes both at gain 2 with fbnet and 2 pF per side, and prints their -3 dB
+bandwidths (row model_bw). CI compiles the model from source. The model's default offset (model/offset.vams)
+is the sigma of the trim run, written by `make model-offset`. `make records` runs the records too long for
+CI through the model: THD at three amplitudes, the DC transfer and the trim search on 1000 offset draws
+(runs/records.md). The planted fault cc_tenth is caught twice, by pm_diff and, as cc_tenth_model, by
+model_gbw.
 
 ### The drawn ota
 
@@ -84,7 +103,7 @@ driver's loads. Its verdict is SIGNOFF OPEN, with only the two rule rows below o
 |---|---|---|---|
 | drc (the kit's KLayout deck) | no violation | clean | layout |
 | lvs (Magic and netgen) | match | 31 devices and 13 ports match | layout |
-| dc_gain (ota_ol) | at least 66 dB | 79.9 dB at tt, 81.5 dB at slow_cold, 75.7 dB at fast_hot | extracted |
+| dc_gain (ota_ol) | at least 66 dB | 80.7 dB at tt, 83.3 dB at slow_cold, 75.1 dB at fast_hot | extracted |
 | layout_via (planted fault) | caught | lvs fails | layout |
 | lu_b_distance (project, own script) | at most 20 um | 12.15 um | layout |
 | wide_space (project, own script) | no space under the wide-line rules | none | layout |

@@ -1,4 +1,4 @@
-<!-- doc/datasheet.md is written from this file by `make datasheet`, which fills every {{...}} field from the runs it names; edit this file, not that one -->
+<!-- doc/datasheet.md is written from this file by `make datasheet`, which fills every field in double braces from the runs it names; edit this file, not that one -->
 # damtrim datasheet
 
 damtrim is a fully differential ADC driver for IHP SG13G2, built as a hard macro from sg13_lv
@@ -115,13 +115,27 @@ with a sigma of {{file build/datasheet/offset_budget.txt offset_sigma_mv value}}
 
 | pair | devices | share of the variance (%) | sigma (mV) |
 |---|---|---|---|
-| M3, M4 | NMOS diode loads of the input pair | {{file build/datasheet/offset_budget.txt share_m3_m4_pct value}} | {{file build/datasheet/offset_budget.txt sigma_m3_m4_mv value}} |
-| M11, M12 | PMOS sources feeding d1 and d2 | {{file build/datasheet/offset_budget.txt share_m11_m12_pct value}} | {{file build/datasheet/offset_budget.txt sigma_m11_m12_mv value}} |
-| M5, M6 | NMOS mirrors with a gain of 2 | {{file build/datasheet/offset_budget.txt share_m5_m6_pct value}} | {{file build/datasheet/offset_budget.txt sigma_m5_m6_mv value}} |
-| M1, M2 | PMOS input pair | {{file build/datasheet/offset_budget.txt share_m1_m2_pct value}} | {{file build/datasheet/offset_budget.txt sigma_m1_m2_mv value}} |
-| Rf1, Rf2 | feedback resistors | {{file build/datasheet/offset_budget.txt share_rf1_rf2_pct value}} | {{file build/datasheet/offset_budget.txt sigma_rf1_rf2_mv value}} |
-| all other pairs | | under 0.2 together | |
-| remainder | | {{file build/datasheet/offset_budget.txt remainder_pct value}} | |
+| M3, M4 | NMOS diode loads of the input pair | {{file build/datasheet/offset_budget.txt share_m3_m4_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_m3_m4_mv value .2g}} |
+| M5, M6 | NMOS mirrors with a gain of 2 | {{file build/datasheet/offset_budget.txt share_m5_m6_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_m5_m6_mv value .2g}} |
+| M11, M12 | PMOS sources feeding d1 and d2 | {{file build/datasheet/offset_budget.txt share_m11_m12_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_m11_m12_mv value .2g}} |
+| M1, M2 | PMOS input pair | {{file build/datasheet/offset_budget.txt share_m1_m2_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_m1_m2_mv value .2g}} |
+| M7, M8 | NMOS cascodes at d1 and d2 | {{file build/datasheet/offset_budget.txt share_m7_m8_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_m7_m8_mv value .2g}} |
+| M13, M14 | PMOS cascodes at d1 and d2 | {{file build/datasheet/offset_budget.txt share_m13_m14_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_m13_m14_mv value .2g}} |
+| M15, M16 | NMOS halves of the floating pairs | {{file build/datasheet/offset_budget.txt share_m15_m16_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_m15_m16_mv value .2g}} |
+| M17, M18 | PMOS halves of the floating pairs | {{file build/datasheet/offset_budget.txt share_m17_m18_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_m17_m18_mv value .2g}} |
+| MN1, MN2 | NMOS outputs | {{file build/datasheet/offset_budget.txt share_mn1_mn2_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_mn1_mn2_mv value .2g}} |
+| MP1, MP2 | PMOS outputs | {{file build/datasheet/offset_budget.txt share_mp1_mp2_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_mp1_mp2_mv value .2g}} |
+| M27, M28 | error amplifier's input pair (cmfb) | {{file build/datasheet/offset_budget.txt share_m27_m28_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_m27_m28_mv value .2g}} |
+| M29, M30 | error amplifier's loads (cmfb) | {{file build/datasheet/offset_budget.txt share_m29_m30_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_m29_m30_mv value .2g}} |
+| Rin1, Rin2 | input resistors | {{file build/datasheet/offset_budget.txt share_rin1_rin2_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_rin1_rin2_mv value .2g}} |
+| Rf1, Rf2 | feedback resistors | {{file build/datasheet/offset_budget.txt share_rf1_rf2_pct value .2g}} | {{file build/datasheet/offset_budget.txt sigma_rf1_rf2_mv value .2g}} |
+| remainder | | {{file build/datasheet/offset_budget.txt remainder_pct value .2g}} | |
+
+Each share is the variance of one fitted term over the offset's variance. Over 60 samples the terms
+are not quite independent of each other, so the shares need not add to 100 % and the remainder can
+come out negative. A share is also uncertain by several points, so the run shows that the three
+current-mode pairs dominate rather than the exact split between them. The trim DAC's units carry no current at code 0 and are
+left out.
 
 The trim holds at the temperature where it was made. The DAC's current is a fixed share of ib,
 while stage 1 runs near weak inversion, where its transconductance is the current over n kT/q.
