@@ -28,8 +28,8 @@ series.
 
 | pin | direction | level | function |
 |---|---|---|---|
-| inp, inn | analog input | common mode 0.40 V, differential within +-0.4 V | signal input, through Rin |
-| outp, outn | analog output | vocm +- 0.4 V on each side | differential output, for 2 pF per side and the feedback network |
+| inp, inn | analog input | common mode 0.40 V, differential peak up to half the output swing | signal input, through Rin |
+| outp, outn | analog output | vocm plus or minus half the output swing | differential output, for 2 pF per side and the feedback network |
 | vocm | analog input | 0.45 V | output common-mode reference; drives a gate only |
 | ib | bias | 1 uA out of the pin | reference current, drawn out of the pin by an external source |
 | t5 | digital input | vss or vdd | trim sign; 1 steers the DAC to d1 and lowers (outp - outn) |

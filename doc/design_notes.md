@@ -58,7 +58,7 @@ after it with the ota extracted) and from `signoff sim corners/crossings.toml op
 | M9 and M10 had the largest VDSAT of the PMOS column, 0.167 V at fast_hot, against 0.144 V for M11 beside them (oppoint). | M9 copies MB at MB's density and l = 2 um, so its VDSAT cannot be chosen apart from the bias. | M9 and M10 removed. M11 and M12 are five copies of M31 (8/0.5 um) and carry all of each d node's 10 uA. The output common mode stays within -4.8 to +5.9 mV over the codes and crossings. |
 | M5's VDSAT was 0.189 V at fast_hot, larger than M7's 0.148 V under the same 0.36 V. | M3 to M6 at 1.25 uA/um with l = 2 um sit in moderate inversion. | M3 to M6 four times as wide (0.3 uA/um, 4 um units): 0.151 V. A diode keeps VGS - VDSAT of only 13 to 20 mV when fast and hot at this density, which is why M3 and M4 show there. |
 | Longer output devices did not widen the window: MP1 and MS3 at l = 1 um lowered VSG(MP1) by 8 to 9 mV at both ends, at l = 0.2 um they raised it by 16 mV hot and 33 mV cold, and MN1 at l = 0.3 um lowered VGS(MN1) by 137 mV. | The shortest lv devices have the highest threshold, and the corner spread of VGS is mostly process and temperature, not length. | Output lengths kept (0.13 and 0.5 um). Densities moved instead, MN1 and MS1 to 1.7 uA/um and MP1 and MS3 to 0.44 uA/um. |
-| At the settled level of step2 (outputs at 0.25 and 0.65 V) M13 or M14 fell to -3 mV at ff_wcs_1v32_100 and the floating pair to -2 mV at ss_bcs_1v08_m20 (oppoint, swing states). | MN1 (l = 0.13 um) needs about 18 mV more VGS when its VDS falls by 0.2 V. d1 rises, and through the floating pair M17 takes the same from VSG(MP1), so gp1 rises too. A longer MP1 did not help, because its share is a current change. | Three attempts, recorded in runs/attempts/saturated_ota_swing.md. MN1 and MS1 in 0.3/0.5 um fingers, whose VGS matches the old finger when fast and hot and is about 30 mV lower when slow and cold, and MP1 denser with that room. The least margin at the swing levels is now 4.2 mV (ff_wcs_1v08_100, M7), and 10.1 mV at idle (ff_bcs_1v08_100, M5). |
+| At the settled level of step2 (outputs at 0.25 and 0.65 V) M13 or M14 fell to -3 mV at ff_wcs_1v32_100 and the floating pair to -2 mV at ss_bcs_1v08_m20 (oppoint, swing states). | MN1 (l = 0.13 um) needs about 18 mV more VGS when its VDS falls by 0.2 V. d1 rises, and through the floating pair M17 takes the same from VSG(MP1), so gp1 rises too. A longer MP1 did not help, because its share is a current change. | Three attempts, recorded in runs/attempts/saturated_ota_swing.md. MN1 and MS1 in 0.3/0.5 um fingers, whose VGS matches the old finger when fast and hot and is about 30 mV lower when slow and cold, and MP1 denser with that room. The least margin at the swing levels is now 4.2 mV (ff_wcs_1v08_100, M7), and 10.1 mV at idle (ff_bcs_1v08_100, M5). The narrow MN1 costs linearity near the ends of the swing: the output swing within 1 % of incremental gain fell from 0.85 to 0.88 V to 0.76 to 0.86 V differential peak over the corners (range), and THD at 400 mV rose from -116 to -112 dBc (thd). |
 | With MP1 and MS3 denser, MSP had 8 mV of VDS - VDSAT at ss_bcs_1v08_m20 (oppoint). | vbp2, MSP's drain, is vdd less VSG(MS3) and VSG(MS4), and the denser MS3 lowered it. | M17, M18 and MS4 1.5 times as wide (same ratio), so vbp2 sits higher: 14 mV. |
 | The untrimmed offset sigma fell from 3.43 to 2.75 mV, and the worst of 30 samples to 7.18 mV (trim, 30 samples at tt). | M3 to M6 and M11 are larger. | The DAC's diode widened from 8.42 to 9.8 um, so the LSB is 0.354 to 0.382 mV and 31 LSB cover the worst sample 1.53 times. |
 
