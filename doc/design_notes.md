@@ -99,14 +99,18 @@ of CI, with the ota extracted (see the README).
 
 | quantity | budget | now | run |
 |---|---|---|---|
-| stage-1 Gm, unity-gain frequency | about 230 uA/V, at least 9 MHz | about 150 uA/V, 6.4 to 9.2 MHz | ol, corners and crossings (runs/crossings.md) |
+| stage-1 Gm, unity-gain frequency | about 230 uA/V, at least 9 MHz | about 150 uA/V, 6.4 to 9.1 MHz | ol, corners and crossings (runs/crossings.md) |
 | gain-2 crossover | at least 3 MHz | 2.2 to 3.1 MHz | lg_dm, corners and crossings (runs/crossings.md) |
-| untrimmed offset sigma at the driver input | at most 2 mV | 2.34 mV (2.75 mV on the schematic) | trim, 30 samples at tt |
-| trim LSB | 0.25 to 0.30 mV | 0.357 to 0.377 mV | trim, 30 samples at tt |
-| PSRR at 1 kHz, worst sample | at least 66 dB | 65.99 dB | psrr, 30 samples at tt |
-| saturation margin at the corners and crossings | about 25 mV asked | 10.1 mV (ff_bcs_1v08_100), 4.2 mV at the settled step levels (ff_wcs_1v08_100) | oppoint on the schematic (runs/attempts/saturated_ota.md, runs/attempts/saturated_ota_swing.md) |
+| phase margin at unity gain | at least 55 deg | 48.4 to 57.9 deg of open-loop phase at the unity-gain frequency (settle_unity still 149 to 159 ns at the corners of CI) | ol, corners and crossings (runs/crossings.md); step1 |
+| untrimmed offset sigma at the driver input | at most 2 mV | 2.21 mV | trim, 30 samples at tt |
+| trim LSB | 0.25 to 0.30 mV | 0.359 to 0.379 mV | trim, 30 samples at tt |
+| saturation margin at the corners and crossings | about 25 mV asked | 10.1 mV (ff_bcs_1v08_100), 4.2 mV at the settled step levels (ff_wcs_1v08_100) | oppoint (runs/crossings.md, runs/attempts/saturated_ota.md, runs/attempts/saturated_ota_swing.md) |
 
-The trim range covers the worst of 30 samples 1.79 times with the ota extracted (31 x 0.357 mV against
-6.19 mV) and 1.53 times on the schematic (against 7.18 mV). The larger LSB follows from the lower Gm. THD reads -116 dBc at tt (thd), and
+The trim range covers the worst of 30 samples 1.98 times with the ota extracted (31 x 0.359 mV against
+5.61 mV, trim at tt). The larger LSB follows from the lower Gm. The resized output stage (section Corners
+and crossings) lowered the open-loop phase at the unity-gain frequency from 52.7 to 69.4 deg to 48.4 to
+57.9 deg over the corners and crossings. The narrow MN1's lower transconductance, which lowers the
+output pole, is the expected cause; it was not measured apart.
+THD reads -112 dBc at tt (thd), and
 it is the circuit's third harmonic, not the transient's accuracy: it does not move when the tolerance is
 tightened a hundredfold, and it rises with the amplitude as a third harmonic does (runs/thd_accuracy.md).

@@ -19,19 +19,22 @@ from their schematics. The amplitude is the measured peak of (outp - outn).
 
 | amplitude | tolerance | thd_dbc | run | netlist |
 |---|---|---|---|---|
-| 198.9 mV | reltol 1e-4, vntol 1 uV, max step 244 ns | -126.81 | `signoff sim corners/datasheet.toml thd_check --corner tt --at amp=0.05,0.1,0.2 -j 2` | extracted ota |
-| 397.8 mV | reltol 1e-4, vntol 1 uV, max step 244 ns | -116.14 | same run | extracted ota |
-| 795.5 mV | reltol 1e-4, vntol 1 uV, max step 244 ns | -90.77 | same run | extracted ota |
-| 198.9 mV | reltol 1e-6, vntol 1 nV, abstol 10 fA, max step 24.4 ns | -126.81 | `signoff sim corners/datasheet.toml thd_tight --corner tt --at amp=0.05,0.1,0.2 -j 2` | extracted ota |
-| 397.8 mV | reltol 1e-6, vntol 1 nV, abstol 10 fA, max step 24.4 ns | -116.14 | same run | extracted ota |
-| 795.5 mV | reltol 1e-6, vntol 1 nV, abstol 10 fA, max step 24.4 ns | -90.77 | same run | extracted ota |
+| 198.9 mV | reltol 1e-4, vntol 1 uV, max step 244 ns | -124.58 | `signoff sim corners/datasheet.toml thd_check --corner tt --at amp=0.05,0.1,0.2 -j 2` | extracted ota |
+| 397.8 mV | reltol 1e-4, vntol 1 uV, max step 244 ns | -111.94 | same run | extracted ota |
+| 795.2 mV | reltol 1e-4, vntol 1 uV, max step 244 ns | -73.16 | same run | extracted ota |
+| 198.9 mV | reltol 1e-6, vntol 1 nV, abstol 10 fA, max step 24.4 ns | -124.58 | `signoff sim corners/datasheet.toml thd_tight --corner tt --at amp=0.05,0.1,0.2 -j 2` | extracted ota |
+| 397.8 mV | reltol 1e-6, vntol 1 nV, abstol 10 fA, max step 24.4 ns | -111.94 | same run | extracted ota |
+| 795.2 mV | reltol 1e-6, vntol 1 nV, abstol 10 fA, max step 24.4 ns | -73.16 | same run | extracted ota |
 
-The figure is the circuit's distortion and not the simulator's floor. It moves by less than 0.01 dB
-when the tolerance is tightened a hundredfold and the step tenfold, while it rises by 10.7 dB from 200
-to 400 mV, close to the 12 dB of a third harmonic, and by 25.4 dB from 400 to 800 mV.
+The figure is the circuit's distortion and not the simulator's floor. It does not move in the second
+decimal when the tolerance is tightened a hundredfold and the step tenfold, while it rises by 12.6 dB
+from 200 to 400 mV, close to the 12 dB of a third harmonic, and by 38.8 dB from 400 to 800 mV.
 
-An FFT of the same thd.txt records, read outside the post step, shows that the third harmonic carries
-nearly all of it. The even harmonics stay below -150 dBc because the simulated circuit has no mismatch.
-At 800 mV the fifth and seventh harmonics rise to about -98 and -110 dBc, so a harder nonlinearity sets
-in at that swing, where each output moves between 0.05 and 0.85 V. Between the harmonics the spectrum lies near -210 dBc at
-both tolerances, which bounds the numerical floor of these runs.
+The harmonics of the same thd.txt records, read with damtrim.records.harmonics, show the third
+harmonic carrying nearly all of it up to 400 mV (the fifth is 30 dB lower at 400 mV), and the even
+harmonics below -140 dBc, because the simulated circuit has no mismatch. At 800 mV each output moves
+between 0.05 and 0.85 V, past the output swing of the datasheet, and the fifth and seventh harmonics
+rise to -80 and -87 dBc. Between the harmonics the spectrum lies below -200 dBc at both tolerances,
+which bounds the numerical floor of these runs.
+
+`make thd-accuracy` reruns both benches (about 17 minutes), and the table is copied from their output.
