@@ -40,7 +40,7 @@ def deck(header, netlist, title="damtrim trim search", drive=None, amplifier=Non
 
     drive gives the sources of sp and sn (by default 0.40 V plus vd/2 and minus vd/2), and
     amplifier, when given, stands for the instance lines of the driver less its feedback network,
-    and the netlist need then hold fbnet alone.
+    and then only fbnet is needed from the netlist.
     """
     core = (["xfb inp inn ip in outp outn 0 fbnet", *amplifier] if amplifier else
             [*level_definitions(), "xdut inp inn outp outn vocm ib t5 t4 t3 t2 t1 t0 vdd 0 damtrim"])

@@ -42,14 +42,14 @@ def printed(path):
 
 
 def runs(root, source, bench):
-    """Figures of each run folder of a bench, by folder name, in corner then sample order."""
+    """Figures of each run folder of a bench, by folder name, sorted by name and samples by number."""
     if source == "report":
         path = root / "build" / "signoff" / bench / "report.json"
         try:
-            figures = json.loads(path.read_text())["figures"]
-        except (OSError, ValueError, KeyError, TypeError) as error:
+            figures = {name: float(value) for name, value in json.loads(path.read_text())["figures"].items()}
+        except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
             raise MeasureError(f"{bench}: no figures in its report ({error})") from None
-        return {"value": {name: float(value) for name, value in figures.items()}}
+        return {"value": figures}
     if source == "file":
         path = root / bench
         if not path.is_file():

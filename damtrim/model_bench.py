@@ -49,20 +49,26 @@ def card(parameters):
     return ".model damtrim_fit damtrim_amp " + " ".join(f"{name}={{{name}}}" for name in parameters)
 
 
-def model_deck(header, netlist, parameters):
+def model_deck(header, netlist, parameters, sources=None):
+    """The fitted model at gain 2 with fbnet, driven by sources (the step and ac drive by default)."""
     amplifier = [".param " + " ".join(f"{name}={value:.9g}" for name, value in parameters.items()), card(parameters),
                  "namp ip in outp outn vocm ib t5 t4 t3 t2 t1 t0 vdd 0 damtrim_fit"]
-    return deck(header, netlist, "damtrim model: the fitted model at gain 2", drive(), amplifier)
+    return deck(header, netlist, "damtrim model: the fitted model at gain 2", sources or drive(), amplifier)
+
+
+def response(session, expression):
+    """Frequency and a complex expression of the last ac analysis."""
+    session.command(f"let h = {expression}")
+    for part in ("real", "imag"):
+        session.command(f"let h_{part} = {part}(h)")
+    session.command("let f = real(frequency)")
+    return session.vector("f"), session.vector("h_real") + 1j * session.vector("h_imag")
 
 
 def closed_loop(session):
     """Frequency and the closed-loop gain (outp - outn) / (inp - inn)."""
     session.command(f"ac {SWEEP}")
-    session.command("let h = (v(outp)-v(outn))/(v(inp)-v(inn))")
-    for part in ("real", "imag"):
-        session.command(f"let h_{part} = {part}(h)")
-    session.command("let f = real(frequency)")
-    return session.vector("f"), session.vector("h_real") + 1j * session.vector("h_imag")
+    return response(session, "(v(outp)-v(outn))/(v(inp)-v(inn))")
 
 
 def step_levels(bench):
@@ -128,14 +134,9 @@ def transistors(header, netlist):
     session = Session(open_loop_deck(header, netlist))
     session.command("op")
     session.command(f"ac {SWEEP}")
-    session.command("let a = (v(outp)-v(outn))/(v(ip)-v(in))")
-    for part in ("real", "imag"):
-        session.command(f"let a_{part} = {part}(a)")
+    figures["open_frequency"], figures["open"] = response(session, "(v(outp)-v(outn))/(v(ip)-v(in))")
     # input capacitance of each side, from the current of the drive at ip
     session.command("let c_in = imag(-i(vap)/v(ip))/(2*pi*real(frequency))")
-    session.command("let f = real(frequency)")
-    figures["open_frequency"] = session.vector("f")
-    figures["open"] = session.vector("a_real") + 1j * session.vector("a_imag")
     figures["cin"] = float(np.interp(math.log10(CIN_AT), np.log10(figures["open_frequency"]), session.vector("c_in")))
     return figures
 
@@ -184,6 +185,7 @@ def main():
         bw_transistors = model_fit.bandwidth(measured["frequency"], measured["closed"])
         fit_error = np.max(np.abs(20 * np.log10(np.abs(model_fit.response(fitted, measured["open_frequency"])
                                                          / measured["open"]))[measured["open_frequency"] <= FIT_SPAN * ugf]))
+        agreement = model_fit.agreement_pct(bw_model, bw_transistors)
     except (SimulationError, MeasureError) as error:
         print(f"damtrim.model_bench: {error}", file=sys.stderr)
         return 1
@@ -191,15 +193,13 @@ def main():
     Path("model.inc").write_text("* fitted by damtrim.model_bench at this corner\n"
                                  + "\n".join([".param " + " ".join(f"{name}={value:.9g}" for name, value in parameters.items()),
                                               card(parameters)]) + "\n")
-    figures = {"bw_err_pct": model_fit.agreement_pct(bw_model, bw_transistors), "bw_model_mhz": bw_model / 1e6,
+    figures = {"bw_err_pct": agreement, "bw_model_mhz": bw_model / 1e6,
                "bw_transistors_mhz": bw_transistors / 1e6, "gbw_mhz": parameters["gbw"] / 1e6,
                "a0_db": 20 * math.log10(parameters["a0"]), "fp2_mhz": parameters["fp2"] / 1e6, "tz_ns": parameters["tz"] * 1e9,
-               "c2_per_v2": parameters["c2"],
-               "ugf_transistors_mhz": ugf / 1e6, "fit_error_db": fit_error, "sr_vus": parameters["sr"] / 1e6,
+               "c2_per_v2": parameters["c2"], "ugf_transistors_mhz": ugf / 1e6, "fit_error_db": fit_error, "sr_vus": parameters["sr"] / 1e6,
                "slope_transistors_vus": measured["slope"] / 1e6, "slope_model_vus": model_slope / 1e6,
                "vos_uv": parameters["vos"] * 1e6, "lsb_uv": parameters["lsb"] * 1e6, "ocm_mv": parameters["ocm"] * 1e3,
-               "cin_ff": parameters["cin"] * 1e15,
-               "idd_ua": measured["idd"] * 1e6}
+               "cin_ff": parameters["cin"] * 1e15, "idd_ua": measured["idd"] * 1e6}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

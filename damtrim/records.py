@@ -14,6 +14,7 @@ import numpy as np
 from damtrim import measure, model_offset
 from damtrim.bench import INPUT_CM, ROOT, Bench, macro
 from damtrim.measure import MeasureError
+from damtrim.model_bench import model_deck
 from damtrim.ngspice import Session, SimulationError
 from damtrim.trim import TrimError, search
 
@@ -26,6 +27,8 @@ TRANSFER_POINTS = 81
 DRAWS = 1000
 SEED = 1
 TRIM_LIMIT_MV = 0.4
+# an offset at the amplifier's input, seen at the driver's input: noise gain over signal gain
+DRIVER = (1 + model_offset.GAIN) / model_offset.GAIN
 # tighter than CI's, because the harmonics sit far below the fundamental
 ACCURACY = ".option reltol=1e-6 abstol=1e-15 vntol=1e-9"
 PARAMETER = re.compile(r"(\w+)=(\S+)")
@@ -36,19 +39,19 @@ def model_parameters(folder):
     lines = [line for line in Path(folder, "model.inc").read_text().splitlines() if line.startswith(".param")]
     if len(lines) != 1:
         raise MeasureError(f"{folder}/model.inc: expected one .param line")
-    values = {name: float(value) for name, value in PARAMETER.findall(lines[0])}
+    try:
+        values = {name: float(value) for name, value in PARAMETER.findall(lines[0])}
+    except ValueError:
+        raise MeasureError(f"{folder}/model.inc: a parameter is not a number") from None
     for name in ("a0", "gbw", "fp2", "tz", "c2", "sr", "lsb", "cin"):
         if name not in values:
             raise MeasureError(f"{folder}/model.inc: no {name}")
     return values
 
 
-def model_session(folder, parameters, drive=None):
-    from damtrim.model_bench import model_deck
-    lines = model_deck(Path(folder, "header.spice"), ROOT / "ip" / "fbnet.spice", parameters)
-    if drive:
-        start = next(k for k, line in enumerate(lines) if line.startswith(".param vd="))
-        lines[start:start + 3] = drive
+def model_session(folder, parameters, sources=None):
+    lines = model_deck(Path(folder, "header.spice"), ROOT / "ip" / "fbnet.spice", parameters, sources)
+    # after the header, whose options it overrides
     return Session(lines[:2] + [ACCURACY] + lines[2:])
 
 
@@ -66,8 +69,8 @@ def harmonics(v, periods, count=9):
 
 def thd(folder, parameters, peak):
     quarter = peak / 4
-    drive = [".param vd=0", f"vsp sp 0 sin({INPUT_CM} {quarter} {1 / PERIOD:g})", f"vsn sn 0 sin({INPUT_CM} {-quarter} {1 / PERIOD:g})"]
-    session = model_session(folder, parameters, drive)
+    sources = [".param vd=0", f"vsp sp 0 sin({INPUT_CM} {quarter} {1 / PERIOD:g})", f"vsn sn 0 sin({INPUT_CM} {-quarter} {1 / PERIOD:g})"]
+    session = model_session(folder, parameters, sources)
     step = PERIOD / POINTS
     session.command(f"tran {step:.9g} {PERIOD * (PERIODS + 1):.9g} {PERIOD:.9g} {step:.9g}")
     session.command("let vout = v(outp)-v(outn)")
@@ -111,10 +114,10 @@ def trim_draws(folder, parameters, sigma):
         residuals.append(figures["offset_trimmed_mv"])
         codes.append(figures["code"])
     residuals = np.array(residuals)
-    return {"draws": DRAWS, "sigma_driver_mv": sigma * 1.5e3, "largest_code": int(max(np.abs(codes))),
+    return {"draws": DRAWS, "sigma_driver_mv": sigma * DRIVER * 1e3, "largest_code": int(max(np.abs(codes))),
             "residual_mean_mv": float(np.mean(residuals)), "residual_p99_mv": float(np.percentile(residuals, 99)),
             "residual_max_mv": float(np.max(residuals)),
-            "within_pct": float(np.mean(residuals <= TRIM_LIMIT_MV)) * 100, "lsb_mv": parameters["lsb"] * 1.5e3}
+            "within_pct": float(np.mean(residuals <= TRIM_LIMIT_MV)) * 100, "lsb_mv": parameters["lsb"] * DRIVER * 1e3}
 
 
 def report(folder, results, seconds):

@@ -14,7 +14,7 @@ def test_model_parameters_from_a_card():
     assert parameters["gbw"] == 8e6 and parameters["tz"] == -4e-9 and parameters["c2"] == 0.1
 
 
-@pytest.mark.parametrize("case", ["garbled", "missing"])
+@pytest.mark.parametrize("case", ["garbled", "incomplete", "missing"])
 def test_model_parameters_refuse_bad_cards(case):
     with pytest.raises((MeasureError, OSError)):
         records.model_parameters(f"{CASES}/{case}")
