@@ -1,4 +1,4 @@
-<!-- doc/datasheet.md is written from this file by `make datasheet`, which fills every field in double braces from the runs it names; edit this file, not that one -->
+<!-- doc/datasheet.md is written from doc/datasheet.in.md by `make datasheet`, which fills every field in double braces from the runs it names; edit doc/datasheet.in.md -->
 # damtrim datasheet
 
 damtrim is a fully differential ADC driver for IHP SG13G2, built as a hard macro from sg13_lv
