@@ -50,12 +50,12 @@ build/model/damtrim.osdi: model/damtrim.va model/offset.vams
 	openvaf model/damtrim.va -o $@
 
 # the model's default offset, from the trim run's 30 mismatch samples at tt
-model-offset:
+model-offset: gds model
 	signoff sim $(CONFIG) trim --corner tt
 	python3 -m damtrim.model_offset build/signoff/damtrim.sim.trim/spec/trim > model/offset.vams
 
 # records too long for CI, through the model fitted at tt (runs/records.md, failures too)
-records: model
+records: gds model
 	signoff sim $(CONFIG) model --corner tt
 	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/damtrim.sim.model/spice \
 	  python3 -m damtrim.records build/signoff/damtrim.sim.model/spec/model/tt runs/records.md
