@@ -11,7 +11,7 @@ import numpy as np
 
 from damtrim import measure
 from damtrim.measure import MeasureError
-from damtrim.post import read_scalars, report
+from damtrim.post import post_step, read_scalars
 
 BOLTZMANN = 1.380649e-23
 
@@ -207,10 +207,7 @@ BENCHES = {"noise": lambda folder: noise(folder, temperature_from_environment())
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m damtrim.characterise {'|'.join(BENCHES)}", file=sys.stderr)
-        return 2
-    return report(f"damtrim.characterise {argv[1]}", BENCHES[argv[1]])
+    return post_step("damtrim.characterise", BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ from damtrim import measure, model_fit
 from damtrim.bench import GAIN_STEP, INPUT_CM, VOCM, Bench, code_pins, command_bench, deck, level_definitions, supplies
 from damtrim.measure import MeasureError
 from damtrim.ngspice import Session, SimulationError
+from damtrim.post import print_figures
 
 T0 = 1e-6
 # a large step: the differential input from -0.2 to +0.2 V, so each output moves from 0.25 to 0.65 V
@@ -200,8 +201,7 @@ def main():
                "slope_transistors_vus": measured["slope"] / 1e6, "slope_model_vus": model_slope / 1e6,
                "vos_uv": parameters["vos"] * 1e6, "lsb_uv": parameters["lsb"] * 1e6, "ocm_mv": parameters["ocm"] * 1e3,
                "cin_ff": parameters["cin"] * 1e15, "idd_ua": measured["idd"] * 1e6}
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -13,7 +13,7 @@ from damtrim.bench import ROOT, Bench, command_bench, macro
 from damtrim.measure import MeasureError, finite
 from damtrim.ngspice import SimulationError
 from damtrim.oppoint import CELLS
-from damtrim.post import read_scalars
+from damtrim.post import print_figures, read_scalars
 from damtrim.trim import TrimError, search
 
 TEMPERATURES = {"m20": -20, "100": 100}
@@ -243,8 +243,7 @@ def run(kind):
     except (SimulationError, TrimError, MeasureError) as error:
         print(f"damtrim.offset_bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

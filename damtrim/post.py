@@ -127,6 +127,11 @@ BENCHES = {"op": op, "ol": ol, "ota_ol": ol, "lg_dm": loop, "lg_cm": loop, "step
            "step1": lambda folder: step(folder, gain_figures=False), "psrr": psrr, "startup": startup, "thd": thd}
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def report(program, figures_of):
     """Prints the figures that figures_of finds in SIGNOFF_DIR; the exit status of a post step."""
     folder = os.environ.get("SIGNOFF_DIR")
@@ -138,16 +143,20 @@ def report(program, figures_of):
     except MeasureError as error:
         print(f"{program}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m damtrim.post {'|'.join(BENCHES)}", file=sys.stderr)
+def post_step(program, benches, argv):
+    """A post step's command line: the bench's name picks its figures from benches."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m {program} {'|'.join(benches)}", file=sys.stderr)
         return 2
-    return report(f"damtrim.post {argv[1]}", BENCHES[argv[1]])
+    return report(f"{program} {argv[1]}", benches[argv[1]])
+
+
+def main(argv):
+    return post_step("damtrim.post", BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import sys
 
 from damtrim.bench import command_bench, macro
 from damtrim.ngspice import SimulationError
+from damtrim.post import print_figures
 from damtrim.trim import TrimError, search
 
 
@@ -22,8 +23,7 @@ def main():
     except (SimulationError, TrimError) as error:
         print(f"damtrim.trim_bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     print(f"trim_gain = {gain:.6g}")
     print(f"trim_measurements = {trim.measurements}")
     return 0
