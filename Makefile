@@ -52,7 +52,7 @@ build/model/damtrim.osdi: model/damtrim.va model/offset.vams
 # the model's default offset, from the trim run's 30 mismatch samples at tt
 model-offset: gds model
 	signoff sim $(CONFIG) trim --corner tt
-	python3 -m damtrim.model_offset build/signoff/damtrim.sim.trim/spec/trim > model/offset.vams
+	python3 -m damtrim.model_offset build/signoff/damtrim.sim.trim/spec/trim tt > model/offset.vams
 
 # records too long for CI, through the model fitted at tt (runs/records.md, failures too)
 records: gds model
@@ -66,14 +66,13 @@ datasheet: gds model
 	signoff run signoff/damtrim_ota.toml
 	for bench in noise range; do signoff sim $(DATASHEET) $$bench || exit 1; done
 	signoff sim $(DATASHEET) cmrr --corner tt --samples 30
-	signoff sim $(DATASHEET) offset_temp --corner tt --samples 30
 	signoff sim $(DATASHEET) offset_budget --corner tt --samples 60
-	signoff sim $(DATASHEET) psrr_sweep --corner tt --samples 30 --at mag=1
+	signoff sim $(DATASHEET) psrr_sweep --corner tt --samples 30
 	mkdir -p build/datasheet
 	python3 -m damtrim.offset_bench shares build/signoff/datasheet.sim.offset_budget/spec/offset_budget > build/datasheet/offset_budget.txt
 	python3 -m damtrim.curves open_loop $(foreach c,tt slow_cold fast_hot,$(CI_RUNS)/ol/$(c)) doc/curve_open_loop.png
 	python3 -m damtrim.curves step $(foreach c,tt slow_cold fast_hot,$(CI_RUNS)/step2/$(c)) doc/curve_step.png
-	python3 -m damtrim.curves psrr $(foreach n,$(SAMPLES_30),build/signoff/datasheet.sim.psrr_sweep/spec/psrr_sweep/tt_mag_1.0_sample_$(n)) doc/curve_psrr.png
+	python3 -m damtrim.curves psrr $(foreach n,$(SAMPLES_30),build/signoff/datasheet.sim.psrr_sweep/spec/psrr_sweep/tt_sample_$(n)) doc/curve_psrr.png
 	python3 -m damtrim.curves offset $(foreach n,$(SAMPLES_30),$(CI_RUNS)/trim/tt_sample_$(n)) doc/curve_offset.png
 	$(MAKE) --no-print-directory layout-png
 	python3 -m damtrim.datasheet doc/datasheet.in.md doc/datasheet.md

@@ -1,4 +1,4 @@
-* damtrim psrr: closed-loop differential gain over the gain from vdd, at codes +31 and -31
+* damtrim psrr: closed-loop differential gain over the gain from vdd, at codes 0, +31 and -31, and the dac's current against vdd
 
 .include ../ip/damtrim.spice
 .include fixture.inc
@@ -17,11 +17,40 @@ cl2 outn 0 2p
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vdd)
 
-* full-scale magnitude, sign 0 (+31) then 1 (-31)
-foreach sign 0 1
-  alterparam mag=1
-  alterparam sign=$sign
+* code 0, then full-scale magnitude at sign 0 (+31) and sign 1 (-31)
+foreach step 0 1 2
+  if $step = 0
+    set code = code0
+  end
+  if $step = 1
+    set code = sign0
+    alterparam mag=1
+  end
+  if $step = 2
+    set code = sign1
+    alterparam sign=1
+  end
   reset
+
+  * dac current through the closed sign switch, and its move over 10 mV of vdd
+  if $step = 2
+    set switch = xs5
+  else
+    set switch = xs5n
+  end
+  op
+  let vout = v(outp)-v(outn)
+  let ifs = @n.xdut.xdrv.xamp.xtrim.{$switch}.nsg13_lv_nmos[ids]
+  set vout = "$&vout"
+  set ifs = "$&ifs"
+  let vnom = @vdd[dc]
+  set vnom = "$&vnom"
+  let vnext = vnom + 0.01
+  alter vdd dc = $&vnext
+  op
+  let ifs_up = @n.xdut.xdrv.xamp.xtrim.{$switch}.nsg13_lv_nmos[ids]
+  set ifs_up = "$&ifs_up"
+  alter vdd dc = $vnom
 
   * signal
   alter @vsp[acmag] = 0.5
@@ -40,13 +69,22 @@ foreach sign 0 1
   alter @vdd[acmag] = 1
   ac dec 10 500 2meg
   let avdd = mag((v(outp)-v(outn))/v(vdd))
+  let avdd_re = real((v(outp)-v(outn))/v(vdd))
+  let avdd_im = imag((v(outp)-v(outn))/v(vdd))
   meas ac avdd_1k find avdd at=1e3
   meas ac avdd_1m find avdd at=1e6
+  meas ac avdd_re_1k find avdd_re at=1e3
+  meas ac avdd_im_1k find avdd_im at=1e3
 
-  echo "acl_1k = $acl1k" > psrr_sign{$sign}.txt
-  echo "acl_1m = $acl1m" >> psrr_sign{$sign}.txt
-  echo "avdd_1k = $&avdd_1k" >> psrr_sign{$sign}.txt
-  echo "avdd_1m = $&avdd_1m" >> psrr_sign{$sign}.txt
+  echo "acl_1k = $acl1k" > psrr_{$code}.txt
+  echo "acl_1m = $acl1m" >> psrr_{$code}.txt
+  echo "avdd_1k = $&avdd_1k" >> psrr_{$code}.txt
+  echo "avdd_1m = $&avdd_1m" >> psrr_{$code}.txt
+  echo "avdd_re_1k = $&avdd_re_1k" >> psrr_{$code}.txt
+  echo "avdd_im_1k = $&avdd_im_1k" >> psrr_{$code}.txt
+  echo "vout_dc = $vout" >> psrr_{$code}.txt
+  echo "idac = $ifs" >> psrr_{$code}.txt
+  echo "idac_up = $ifs_up" >> psrr_{$code}.txt
 end
 .endc
 .end

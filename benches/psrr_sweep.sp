@@ -1,4 +1,4 @@
-* damtrim psrr_sweep: closed-loop differential gain and the gain from vdd over frequency, at code 0
+* damtrim psrr_sweep: closed-loop differential gain and the gain from vdd over frequency, at codes 0, +31 and -31
 
 .include ../ip/damtrim.spice
 .include fixture.inc
@@ -16,22 +16,40 @@ cl2 outn 0 2p
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vdd)
-
-* signal
-ac dec 20 100 100meg
-let acl = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
-set signal = $curplot
-
-* supply
-alter @vsp[acmag] = 0
-alter @vsn[acmag] = 0
-alter @vdd[acmag] = 1
-ac dec 20 100 100meg
-let avdd = mag((v(outp)-v(outn))/v(vdd))
-let acl = {$signal}.acl
-
 set wr_singlescale
 set wr_vecnames
-wrdata psrr_sweep.txt acl avdd
+
+* code 0, then full-scale magnitude at sign 0 (+31) and sign 1 (-31)
+foreach step 0 1 2
+  if $step = 0
+    set code = code0
+  end
+  if $step = 1
+    set code = sign0
+    alterparam mag=1
+  end
+  if $step = 2
+    set code = sign1
+    alterparam sign=1
+  end
+  reset
+
+  * signal
+  alter @vsp[acmag] = 0.5
+  alter @vsn[acmag] = 0.5
+  alter @vdd[acmag] = 0
+  ac dec 20 100 100meg
+  let acl = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
+  set signal = $curplot
+
+  * supply
+  alter @vsp[acmag] = 0
+  alter @vsn[acmag] = 0
+  alter @vdd[acmag] = 1
+  ac dec 20 100 100meg
+  let avdd = mag((v(outp)-v(outn))/v(vdd))
+  let acl = {$signal}.acl
+  wrdata psrr_sweep_{$code}.txt acl avdd
+end
 .endc
 .end

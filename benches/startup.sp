@@ -3,8 +3,9 @@
 .include ../ip/damtrim.spice
 .include fixture.inc
 .param ramp=10u
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-iib ib 0 pwl(0 0 {ramp} 1u)
+* op takes the dc values and the transients the ramps
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+iib ib 0 dc 1u pwl(0 0 {ramp} 1u)
 
 vin in0 0 0.40
 rsp in0 inp 100
@@ -15,9 +16,23 @@ cl1 outp 0 2p
 cl2 outn 0 2p
 
 .control
-save v(outp) v(outn) v(vdd)
+save v(outp) v(outn) v(vdd) v(vocm)
 set wr_singlescale
 set wr_vecnames
+
+* operating point at the final supply and reference
+* the transient fallback is turned off, so an op that does not converge stops the run instead of
+* handing on the end of a 10 us transient
+optran 1 1 1 0 10u 0
+op
+let outp = v(outp)
+let outn = v(outn)
+let vocm = v(vocm)
+let vdd = v(vdd)
+echo "outp = $&outp" > startup_op.txt
+echo "outn = $&outn" >> startup_op.txt
+echo "vocm = $&vocm" >> startup_op.txt
+echo "vdd = $&vdd" >> startup_op.txt
 
 * slow ramp
 tran 10n 60u 0 20n uic
@@ -25,8 +40,6 @@ let outp = v(outp)
 let outn = v(outn)
 let vdd = v(vdd)
 wrdata startup_slow.txt outp outn vdd
-let vfinal = vdd[length(vdd)-1]
-echo "vdd = $&vfinal" > startup_vdd.txt
 
 * fast ramp, where the outputs can no longer settle during the ramp itself
 alterparam ramp=0.1u

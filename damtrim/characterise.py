@@ -14,6 +14,7 @@ from damtrim.measure import MeasureError
 from damtrim.post import post_step, read_scalars
 
 BOLTZMANN = 1.380649e-23
+NOISE_BAND = (1.0, 100e6)
 
 
 def ascending(x, what):
@@ -105,8 +106,11 @@ def noise(folder, temperature):
     if np.any(inoise <= 0):
         raise MeasureError("input-referred noise is not positive")
     bandwidth = bandwidth_3db(frequency, onoise / inoise)
-    # output noise integrated from 1 Hz to pi/2 times the -3 dB bandwidth, the noise bandwidth of a single pole
-    out_noise = integrated_noise(frequency, onoise, 1.0, bandwidth * math.pi / 2)
+    # a sampling SAR sees the whole band, so the output density is integrated to the end of the
+    # sweep, which is held at 100 MHz to match the datasheet's condition
+    if not math.isclose(frequency[-1], NOISE_BAND[1], rel_tol=1e-6):
+        raise MeasureError(f"the noise sweep ends at {frequency[-1]:g} Hz, not {NOISE_BAND[1]:g} Hz")
+    out_noise = integrated_noise(frequency, onoise, NOISE_BAND[0], frequency[-1])
 
     lone_out, lone_in = (column[0] for column in measure.read_table(folder / "noise_rppd.txt", ["onoise", "inoise"]))
     if lone_in <= 0:

@@ -16,12 +16,13 @@ import matplotlib.pyplot as plt
 
 from damtrim import measure
 from damtrim.measure import MeasureError
-from damtrim.post import complex_columns, read_scalars, report
+from damtrim.post import PSRR_RECORDS, complex_columns, read_scalars, report
 
 SIZE = (6, 3.4)
 DPI = 100
 TRIMMED_LIMIT_MV = 0.4
 SAMPLE = re.compile(r"^(.+?)_sample_\d+$")
+CODE_NAMES = {"code0": "code 0", "p31": "code +31", "m31": "code -31"}
 
 
 def corner(folder):
@@ -61,9 +62,9 @@ def step(folder):
     return t - t0, vout
 
 
-def psrr(folder):
-    """Frequency, closed-loop gain and supply rejection in dB of the psrr_sweep bench's table."""
-    path = Path(folder) / "psrr_sweep.txt"
+def psrr(folder, code):
+    """Frequency, closed-loop gain and supply rejection in dB of the psrr_sweep bench's table at one code."""
+    path = Path(folder) / f"psrr_sweep_{PSRR_RECORDS[code]}.txt"
     frequency, signal, supply = measure.read_table(path, ["frequency", "acl", "avdd"])
     if np.any(signal <= 0) or np.any(supply <= 0):
         raise MeasureError(f"{path}: a gain is zero or negative")
@@ -71,10 +72,16 @@ def psrr(folder):
 
 
 def psrr_figures(folder):
-    frequency, signal, rejection = psrr(folder)
-    return {"psrr_1k_db": interpolate_log(frequency, rejection, 1e3, "psrr"),
-            "psrr_1m_db": interpolate_log(frequency, rejection, 1e6, "psrr"),
-            "acl_1k": interpolate_log(frequency, signal, 1e3, "closed-loop gain")}
+    figures = {}
+    for code in CODE_NAMES:
+        frequency, signal, rejection = psrr(folder, code)
+        for name, at in (("1k", 1e3), ("1m", 1e6)):
+            figures[f"psrr_{name}_{code}_db"] = interpolate_log(frequency, rejection, at, "psrr")
+        if code == "code0":
+            figures["acl_1k"] = interpolate_log(frequency, signal, 1e3, "closed-loop gain")
+    for name in ("1k", "1m"):
+        figures[f"psrr_{name}_db"] = min(figures[f"psrr_{name}_p31_db"], figures[f"psrr_{name}_m31_db"])
+    return figures
 
 
 def offsets(folders):
@@ -124,16 +131,18 @@ def plot_step(folders, out):
 
 
 def plot_psrr(folders, out):
-    curves = [(corner(folder), *psrr(folder)) for folder in folders]
-    counts = {name: sum(1 for other, *_ in curves if other == name) for name, *_ in curves}
+    curves = [((corner(folder), code), *psrr(folder, code)) for folder in folders for code in CODE_NAMES]
+    counts = {group: sum(1 for other, *_ in curves if other == group) for group, *_ in curves}
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
-    labelled = set()
-    for name, frequency, _, rejection in curves:
-        # mismatch samples of one corner share a colour and one legend entry
-        label = None if name in labelled else (f"{name}, {counts[name]} samples" if counts[name] > 1 else name)
-        labelled.add(name)
-        style = {"color": "tab:blue", "linewidth": 0.6, "alpha": 0.6} if counts[name] > 1 else {}
-        axis.semilogx(frequency, rejection, label=label, **style)
+    colours = {}
+    for group, frequency, _, rejection in curves:
+        # mismatch samples of one corner and code share a colour and one legend entry
+        label = None
+        if group not in colours:
+            colours[group] = f"C{len(colours) % 10}"
+            label = f"{group[0]}, {CODE_NAMES[group[1]]}" + (f", {counts[group]} samples" if counts[group] > 1 else "")
+        style = {"linewidth": 0.6, "alpha": 0.6} if counts[group] > 1 else {}
+        axis.semilogx(frequency, rejection, color=colours[group], label=label, **style)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("psrr (dB)")
     axis.grid(alpha=0.3)

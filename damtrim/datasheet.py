@@ -7,8 +7,9 @@ A figure is {{SOURCE BENCH NAME WHICH}} and a table of every run of a bench is
 signoff/damtrim.toml) or ds (build/signoff/datasheet.sim.BENCH, the datasheet's own benches), or
 file, with a path relative to the root in place of BENCH, or report, with a configuration's name in
 place of BENCH (the figures of its report.json, such as ota.area_um2). WHICH is a run's folder (a corner, or
-CORNER_sample_N), or min, max, median, sigma or maxabs over every run of the bench. An optional
-last word sets the format (.1f, .3g); three significant digits are the default.
+CORNER_sample_N), or min, max, median, sigma or maxabs over every run of the bench, or the same over
+the runs of one corner (min:slow_cold). An optional last word sets the format (.1f, .3g); three
+significant digits are the default.
 """
 import json
 import re
@@ -73,15 +74,25 @@ def order(path):
     return (path.name[:match.start()], int(match.group(1))) if match else (path.name, 0)
 
 
+def corner_of(run):
+    match = SAMPLE.search(run)
+    return run[:match.start()] if match else run
+
+
 def figure(root, source, bench, name, which):
     every = runs(root, source, bench)
-    if which in STATISTICS:
+    statistic, _, corner = which.partition(":")
+    if statistic in STATISTICS:
+        if corner:
+            every = {run: figures for run, figures in every.items() if corner_of(run) == corner}
+            if not every:
+                raise MeasureError(f"{source} {bench}: no run at {corner}")
         values = [figures[name] for figures in every.values() if name in figures]
         if len(values) != len(every):
             raise MeasureError(f"{source} {bench}: {name} is missing from {len(every) - len(values)} runs")
-        if which == "sigma" and len(values) < 2:
+        if statistic == "sigma" and len(values) < 2:
             raise MeasureError(f"{source} {bench}: a sigma needs two runs")
-        return float(STATISTICS[which](values))
+        return float(STATISTICS[statistic](values))
     if which not in every:
         raise MeasureError(f"{source} {bench}: no run {which}")
     if name not in every[which]:

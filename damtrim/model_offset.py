@@ -1,6 +1,6 @@
 """Writes model/offset.vams, the model's default offset, from a trim run's samples.
 
-usage: python3 -m damtrim.model_offset TRIM_RUN_FOLDER > model/offset.vams
+usage: python3 -m damtrim.model_offset TRIM_RUN_FOLDER CORNER > model/offset.vams
 """
 import math
 import re
@@ -17,20 +17,22 @@ SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
 DEFINE = re.compile(r"^`define VOS_SIGMA (\S+)$", re.M)
 
 
-def untrimmed_offsets(folder):
-    """offset_untrimmed_mv of each sample folder (CORNER_sample_N) under a trim run, in mV."""
-    samples = sorted((path for path in Path(folder).iterdir() if SAMPLE.match(path.name)),
-                     key=lambda path: int(SAMPLE.match(path.name).group(2))) if Path(folder).is_dir() else []
+def untrimmed_offsets(folder, corner):
+    """offset_untrimmed_mv of each sample folder CORNER_sample_N under a trim run, in mV.
+
+    A trim run also holds the same samples under other names (tt_temp_27_sample_N for the rows
+    held at 27 C), so only the folders of the corner asked for are read.
+    """
+    runs = [path for path in Path(folder).iterdir() if SAMPLE.match(path.name)] if Path(folder).is_dir() else []
+    samples = sorted((path for path in runs if SAMPLE.match(path.name).group(1) == corner),
+                     key=lambda path: int(SAMPLE.match(path.name).group(2)))
     if len(samples) < 2:
-        raise MeasureError(f"{folder}: fewer than two samples")
-    corners = {SAMPLE.match(path.name).group(1) for path in samples}
-    if len(corners) != 1:
-        raise MeasureError(f"{folder}: samples of more than one corner ({', '.join(sorted(corners))})")
-    return corners.pop(), [read_scalars(path / "command.log", ["offset_untrimmed_mv"])["offset_untrimmed_mv"] for path in samples]
+        raise MeasureError(f"{folder}: fewer than two samples at {corner}")
+    return [read_scalars(path / "command.log", ["offset_untrimmed_mv"])["offset_untrimmed_mv"] for path in samples]
 
 
-def text(folder):
-    corner, offsets = untrimmed_offsets(folder)
+def text(folder, corner):
+    offsets = untrimmed_offsets(folder, corner)
     sigma = float(np.std(offsets, ddof=1))
     # the driver's input offset is the amplifier's times (1 + gain) / gain, its noise gain over its signal gain
     amplifier = sigma * GAIN / (1 + GAIN) * 1e-3
@@ -53,7 +55,7 @@ def read(path):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        sys.exit("usage: python3 -m damtrim.model_offset TRIM_RUN_FOLDER > model/offset.vams")
+        sys.exit("usage: python3 -m damtrim.model_offset TRIM_RUN_FOLDER CORNER > model/offset.vams")
     try:
         sys.stdout.write(text(sys.argv[1]))
     except MeasureError as error:

@@ -1,7 +1,7 @@
-"""Offset of the trimmed driver over temperature, and the untrimmed offset's budget by device pair.
+"""The untrimmed offset's budget by device pair.
 
-usage: python3 -m damtrim.offset_bench temperature|budget   (command benches, one mismatch sample a run)
-       python3 -m damtrim.offset_bench shares RUN_FOLDER     (the budget over every sample of a budget run)
+usage: python3 -m damtrim.offset_bench budget              (command bench, one mismatch sample a run)
+       python3 -m damtrim.offset_bench shares RUN_FOLDER   (the budget over every sample of a budget run)
 """
 import re
 import sys
@@ -9,14 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from damtrim.bench import ROOT, Bench, command_bench, macro
+from damtrim.bench import ROOT, command_bench, macro
 from damtrim.measure import MeasureError, finite
 from damtrim.ngspice import SimulationError
 from damtrim.oppoint import CELLS
 from damtrim.post import print_figures, read_scalars
-from damtrim.trim import TrimError, search
-
-TEMPERATURES = {"m20": -20, "100": 100}
 
 # left device first; the trim dac carries no current at code 0, so its units stay out
 PAIRS = {
@@ -28,51 +25,6 @@ FBNET = "xdut.xdrv"
 BUDGET_FILE = "budget.txt"
 REGRESSOR = re.compile(r"^(?:dvth|dr)_(\w+?)_(?:mv|pct)$")
 DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\b", re.I)
-
-
-class AtTemperature:
-    """A session that sets the temperature again after every reset.
-
-    reset brings back the header's .temp, so `option temp` must follow it before each op.
-    """
-
-    def __init__(self, session, temperature):
-        self.session = session
-        self.temperature = temperature
-
-    def command(self, text):
-        self.session.command(text)
-        if text == "reset":
-            self.session.command(f"option temp={self.temperature}")
-
-    def value(self, name):
-        return self.session.value(name)
-
-
-def supply_ua(session):
-    return -session.value("vdd#branch") * 1e6
-
-
-def over_temperature(bench):
-    """Trim at 27 C as the trim bench does, then read the kept code's offset at each temperature."""
-    gain = bench.gain()
-    trim = search(bench.output)
-    figures = trim.referred(gain)
-    figures["offset_27_mv"] = trim.residual / gain * 1e3
-    bench.output(trim.sign, trim.magnitude)
-    figures["idd_27_ua"] = supply_ua(bench.session)
-
-    for label, temperature in TEMPERATURES.items():
-        hot = Bench(AtTemperature(bench.session, temperature))
-        gain_hot = hot.gain()
-        if gain_hot <= 0:
-            raise SimulationError(f"closed-loop gain {gain_hot:.4g} at {temperature} C")
-        offset = hot.output(trim.sign, trim.magnitude) / gain_hot * 1e3
-        figures[f"idd_{label}_ua"] = supply_ua(bench.session)
-        if figures[f"idd_{label}_ua"] == figures["idd_27_ua"]:
-            raise SimulationError(f"the supply current at {temperature} C equals that at 27 C: the temperature was not set")
-        figures.update({f"gain_{label}": gain_hot, f"offset_{label}_mv": offset, f"offset_{label}_abs_mv": abs(offset)})
-    return figures
 
 
 def devices(text, cell):
@@ -227,20 +179,17 @@ def budget_report(samples):
     return lines
 
 
-def run(kind):
-    paths = command_bench(f"damtrim.offset_bench {kind}")
+def budget():
+    paths = command_bench("damtrim.offset_bench budget")
     if paths is None:
         return 2
     header, netlist = paths
     try:
-        if kind == "temperature":
-            figures = over_temperature(macro(header, netlist))
-        else:
-            pairs = pair_fingers(netlist)
-            figures = untrimmed_budget(macro(header, netlist), pairs)
-            finite(list(figures.values()), "budget")
-            Path(BUDGET_FILE).write_text("".join(f"{name} = {value:.9g}\n" for name, value in figures.items()))
-    except (SimulationError, TrimError, MeasureError) as error:
+        pairs = pair_fingers(netlist)
+        figures = untrimmed_budget(macro(header, netlist), pairs)
+        finite(list(figures.values()), "budget")
+        Path(BUDGET_FILE).write_text("".join(f"{name} = {value:.9g}\n" for name, value in figures.items()))
+    except (SimulationError, MeasureError) as error:
         print(f"damtrim.offset_bench: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
@@ -248,8 +197,8 @@ def run(kind):
 
 
 def main(arguments):
-    if arguments in (["temperature"], ["budget"]):
-        return run(arguments[0])
+    if arguments == ["budget"]:
+        return budget()
     if len(arguments) == 2 and arguments[0] == "shares":
         try:
             print("\n".join(budget_report(read_samples(arguments[1]))))
@@ -257,7 +206,7 @@ def main(arguments):
             print(f"damtrim.offset_bench: {error}", file=sys.stderr)
             return 1
         return 0
-    print("usage: python3 -m damtrim.offset_bench temperature|budget|shares RUN_FOLDER", file=sys.stderr)
+    print("usage: python3 -m damtrim.offset_bench budget|shares RUN_FOLDER", file=sys.stderr)
     return 2
 
 

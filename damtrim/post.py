@@ -13,6 +13,9 @@ from damtrim import measure
 from damtrim.measure import MeasureError
 
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+# start-up bands about the operating point, in volts
+BAND = 0.010
+COMMON_BAND = 0.015
 
 
 def read_scalars(path, names):
@@ -87,32 +90,98 @@ def step(folder, gain_figures=True):
     return figures
 
 
+PSRR_RECORDS = {"p31": "sign0", "m31": "sign1", "code0": "code0"}
+# the psrr deck's step of vdd for the dac current's slope, in volts
+DAC_SUPPLY_STEP = 0.01
+
+
 def psrr(folder):
     figures = {}
     for frequency in ("1k", "1m"):
         rejections = {}
-        for code, sign in (("p31", 0), ("m31", 1)):
-            values = read_scalars(folder / f"psrr_sign{sign}.txt", [f"acl_{frequency}", f"avdd_{frequency}"])
+        for code, record in PSRR_RECORDS.items():
+            values = read_scalars(folder / f"psrr_{record}.txt", [f"acl_{frequency}", f"avdd_{frequency}"])
             rejections[code] = measure.rejection_db(values[f"acl_{frequency}"], values[f"avdd_{frequency}"])
             figures[f"psrr_{frequency}_{code}_db"] = rejections[code]
-        figures[f"psrr_{frequency}_db"] = measure.worst(rejections, key=lambda value: value)[1]
+        # the dac's error is linear in the code, so +31 and -31 bound every code and code 0 is only printed
+        full_scale = {code: rejections[code] for code in ("p31", "m31")}
+        figures[f"psrr_{frequency}_db"] = measure.worst(full_scale, key=lambda value: value)[1]
+    figures.update(dac_supply(folder))
     return figures
 
 
-def power_up(path, supply):
-    """Time from the supply reaching 90 % to both outputs staying within 10 mV of their final values."""
+def dac_supply(folder):
+    """The trim dac's full-scale current against vdd at codes +31 and -31, in nA/V.
+
+    The raw figure is the switch current's move over 10 mV of vdd. The net figure is the current
+    that would make the output ripple that the code adds to code 0's at 1 kHz: that ripple over the
+    output's full-scale move at dc, times the full-scale current. It is the part of the raw move
+    that stage 1's own transconductance does not follow, and the only part that reaches the output.
+    """
+    names = ["avdd_re_1k", "avdd_im_1k", "vout_dc"]
+    zero = read_scalars(folder / f"psrr_{PSRR_RECORDS['code0']}.txt", names)
+    figures, raw, net = {}, {}, {}
+    for code in ("p31", "m31"):
+        values = read_scalars(folder / f"psrr_{PSRR_RECORDS[code]}.txt", names + ["idac", "idac_up"])
+        moved = values["vout_dc"] - zero["vout_dc"]
+        if moved == 0 or values["idac"] <= 0:
+            raise MeasureError(f"{folder}: the dac at {code} carries {values['idac']:.3g} A and moves the output by {moved:.3g} V")
+        ripple = complex(values["avdd_re_1k"] - zero["avdd_re_1k"], values["avdd_im_1k"] - zero["avdd_im_1k"])
+        raw[code] = (values["idac_up"] - values["idac"]) / DAC_SUPPLY_STEP * 1e9
+        net[code] = values["idac"] * abs(ripple) / abs(moved) * 1e9
+        figures.update({f"dac_fs_{code}_na": values["idac"] * 1e9, f"dac_supply_{code}_na_v": raw[code],
+                        f"dac_net_{code}_na_v": net[code]})
+    figures["dac_supply_na_v"] = measure.worst(raw, key=lambda value: -abs(value))[1]
+    figures["dac_net_na_v"] = measure.worst(net, key=lambda value: -value)[1]
+    return figures
+
+
+def held_from(t, error, band):
+    """Time after which |error| stays within band; the record's last point must be inside."""
+    outside = np.where(np.abs(error) > band)[0]
+    return float(t[outside[-1] + 1]) if len(outside) else float(t[0])
+
+
+def power_up(path, point):
+    """Time from the supply reaching 90 % to the outputs holding the operating point, and the errors at the end.
+
+    From that time on each output stays within 10 mV of its own final value, the output common mode
+    within 15 mV of vocm and the differential output within 10 mV of its value at the operating point.
+    """
     t, outp, outn, vdd = measure.read_table(path, ["time", "outp", "outn", "vdd"])
-    reached = np.where(vdd >= 0.9 * supply)[0]
-    if len(reached) == 0:
-        raise MeasureError(f"{path}: the supply never reaches 90 %")
-    settled = max(measure.settled_time(t, v, 0.010) for v in (outp, outn))
-    return max(settled - t[reached[0]], 0.0)
+    supply = point["vdd"]
+    if vdd[0] > 0.1 * supply:
+        raise MeasureError(f"{path}: the supply does not ramp from 0")
+    if abs(vdd[-1] - supply) > 1e-3:
+        raise MeasureError(f"{path}: the supply ends at {vdd[-1]:.4f} V, not at the operating point's {supply:.4f} V")
+    reached = np.argmax(vdd >= 0.9 * supply)
+
+    common = (outp + outn) / 2 - point["vocm"]
+    differential = (outp - outn) - (point["outp"] - point["outn"])
+    if abs(common[-1]) > COMMON_BAND or abs(differential[-1]) > BAND:
+        raise MeasureError(f"{path}: the outputs end {common[-1] * 1e3:+.1f} mV from vocm in common mode and "
+                           f"{differential[-1] * 1e3:+.1f} mV from the operating point differentially, "
+                           "so start-up never reaches the operating point")
+
+    settled = max(measure.settled_time(t, outp, BAND), measure.settled_time(t, outn, BAND),
+                  held_from(t, common, COMMON_BAND), held_from(t, differential, BAND))
+    return max(settled - t[reached], 0.0), float(common[-1]), float(differential[-1])
 
 
 def startup(folder):
-    supply = read_scalars(folder / "startup_vdd.txt", ["vdd"])["vdd"]
-    slow, fast = (power_up(folder / f"startup_{ramp}.txt", supply) for ramp in ("slow", "fast"))
-    return {"t_up_us": max(slow, fast) * 1e6, "t_up_slow_ramp_us": slow * 1e6, "t_up_fast_ramp_us": fast * 1e6}
+    """Later of the two ramps' start-up times, with the errors from the operating point at the end.
+
+    The operating point comes from the deck's op at the final supply and reference. A ramp whose
+    outputs end outside the common-mode or differential band of it never reaches the operating
+    point, and that stops the post step with a message (exit 1), so the row fails with no figure.
+    """
+    point = read_scalars(folder / "startup_op.txt", ["outp", "outn", "vocm", "vdd"])
+    ramps = {ramp: power_up(folder / f"startup_{ramp}.txt", point) for ramp in ("slow", "fast")}
+    common = measure.worst({ramp: ramps[ramp][1] for ramp in ramps}, key=lambda error: -abs(error))[1]
+    differential = measure.worst({ramp: ramps[ramp][2] for ramp in ramps}, key=lambda error: -abs(error))[1]
+    return {"t_up_us": max(ramps["slow"][0], ramps["fast"][0]) * 1e6, "t_up_slow_ramp_us": ramps["slow"][0] * 1e6,
+            "t_up_fast_ramp_us": ramps["fast"][0] * 1e6, "ocm_final_mv": common * 1e3,
+            "out_diff_final_mv": differential * 1e3}
 
 
 def thd(folder):

@@ -67,10 +67,10 @@ def test_bandwidth_of_a_single_pole():
         characterise.bandwidth_3db(frequency, np.full_like(frequency, 2.0))
 
 
-def write_noise(folder, pole=4e6, input_density=40e-9, resistance=20e3, excess=1.0):
-    frequency = np.logspace(0, 8, 161)
+def write_noise(folder, pole=4e6, input_density=40e-9, resistance=20e3, excess=1.0, frequency=None, gain=None):
+    frequency = np.logspace(0, 8, 161) if frequency is None else frequency
     inoise = np.full_like(frequency, input_density)
-    onoise = inoise * np.abs(2 / (1 + 1j * frequency / pole))
+    onoise = inoise * (np.abs(2 / (1 + 1j * frequency / pole)) if gain is None else gain(frequency))
     write_table(folder / "noise.txt", {"frequency": frequency, "onoise": onoise, "inoise": inoise, "fbnet": onoise / 2})
     lone = math.sqrt(excess * KT_27 * resistance)
     write_table(folder / "noise_rppd.txt", {"frequency": 1e5, "onoise": lone, "inoise": lone / resistance})
@@ -82,12 +82,26 @@ def test_noise_of_a_known_driver(tmp_path):
     assert figures["in_noise_1k_nv"] == pytest.approx(40.0, rel=1e-6)
     assert figures["in_noise_100k_nv"] == pytest.approx(40.0, rel=1e-6)
     assert figures["bw_3db_mhz"] == pytest.approx(4.0, rel=0.005)
-    # a single pole integrated to pi/2 of its corner: (2 en)^2 fc atan(pi/2)
-    expected = 80e-9 * math.sqrt(4e6 * math.atan(math.pi / 2))
+    # a single pole from 1 Hz to 100 MHz: (2 en)^2 fc (atan(100 MHz / fc) - atan(1 Hz / fc))
+    expected = 80e-9 * math.sqrt(4e6 * (math.atan(1e8 / 4e6) - math.atan(1 / 4e6)))
     assert figures["out_noise_uv"] == pytest.approx(expected * 1e6, rel=0.01)
     assert figures["fbnet_share_100k_pct"] == pytest.approx(25.0, rel=1e-6)
     assert figures["rppd_lone_kohm"] == pytest.approx(20.0, rel=1e-9)
     assert figures["rppd_noise_over_4ktr"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_output_noise_takes_the_whole_band_past_the_corner(tmp_path):
+    # flat to 10 MHz, on a grid point, then falling 20 dB a decade: 10 MHz - 1 Hz + 10 MHz (1 - 10 MHz / 100 MHz)
+    write_noise(tmp_path, gain=lambda frequency: 2 * np.minimum(1, 1e7 / frequency))
+    expected = 80e-9 * math.sqrt(1e7 - 1 + 1e7 * (1 - 1e7 / 1e8))
+    assert characterise.noise(tmp_path, 27.0)["out_noise_uv"] == pytest.approx(expected * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency", [np.logspace(1, 8, 141), np.logspace(0, 7, 141), np.logspace(0, 9, 181)])
+def test_noise_refuses_a_sweep_that_is_not_the_band(tmp_path, frequency):
+    write_noise(tmp_path, frequency=frequency)
+    with pytest.raises(MeasureError):
+        characterise.noise(tmp_path, 27.0)
 
 
 def test_noise_of_the_lone_resistor_uses_the_run_temperature(tmp_path):

@@ -24,11 +24,15 @@ def one_pole(folder, dc_gain=1000.0, pole=1e3):
     write_table(folder / "ol.txt", {"frequency": frequency, "a_re": gain.real, "a_im": gain.imag})
 
 
-def psrr_table(folder, supply_at_1k=2e-3):
-    # supply gain rising 20 dB a decade: psrr 60 dB at 1 kHz and 0 dB at 1 MHz for the default
+SUPPLY_AT_1K = {"code0": 2e-6, "sign0": 2e-3, "sign1": 4e-3}
+
+
+def psrr_table(folder, supply_at_1k=SUPPLY_AT_1K):
+    # supply gains rising 20 dB a decade: psrr 120, 60 and 53.98 dB at 1 kHz for the default, 60 dB less at 1 MHz
     frequency = np.logspace(2, 8, 121)
-    write_table(folder / "psrr_sweep.txt",
-                {"frequency": frequency, "acl": 2 * np.ones_like(frequency), "avdd": supply_at_1k * frequency / 1e3})
+    for record, supply in supply_at_1k.items():
+        write_table(folder / f"psrr_sweep_{record}.txt",
+                    {"frequency": frequency, "acl": 2 * np.ones_like(frequency), "avdd": supply * frequency / 1e3})
 
 
 def step_record(folder, t0=2e-6, step=0.4):
@@ -76,43 +80,52 @@ def test_step_refuses_a_step_outside_the_record(tmp_path):
         curves.step(tmp_path)
 
 
-def test_psrr_of_a_known_supply_gain(tmp_path):
+def test_psrr_of_known_supply_gains_at_each_code(tmp_path):
     psrr_table(tmp_path)
     figures = curves.psrr_figures(tmp_path)
-    assert figures["psrr_1k_db"] == pytest.approx(60.0, abs=0.01)
-    assert figures["psrr_1m_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["psrr_1k_code0_db"] == pytest.approx(120.0, abs=0.01)
+    assert figures["psrr_1k_p31_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["psrr_1k_m31_db"] == pytest.approx(60.0 - 6.02, abs=0.01)
+    assert figures["psrr_1m_code0_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["psrr_1m_p31_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["acl_1k"] == pytest.approx(2.0)
 
 
-def test_psrr_follows_the_supply_gain(tmp_path):
-    psrr_table(tmp_path, supply_at_1k=4e-3)
-    assert curves.psrr_figures(tmp_path)["psrr_1k_db"] == pytest.approx(60.0 - 6.02, abs=0.01)
+@pytest.mark.parametrize("plus, minus", [(2e-3, 4e-3), (4e-3, 2e-3)])
+def test_psrr_takes_the_worse_full_scale_code_in_either_order(tmp_path, plus, minus):
+    psrr_table(tmp_path, {"code0": 2e-6, "sign0": plus, "sign1": minus})
+    figures = curves.psrr_figures(tmp_path)
+    assert figures["psrr_1k_db"] == pytest.approx(60.0 - 6.02, abs=0.01)
+    assert figures["psrr_1m_db"] == pytest.approx(-6.02, abs=0.01)
 
 
 def test_psrr_refuses_a_zero_supply_gain(tmp_path):
+    psrr_table(tmp_path)
     frequency = np.logspace(2, 8, 7)
-    write_table(tmp_path / "psrr_sweep.txt", {"frequency": frequency, "acl": 2 + 0 * frequency, "avdd": 0 * frequency})
+    write_table(tmp_path / "psrr_sweep_sign1.txt", {"frequency": frequency, "acl": 2 + 0 * frequency, "avdd": 0 * frequency})
     with pytest.raises(MeasureError, match="zero"):
         curves.psrr_figures(tmp_path)
 
 
 def test_psrr_refuses_a_sweep_short_of_1_mhz(tmp_path):
+    psrr_table(tmp_path)
     frequency = np.logspace(2, 5, 61)
-    write_table(tmp_path / "psrr_sweep.txt", {"frequency": frequency, "acl": 2 + 0 * frequency, "avdd": 1e-3 + 0 * frequency})
+    write_table(tmp_path / "psrr_sweep_code0.txt", {"frequency": frequency, "acl": 2 + 0 * frequency, "avdd": 1e-3 + 0 * frequency})
     with pytest.raises(MeasureError, match="outside"):
         curves.psrr_figures(tmp_path)
 
 
 @pytest.mark.parametrize("text", ["frequency acl avdd\n1e3 2 nan\n1e4 2 1e-3\n", "frequency acl avdd\n1e3 2 x\n", ""])
 def test_psrr_refuses_a_garbled_table(tmp_path, text):
-    (tmp_path / "psrr_sweep.txt").write_text(text)
+    (tmp_path / "psrr_sweep_sign0.txt").write_text(text)
     with pytest.raises(MeasureError):
-        curves.psrr(tmp_path)
+        curves.psrr(tmp_path, "p31")
 
 
-def test_psrr_refuses_a_missing_table(tmp_path):
+def test_psrr_refuses_a_missing_code(tmp_path):
+    psrr_table(tmp_path, {"sign0": 2e-3, "sign1": 4e-3})
     with pytest.raises(MeasureError):
-        curves.psrr(tmp_path)
+        curves.psrr_figures(tmp_path)
 
 
 def test_offsets_of_the_trim_logs():
@@ -137,7 +150,7 @@ def test_post_prints_the_psrr_figures(tmp_path, monkeypatch, capsys):
     psrr_table(tmp_path)
     monkeypatch.setitem(os.environ, "SIGNOFF_DIR", str(tmp_path))
     assert curves.main(["curves", "post", "psrr_sweep"]) == 0
-    assert "psrr_1k_db = 60" in capsys.readouterr().out
+    assert "psrr_1k_code0_db = 120" in capsys.readouterr().out
 
 
 def test_post_fails_on_a_missing_table(tmp_path, monkeypatch):

@@ -45,3 +45,18 @@ def test_a_report_figure():
     assert fill("{{report damtrim_ota ota.area_um2 value .0f}} um2") == "14413 um2"
     with pytest.raises(MeasureError):
         fill("{{report damtrim ota.area_um2 value}}")
+
+
+def test_statistics_over_the_runs_of_one_corner():
+    # the least of each corner comes from sample 1 for one code and sample 2 for the other
+    assert fill("{{ci psrr psrr_1k_m31_db min:tt}} {{ci psrr psrr_1k_p31_db min:tt}}") == "68.9 66.9"
+    assert fill("{{ci psrr psrr_1k_m31_db min:slow_cold}} {{ci psrr psrr_1k_p31_db min:slow_cold}}") == "58.4 61"
+    assert fill("{{ci psrr psrr_1k_code0_db min:fast_hot .1f}}") == "140.2"
+    assert fill("{{ci psrr psrr_1k_code0_db max:tt .1f}} {{ci psrr psrr_1k_code0_db min .1f}}") == "131.7 101.5"
+
+
+@pytest.mark.parametrize("text", ["{{ci psrr psrr_1k_db min:ss}}", "{{ci psrr psrr_1m_db min:tt}}", "{{ci psrr psrr_1k_db lowest:tt}}",
+                                  "{{ci psrr psrr_1k_db sigma:fast_hot}}"])
+def test_a_corner_without_runs_or_figures_fails(text):
+    with pytest.raises(MeasureError):
+        fill(text)

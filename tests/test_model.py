@@ -89,7 +89,7 @@ def test_fit_slew_without_slewing(monkeypatch):
 
 
 def test_offset_file_from_samples(tmp_path):
-    text = model_offset.text(f"{CASES}/tt")
+    text = model_offset.text(f"{CASES}/tt", "tt")
     sigma = np.std([1.0, -1.0, 3.0, -3.0], ddof=1)
     path = tmp_path / "offset.vams"
     path.write_text(text)
@@ -100,7 +100,17 @@ def test_offset_file_from_samples(tmp_path):
 @pytest.mark.parametrize("case", ["mixed", "garbled", "missing"])
 def test_offset_file_refuses_bad_runs(case):
     with pytest.raises(MeasureError):
-        model_offset.text(f"{CASES}/{case}")
+        model_offset.text(f"{CASES}/{case}", "tt")
+
+
+def test_offset_file_reads_only_its_corner(tmp_path):
+    text = model_offset.text(f"{CASES}/with_temperature", "tt")
+    assert "2 samples at tt" in text
+    path = tmp_path / "offset.vams"
+    path.write_text(text)
+    assert model_offset.read(path) == pytest.approx(np.std([2.0, -2.0], ddof=1) * 2 / 3 * 1e-3, rel=1e-4)
+    with pytest.raises(MeasureError):
+        model_offset.text(f"{CASES}/with_temperature", "fast_hot")
 
 
 def test_offset_file_must_hold_its_define(tmp_path):

@@ -4,71 +4,7 @@ import numpy as np
 import pytest
 
 from damtrim import offset_bench
-from damtrim.bench import Bench
 from damtrim.measure import MeasureError
-from damtrim.ngspice import SimulationError
-from damtrim.trim import BITS, SIGN_DOWN
-from test_benches import FakeSession
-
-LSB = 0.3e-3
-
-
-class HeatedDriver(FakeSession):
-    """A gain-2 driver whose input offset and supply current follow the temperature.
-
-    reset goes back to 27 C as the header's .temp does; `option temp` moves it until the next reset.
-    """
-
-    def __init__(self, offsets, obeys=True):
-        super().__init__({})
-        self.offsets = offsets
-        self.obeys = obeys
-        self.parameters = {}
-        self.temperature = 27
-
-    def command(self, text):
-        super().command(text)
-        if text.startswith("alterparam "):
-            name, value = text.split(" ", 1)[1].split("=")
-            self.parameters[name] = float(value)
-        elif text == "reset":
-            self.temperature = 27
-        elif text.startswith("option temp=") and self.obeys:
-            self.temperature = float(text.split("=")[1])
-        elif text == "op":
-            self.solve()
-
-    def solve(self):
-        magnitude = sum(int(self.parameters[f"b{bit}"]) << bit for bit in range(BITS))
-        down = 1 if int(self.parameters[f"b{BITS}"]) == SIGN_DOWN else -1
-        gain = 2.0 + 1e-4 * (self.temperature - 27)
-        vd = self.parameters["vd"]
-        out = gain * (vd + self.offsets[self.temperature] - down * magnitude * LSB)
-        self.values.update(outp=0.45 + out / 2, outn=0.45 - out / 2, inp=0.4 + vd / 2, inn=0.4 - vd / 2)
-        self.values["vdd#branch"] = -(100e-6 + 1e-7 * (self.temperature - 27))
-
-
-@pytest.mark.parametrize("cold, hot", [(0.2e-3, -0.5e-3), (-0.5e-3, 0.2e-3)])
-def test_offset_over_temperature(cold, hot):
-    # 3.1 lsb at 27 C trims to code -3, and the code is kept at the other temperatures
-    offset = 3.1 * LSB
-    driver = HeatedDriver({27: offset, -20: offset + cold, 100: offset + hot})
-    figures = offset_bench.over_temperature(Bench(driver))
-    assert figures["code"] == -3
-    assert figures["offset_27_mv"] == pytest.approx(0.1 * LSB * 1e3, rel=1e-6)
-    assert figures["offset_m20_mv"] == pytest.approx((0.1 * LSB + cold) * 1e3, rel=1e-6)
-    assert figures["offset_100_mv"] == pytest.approx((0.1 * LSB + hot) * 1e3, rel=1e-6)
-    assert figures["offset_m20_abs_mv"] == pytest.approx(abs(0.1 * LSB + cold) * 1e3, rel=1e-6)
-    assert figures["gain_100"] == pytest.approx(2.0073, rel=1e-9)
-    assert figures["idd_m20_ua"] == pytest.approx(95.3, rel=1e-9)
-    assert figures["idd_100_ua"] == pytest.approx(107.3, rel=1e-9)
-    assert "option temp=-20" in driver.commands and "option temp=100" in driver.commands
-
-
-def test_ignored_temperature_fails():
-    driver = HeatedDriver({27: 1e-3, -20: 1e-3, 100: 1e-3}, obeys=False)
-    with pytest.raises(SimulationError, match="temperature was not set"):
-        offset_bench.over_temperature(Bench(driver))
 
 
 def orthogonal(samples, count, seed=3):
@@ -177,7 +113,7 @@ def test_extracted_fingers_by_nets():
 def test_usage(monkeypatch):
     assert offset_bench.main([]) == 2
     assert offset_bench.main(["shares"]) == 2
+    assert offset_bench.main(["temperature"]) == 2
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert offset_bench.main(["temperature"]) == 2
     assert offset_bench.main(["budget"]) == 2

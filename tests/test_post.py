@@ -23,12 +23,60 @@ def test_op_refuses_bad_records(case):
         post.op(CASES / case)
 
 
-def test_psrr_takes_the_worse_code_at_each_frequency():
+def test_psrr_of_known_gains_at_each_code():
     figures = post.psrr(CASES / "psrr")
-    # sign 0: 60 dB at 1 kHz, 40 dB at 1 MHz; sign 1: 80 dB and 30.0 dB
-    assert figures["psrr_1k_db"] == pytest.approx(60.0)
-    assert figures["psrr_1m_db"] == pytest.approx(20 * np.log10(1.9 / 0.06))
+    assert figures["psrr_1k_p31_db"] == pytest.approx(60.0)
+    assert figures["psrr_1m_p31_db"] == pytest.approx(40.0)
     assert figures["psrr_1k_m31_db"] == pytest.approx(80.0)
+    assert figures["psrr_1m_m31_db"] == pytest.approx(20 * np.log10(1.9 / 0.06))
+    assert figures["psrr_1k_code0_db"] == pytest.approx(140.0)
+    assert figures["psrr_1m_code0_db"] == pytest.approx(80.0)
+
+
+@pytest.mark.parametrize("case, worst_1k, worst_1m", [
+    # +31 worse at 1 kHz and -31 at 1 MHz, then the signs swapped
+    ("psrr", 60.0, 20 * np.log10(1.9 / 0.06)),
+    ("psrr_swapped", 60.0, 20 * np.log10(1.9 / 0.06)),
+])
+def test_psrr_takes_the_worse_full_scale_code_in_either_order(case, worst_1k, worst_1m):
+    figures = post.psrr(CASES / case)
+    assert figures["psrr_1k_db"] == pytest.approx(worst_1k)
+    assert figures["psrr_1m_db"] == pytest.approx(worst_1m)
+
+
+def test_psrr_swapped_codes_move_with_their_records():
+    figures = post.psrr(CASES / "psrr_swapped")
+    assert figures["psrr_1k_p31_db"] == pytest.approx(80.0)
+    assert figures["psrr_1k_m31_db"] == pytest.approx(60.0)
+    assert figures["psrr_1k_code0_db"] == pytest.approx(120.0)
+    assert figures["psrr_1m_code0_db"] == pytest.approx(20 * np.log10(1.9 / 6e-4))
+
+
+@pytest.mark.parametrize("case, code, raw, net", [
+    # +31 moves more with vdd in the first case, -31 in the swapped one
+    ("psrr", "p31", 250.0, 1.5e-6 * abs(complex(0.0012 - 2e-7, 0.0016)) / 0.030 * 1e9),
+    ("psrr_swapped", "m31", 250.0, 1.5e-6 * abs(-0.002 - 2e-6) / 0.030 * 1e9),
+])
+def test_dac_supply_takes_the_worse_full_scale_code_in_either_order(case, code, raw, net):
+    figures = post.psrr(CASES / case)
+    assert figures["dac_supply_na_v"] == pytest.approx(raw, rel=1e-6)
+    assert figures[f"dac_supply_{code}_na_v"] == pytest.approx(raw, rel=1e-6)
+    assert figures["dac_net_na_v"] == pytest.approx(net, rel=1e-6)
+    assert figures[f"dac_net_{code}_na_v"] == pytest.approx(net, rel=1e-6)
+    assert figures["dac_fs_p31_na"] == pytest.approx(1500.0)
+
+
+def test_dac_supply_of_known_records():
+    figures = post.psrr(CASES / "psrr")
+    assert figures["dac_supply_m31_na_v"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["dac_net_m31_na_v"] == pytest.approx(1.5e-6 * (0.0002 + 2e-7) / 0.030 * 1e9, rel=1e-6)
+    assert figures["dac_net_p31_na_v"] == pytest.approx(99.994, rel=1e-4)
+
+
+@pytest.mark.parametrize("case", ["psrr_code0_missing", "psrr_code0_garbled", "psrr_absent", "psrr_dac_still"])
+def test_psrr_refuses_bad_records(case):
+    with pytest.raises(MeasureError):
+        post.psrr(CASES / case)
 
 
 def write_table(path, columns):
@@ -90,21 +138,25 @@ def test_main_needs_its_folder(monkeypatch, capsys):
     assert "ocm_err_mv = 9.5" in capsys.readouterr().out
 
 
-def write_power_up(path, ramp, settle, supply=1.2):
-    """Supply ramps to its final value in `ramp`; each output reaches 0.45 V exponentially, 1 mV at `settle` past 90 %."""
+def write_power_up(path, ramp, settle, supply=1.2, start=0.0):
+    """Supply ramps from `start` to its final value in `ramp`; each output reaches 0.45 V exponentially, 1 mV at `settle` past 90 %."""
     t = np.linspace(0, 20e-6, 20001)
-    vdd = supply * np.clip(t / ramp, 0, 1)
+    vdd = start + (supply - start) * np.clip(t / ramp, 0, 1)
     t90 = 0.9 * ramp
     tau = settle / np.log(450)
     out = 0.45 * (1 - np.exp(-np.clip(t - t90, 0, None) / tau)) * (t >= t90)
     write_table(path, {"time": t, "outp": out, "outn": out, "vdd": vdd})
 
 
+def write_operating_point(folder, vdd=1.2):
+    (folder / "startup_op.txt").write_text(f"outp = 0.45\noutn = 0.45\nvocm = 0.45\nvdd = {vdd}\n")
+
+
 @pytest.mark.parametrize("slow, fast", [(2e-6, 5e-6), (5e-6, 2e-6)])
 def test_startup_takes_the_later_ramp(tmp_path, slow, fast):
     write_power_up(tmp_path / "startup_slow.txt", 10e-6, slow)
     write_power_up(tmp_path / "startup_fast.txt", 0.1e-6, fast)
-    (tmp_path / "startup_vdd.txt").write_text("vdd = 1.2\n")
+    write_operating_point(tmp_path)
     figures = post.startup(tmp_path)
     # 10 mV of 450 mV is reached at tau ln(45), short of the 1 mV time the records were made with
     later = max(slow, fast) * np.log(45) / np.log(450)
@@ -112,18 +164,62 @@ def test_startup_takes_the_later_ramp(tmp_path, slow, fast):
     assert figures["t_up_slow_ramp_us"] == pytest.approx(slow * np.log(45) / np.log(450) * 1e6, rel=0.01)
 
 
+# records on a 40 ns grid about an operating point of 0.455 and 0.445 V: one is held up by the common
+# mode (ending 8 mV below vocm, tau 0.5 us, so 0.5 ln(442 / 7) = 2.073 us), the other by the
+# differential output (ending 6 mV above the operating point's, 100 mV off at 90 %, tau 0.4 us, so
+# 0.4 ln(84 / 4) = 1.218 us)
+@pytest.mark.parametrize("case, slow, fast", [("startup_slow_later", 2.073, 1.218), ("startup_fast_later", 1.218, 2.073)])
+def test_startup_of_known_records_in_either_order(case, slow, fast):
+    figures = post.startup(CASES / case)
+    assert figures["t_up_us"] == pytest.approx(2.073, abs=0.05)
+    assert figures["t_up_slow_ramp_us"] == pytest.approx(slow, abs=0.05)
+    assert figures["t_up_fast_ramp_us"] == pytest.approx(fast, abs=0.05)
+    # the other ramp ends +5 mV in common mode and -3 mV differentially
+    assert figures["ocm_final_mv"] == pytest.approx(-8.0, abs=0.01)
+    assert figures["out_diff_final_mv"] == pytest.approx(6.0, abs=0.01)
+
+
+@pytest.mark.parametrize("case, error", [("startup_wrong_cm", r"\+16\.0 mV from vocm"),
+                                         ("startup_wrong_diff", r"-11\.0 mV from the operating point")])
+def test_startup_refuses_outputs_that_stop_off_the_operating_point(case, error):
+    with pytest.raises(MeasureError, match=error):
+        post.startup(CASES / case)
+
+
+def test_startup_off_the_operating_point_fails_the_post_step(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "startup_wrong_cm"))
+    assert post.main(["post", "startup"]) == 1
+    captured = capsys.readouterr()
+    assert "never reaches the operating point" in captured.err
+    assert captured.out == ""
+
+
+@pytest.mark.parametrize("case", ["startup_no_op", "startup_garbled_op"])
+def test_startup_refuses_a_bad_operating_point(case):
+    with pytest.raises(MeasureError, match="startup_op.txt"):
+        post.startup(CASES / case)
+
+
 def test_startup_refuses_a_missing_ramp(tmp_path):
     write_power_up(tmp_path / "startup_slow.txt", 10e-6, 2e-6)
-    (tmp_path / "startup_vdd.txt").write_text("vdd = 1.2\n")
+    write_operating_point(tmp_path)
     with pytest.raises(MeasureError):
         post.startup(tmp_path)
 
 
-def test_startup_refuses_a_supply_short_of_90_percent(tmp_path):
+def test_startup_refuses_a_supply_that_ends_off_the_operating_point(tmp_path):
     for ramp in ("slow", "fast"):
         write_power_up(tmp_path / f"startup_{ramp}.txt", 10e-6, 2e-6, supply=1.0)
-    (tmp_path / "startup_vdd.txt").write_text("vdd = 1.2\n")
-    with pytest.raises(MeasureError, match="90"):
+    write_operating_point(tmp_path)
+    with pytest.raises(MeasureError, match="ends at 1.0000 V"):
+        post.startup(tmp_path)
+
+
+def test_startup_refuses_a_supply_that_starts_high(tmp_path):
+    write_power_up(tmp_path / "startup_slow.txt", 10e-6, 2e-6)
+    write_power_up(tmp_path / "startup_fast.txt", 0.1e-6, 2e-6, start=1.2)
+    write_operating_point(tmp_path)
+    with pytest.raises(MeasureError, match="ramp from 0"):
         post.startup(tmp_path)
 
 
