@@ -6,7 +6,10 @@ requirements and the plan alone. The first round found findings 1 to 10, with fi
 plan was drafted. A second reading of the plan found case 11. The reading of the first whole driver, with
 its shortest benches run at three crossings, found cases 12 to 14. The mend of case 12 removed the fixed
 PMOS sources M9 and M10, so the changed plan was reviewed again from the requirements and the changed
-plan alone, which found cases 15 to 18. Each row gives the failing case, its severity, the fix and the
+plan alone, which found cases 15 to 18. The plan for power-down, the trim over temperature and the whole
+macro was reviewed before design work on them, which found cases 19 to 23, and a reading of the drawn
+ota, the model and the datasheet found cases 24 to 29. Cases 19 to 21 belong to power-down, which is not
+built yet and stands in signoff/pending. Each row gives the failing case, its severity, the fix and the
 test or run that covers it now.
 
 .. list-table::
@@ -85,8 +88,10 @@ test or run that covers it now.
        common-mode loop.
      - serious
      - op runs at codes 0, +31 and -31 and prints the error of largest magnitude with its sign. M11
-       and M12 carry 8 of the 10 uA at each d node, which gives the loop about 100 uA/V, and M9 centres
-       the error between code 0 and full scale.
+       and M12, five copies of the loop's diode M31, carry all 10 uA of each d node, so the loop
+       supplies the common-mode part of the trim current. The error stays between -4.2 mV (code 0,
+       fast_hot) and +5.5 mV (codes +31 and -31, ff_wcs_1v08_100) at the corners of CI (op, extracted
+       ota).
      - op (ocm_error, the worst of three codes, and the project rows ocm_error_p31 and ocm_error_m31, at every corner); faults: cm_swapped fails ocm_error
    * - 12
      - The stage-1 column of ota had no room at the crossings: M7 and M8 at -28 mV of VDS - VDSAT
@@ -144,3 +149,99 @@ test or run that covers it now.
      - minor
      - The layout script draws the devices of the netlist, M11 to M14 on each side.
      - lvs of signoff/damtrim_ota.toml
+   * - 22
+     - A replica that makes the trim step follow the stage-1 transconductance removes the drift that
+       follows the code, but not the untrimmed offset's own drift (up to 0.27 mV from 27 C to 100 C
+       at code 0) or the residual of the 27 C search (up to half a step), so 0.4 mV over temperature
+       on every one of 30 samples cannot be promised.
+     - moderate
+     - The replica's goal is the step: within 3 % of its 27 C value at -20 C and at 100 C on every
+       sample, held by the project rows trim_step_m20 and trim_step_100. The offset over temperature
+       with the 27 C code is printed by the stretch row offset_temp against an aim of 0.6 mV.
+     - trim (30 samples at the process and supply of every corner, 27 C, with the step and offset at
+       -20 C and 100 C in the same session); tests/test_trim_bench.py
+   * - 23
+     - A small replica cannot feed the DAC: at dv = 15 mV a pair of stage-1 size needs about 9 uA of
+       tail, and its own offset (about 1.1 mV) scales the step by about 7 % sigma, so the lowest step
+       of 30 samples may no longer cover 1.5 times the worst offset.
+     - moderate
+     - The replica copies M1, M2 and MT at full size (10 uA, counted in the supply current), dv is
+       about 29 mV, and the curvature that the larger dv brings when cold is cancelled with 1.5 um of
+       rhigh in series with the rppd. The unit diode is re-set so that the lowest step at fast_hot
+       still covers 1.5 times its sample's offset and the highest at slow_cold stays under 0.5 mV.
+     - trim (project rows trim_range and trim_step, every sample at every corner); op
+       (supply_current)
+   * - 24
+     - The locked supply rejection ran its samples at tt only. At slow_cold the 30 samples read 57.2 to
+       59.3 dB, because the DAC's full-scale current moved about 97 nA per volt of vdd while stage 1's
+       transconductance moved more, so the correction referred to the input followed vdd.
+     - serious
+     - The DAC's unit now comes from the replica, whose tail is uncascoded like MT and whose gates are
+       ground-referenced like the input pair's, so the full-scale current follows stage 1's
+       transconductance. The group and sign switches are four times as wide, so their drop, which
+       follows the gates' vdd, no longer moves the units. The raw full-scale current moves about
+       256 nA/V at slow_cold by design, and the part that stage 1 does not follow, the only part that
+       reaches the output, is about 3.5 nA/V there (psrr, extracted ota, without mismatch). A DAC
+       current held still against vdd read 56.8 dB at slow_cold in a scratch run, because stage 1's
+       transconductance moves by about 15 % a volt there.
+     - psrr (psrr_1k at every corner, 30 samples; project row dac_supply_net, at most 30 nA/V)
+   * - 25
+     - The psrr bench held the code pins on DC sources, which do not follow a ripple on vdd, while
+       the DAC's sign inverter on vdd does, and in use the pins come from logic on the same supply.
+       Without mismatch at slow_cold the bench read 60.4 dB at code +31 and 58.4 dB at -31 this way,
+       and 63.3 dB at both with the pins on vdd (psrr, extracted ota).
+     - moderate
+     - The fixture drives every code pin from the vdd node through a controlled source of gain sign
+       or mag. Every bench that includes it follows (cmrr, lg_cm, lg_dm, noise, ol, op, psrr,
+       psrr_sweep, range, startup, step2, thd, thd_check and thd_tight), and only psrr and
+       psrr_sweep move vdd at a code other than 0. op, step2 and psrr keep their dc results at codes
+       0, +31 and -31. No static-pin run is kept.
+     - psrr (psrr_1k and psrr_1m, 30 samples at every corner); psrr_sweep of the datasheet
+   * - 26
+     - The datasheet said that mismatch sets the supply rejection. Yet the worst of the 30 samples
+       at tt in CI (66.9 dB) sat close to the figures without mismatch at codes +31 and -31 (69.1 and
+       68.9 dB, psrr with the static pins on a copy), and code 0 read 131.7 dB there (psrr, extracted
+       ota). The trim DAC sets the rejection at full scale.
+     - moderate
+     - psrr also runs code 0 and prints psrr_1k_code0_db and psrr_1m_code0_db, while psrr_1k and
+       psrr_1m stay the worse of +31 and -31, which bound every code. The datasheet gives the
+       rejection at 1 kHz at codes 0, +31 and -31, the least at each corner and over the corners.
+       psrr_sweep runs the three codes and its curve and caption show them: at tt the worst sample
+       reads 67.3 dB at full scale and 81.8 dB at code 0 (pins on vdd).
+     - psrr (30 samples at every corner); the datasheet's supply rejection table and psrr_sweep
+       curve; tests/test_post.py, tests/test_curves.py and tests/test_datasheet.py
+   * - 27
+     - startup asked only that each output stop moving. With the common-mode error amplifier's inputs
+       swapped (cm_swapped applied to a copy), the outputs stop at a rail (about 4 mV at tt) and the
+       row still read met, at 0.82 us at tt, 0.97 us at slow_cold and 0.92 us at fast_hot (startup
+       on the copy, extracted ota).
+     - moderate
+     - The deck also runs an op at the final vdd and ib and writes the outputs there. A ramp has
+       started up only once each output holds within 10 mV of its final value, the output common
+       mode within 15 mV of vocm and the differential output within 10 mV of its value at the
+       operating point. Outputs that end outside those bands stop the post step with a message, so
+       the row fails. On the copy the outputs end 446 mV below vocm at tt and slow_cold, and at
+       fast_hot at the upper rail (867 mV above vocm) after the slow ramp and at the lower rail after
+       the fast one.
+     - startup (t_up_us, with ocm_final_mv and out_diff_final_mv) at every corner; faults:
+       cm_swapped_startup, the same patch, fails startup; tests/test_post.py
+   * - 28
+     - The integrated output noise summed the closed-loop output density, which has already rolled
+       off, only to pi/2 times the -3 dB bandwidth, so the roll-off was counted twice, while a
+       sampling SAR sees the whole band. It read 288 uV rms at tt this way (noise of the datasheet,
+       extracted ota).
+     - minor
+     - The noise post step integrates the output density from 1 Hz to the end of the sweep, and
+       fails unless the sweep ends at 100 MHz, the band that the datasheet row names: 338 uV rms at
+       tt.
+     - noise of the datasheet (out_noise_uv); tests/test_characterise.py (known spectra, sweeps that
+       miss the band)
+   * - 29
+     - The rule rows lu_b_distance and wide_space named no corner, so the command bench layout_rules
+       ran at all three corners, and signoff refused its figures at each because the command reads
+       the GDS and not the netlist.
+     - minor
+     - Both rows carry corners = ["tt"] with a reason, so the bench runs once. Their rows in
+       signoff/pending name the refusal alone, and `make rules` stands in.
+     - signoff run of signoff/damtrim_ota.toml, with `make rules` standing in (12.154 um to the
+       farthest tie, no space under the wide-line rules)

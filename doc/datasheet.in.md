@@ -53,7 +53,8 @@ series.
 The figures come from the runs named in the last column, listed under Runs. Min and max are over
 the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 100 C) and
 ff_wcs_1v08_100 (ff, 1.08 V, 100 C, resistors and capacitors at wcs), and typ is tt, unless the
-condition names mismatch samples, which are 30 fixed-seed samples at tt (60 for the budget). The
+condition names mismatch samples, which are 30 fixed-seed samples at tt or at each corner the
+condition names (60 for the budget). The
 ota is simulated as extracted from its layout (capacitance only) and the other cells from their
 schematics with estimated wire loads, which the netlist column calls extracted ota.
 
@@ -70,19 +71,21 @@ schematics with estimated wire loads, which the netlist column calls extracted o
 | slew rate, 20 to 80 % | 400 mV input step | {{ci model slope_transistors_vus min}} | {{ci model slope_transistors_vus tt}} | {{ci model slope_transistors_vus max}} | V/us | extracted ota | ci model |
 | output common mode less vocm | worst of codes 0, +31 and -31 | {{ci op ocm_err_mv min .1f}} | {{ci op ocm_err_mv tt .1f}} | {{ci op ocm_err_mv max .1f}} | mV | extracted ota | ci op |
 | supply current | idle, from a transient | {{ci op idd_ua min .1f}} | {{ci op idd_ua tt .1f}} | {{ci op idd_ua max .1f}} | uA | extracted ota | ci op |
-| power-up time | later of a 10 us and a 100 ns ramp, to 10 mV | {{ci startup t_up_us min .2f}} | {{ci startup t_up_us tt .2f}} | {{ci startup t_up_us max .2f}} | us | extracted ota | ci startup |
-| PSRR at 1 kHz | 30 samples, codes +31 and -31 | {{ci psrr psrr_1k_db min .1f}} | {{ci psrr psrr_1k_db median .1f}} | | dB | extracted ota | ci psrr |
-| PSRR at 1 MHz | 30 samples, codes +31 and -31 | {{ci psrr psrr_1m_db min .1f}} | {{ci psrr psrr_1m_db median .1f}} | | dB | extracted ota | ci psrr |
+| power-up time | later of a 10 us and a 100 ns ramp, to 10 mV of the operating point with the common mode within 15 mV of vocm | {{ci startup t_up_us min .2f}} | {{ci startup t_up_us tt .2f}} | {{ci startup t_up_us max .2f}} | us | extracted ota | ci startup |
+| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot | {{ci psrr psrr_1k_db min .1f}} | {{ci psrr psrr_1k_db median:tt .1f}} | | dB | extracted ota | ci psrr |
+| PSRR at 1 MHz | the same | {{ci psrr psrr_1m_db min .1f}} | {{ci psrr psrr_1m_db median:tt .1f}} | | dB | extracted ota | ci psrr |
 | CMRR at 1 kHz | 30 samples, resistor mismatch included | {{ds cmrr cmrr_1k_db min .1f}} | {{ds cmrr cmrr_1k_db median .1f}} | | dB | extracted ota | ds cmrr |
-| input offset, untrimmed | sigma of 30 samples | | {{ci trim offset_untrimmed_mv sigma}} | | mV | extracted ota | ci trim |
-| input offset, trimmed at 27 C | worst of 30 samples | | | {{ci trim offset_trimmed_mv max}} | mV | extracted ota | ci trim |
-| input offset at -20 C | 30 samples, 27 C code kept | | {{ds offset_temp offset_m20_abs_mv median}} | {{ds offset_temp offset_m20_abs_mv max}} | mV | extracted ota | ds offset_temp |
-| input offset at 100 C | 30 samples, 27 C code kept | | {{ds offset_temp offset_100_abs_mv median}} | {{ds offset_temp offset_100_abs_mv max}} | mV | extracted ota | ds offset_temp |
-| trim step, at the input | 30 samples | {{ci trim lsb_mv min}} | {{ci trim lsb_mv median}} | {{ci trim lsb_mv max}} | mV | extracted ota | ci trim |
+| input offset, untrimmed | sigma of 30 samples at tt | | {{ci trim offset_untrimmed_mv sigma:tt}} | | mV | extracted ota | ci trim |
+| input offset, trimmed at 27 C | worst of 30 samples at the process and supply of each of tt, slow_cold and fast_hot | | | {{ci trim offset_trimmed_mv max}} | mV | extracted ota | ci trim |
+| input offset at -20 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | {{ci trim offset_m20_mv maxabs}} | mV | extracted ota | ci trim |
+| input offset at 100 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | {{ci trim offset_100_mv maxabs}} | mV | extracted ota | ci trim |
+| trim step, at the input | 27 C, 30 samples at the process and supply of each of tt, slow_cold and fast_hot | {{ci trim lsb_mv min}} | {{ci trim lsb_mv median:tt_temp_27}} | {{ci trim lsb_mv max}} | mV | extracted ota | ci trim |
+| trim step at -20 C against 27 C | the same samples, 27 C code kept | {{ci trim step_m20_pct min .2f}} | {{ci trim step_m20_pct median:tt_temp_27 .2f}} | {{ci trim step_m20_pct max .2f}} | % | extracted ota | ci trim |
+| trim step at 100 C against 27 C | the same | {{ci trim step_100_pct min .2f}} | {{ci trim step_100_pct median:tt_temp_27 .2f}} | {{ci trim step_100_pct max .2f}} | % | extracted ota | ci trim |
 | THD at 1 kHz | 400 mV differential peak at the output | | {{ci thd thd_dbc tt .0f}} | | dBc | extracted ota | ci thd |
 | input noise density at 1 kHz | estimated from .noise | {{ds noise in_noise_1k_nv min .0f}} | {{ds noise in_noise_1k_nv tt .0f}} | {{ds noise in_noise_1k_nv max .0f}} | nV/rtHz | extracted ota | ds noise |
 | input noise density at 100 kHz | estimated from .noise | {{ds noise in_noise_100k_nv min .0f}} | {{ds noise in_noise_100k_nv tt .0f}} | {{ds noise in_noise_100k_nv max .0f}} | nV/rtHz | extracted ota | ds noise |
-| output noise, integrated | 1 Hz to pi/2 times the -3 dB bandwidth | {{ds noise out_noise_uv min .0f}} | {{ds noise out_noise_uv tt .0f}} | {{ds noise out_noise_uv max .0f}} | uV rms | extracted ota | ds noise |
+| output noise, integrated | differential, 1 Hz to 100 MHz | {{ds noise out_noise_uv min .0f}} | {{ds noise out_noise_uv tt .0f}} | {{ds noise out_noise_uv max .0f}} | uV rms | extracted ota | ds noise |
 | input common mode, high end | gain within 1 %, output common mode within 15 mV | {{ds range icmr_high_v min .2f}} | {{ds range icmr_high_v tt .2f}} | {{ds range icmr_high_v max .2f}} | V | extracted ota | ds range |
 | input common mode, low end | the same | | {{ds range icmr_low_v tt .2f}} | {{ds range icmr_low_v max .2f}} | V | extracted ota | ds range |
 | output swing | differential peak, incremental gain within 1 % | {{ds range out_swing_vpk min .2f}} | {{ds range out_swing_vpk tt .2f}} | {{ds range out_swing_vpk max .2f}} | V | extracted ota | ds range |
@@ -97,6 +100,37 @@ Flicker noise dominates below about 100 kHz. The kit's rppd makes thermal noise 
 {{ds noise rppd_noise_over_4ktr tt .3f}} times 4kTR at tt, and the six resistors of fbnet give
 {{ds noise fbnet_share_100k_pct tt .0f}} % of the output noise power at 100 kHz there. ngspice has no
 noise in transient, so every noise figure here is an estimate from .noise.
+
+The integrated output noise is the output density, which the closed loop has already rolled off,
+summed over the whole sweep of the noise bench. A sampling SAR folds every frequency on its input
+into its samples, so no noise bandwidth is applied.
+
+## Supply rejection
+
+The supply rejection depends on the trim code. The table gives it at 1 kHz at codes 0, +31 and
+-31, each the least of the 30 mismatch samples at one corner, and the least over the three corners
+(ci psrr, extracted ota). The bench drives the code pins from the vdd node, as logic on the same
+supply drives them.
+
+| code | least over the corners | tt | slow_cold | fast_hot | unit | netlist | run |
+|---|---|---|---|---|---|---|---|
+| 0 | {{ci psrr psrr_1k_code0_db min .1f}} | {{ci psrr psrr_1k_code0_db min:tt .1f}} | {{ci psrr psrr_1k_code0_db min:slow_cold .1f}} | {{ci psrr psrr_1k_code0_db min:fast_hot .1f}} | dB | extracted ota | ci psrr |
+| +31 | {{ci psrr psrr_1k_p31_db min .1f}} | {{ci psrr psrr_1k_p31_db min:tt .1f}} | {{ci psrr psrr_1k_p31_db min:slow_cold .1f}} | {{ci psrr psrr_1k_p31_db min:fast_hot .1f}} | dB | extracted ota | ci psrr |
+| -31 | {{ci psrr psrr_1k_m31_db min .1f}} | {{ci psrr psrr_1k_m31_db min:tt .1f}} | {{ci psrr psrr_1k_m31_db min:slow_cold .1f}} | {{ci psrr psrr_1k_m31_db min:fast_hot .1f}} | dB | extracted ota | ci psrr |
+
+At full scale the trim DAC sets the rejection, and code 0 lies far above it. The DAC's error is
+linear in the code, so codes +31 and -31 bound every code, and the PSRR rows above give the worse
+of the two.
+
+The DAC's full-scale current moves with vdd by {{ci psrr dac_supply_na_v min .0f}} to
+{{ci psrr dac_supply_na_v max .0f}} nA/V over the corners and samples, because the replica's tail,
+like MT, is not cascoded. Stage 1's transconductance moves alike, and only the difference reaches
+the output. Expressed as a current, that difference is at most {{ci psrr dac_net_na_v max .1f}} nA/V
+(row dac_supply_net, at most 30 nA/V). It is the output ripple that the code adds to code 0's at
+1 kHz, over the code's output shift at dc, times the full-scale current, from the same psrr runs. A
+DAC current held still against vdd would make the rejection worse, not better: with an ideal source
+in place of the replica's tail, slow_cold read 56.8 dB, because stage 1's transconductance moves by
+about 15 % a volt there (a scratch run on the schematic, recorded in the design notes).
 
 ## Offset and trim
 
@@ -137,19 +171,34 @@ come out negative. A share is also uncertain by several points, so the run shows
 current-mode pairs dominate rather than the exact split between them. The trim DAC's units carry no current at code 0 and are
 left out.
 
-The trim holds at the temperature where it was made. The DAC's current is a fixed share of ib,
-while stage 1 runs near weak inversion, where its transconductance is the current over n kT/q.
-The correction referred to the input therefore grows in proportion to the absolute temperature,
-by about 24 % at 100 C and 16 % less at -20 C, whatever the reference does with temperature. The
-untrimmed offset itself hardly moves, so a part keeps about a fifth of its correction as error at
-the ends of the range: the worst of the 30 samples reads
-{{ds offset_temp offset_100_abs_mv max .2f}} mV at 100 C. A part that must hold 0.4 mV over
-temperature should be trimmed near the temperature it works at.
+The DAC's unit current follows the transconductance of stage 1, so the step referred to the input
+holds over temperature. A replica of the input pair and its tail (copies of M1, M2 and MT) is driven
+by a fixed gate step dv, about 29 mV, which 1 uA copied from ib develops across 108 um of rppd and
+1.5 um of rhigh. The replica's difference current feeds the DAC's unit diode, so a unit carries
+gm1 dv over a fixed ratio of widths, and the correction at the input is that current over the
+stage-1 transconductance 2 gm1. dv follows only the resistors' sheet resistance and tempco, and the
+short rhigh piece cancels the rise that rppd and the pair's curvature give when hot. The replica
+adds about 10 uA to the supply current.
 
-{{table ds offset_temp code,offset_trimmed_mv,offset_m20_mv,offset_100_mv}}
+After the search at 27 C, the trim bench keeps the code and moves the same session to -20 C and
+then to 100 C. At each temperature it measures the closed-loop gain, the trim step at the search's
+sign referred to the input, and the offset that the kept code leaves. Every mismatch sample is
+trimmed at 27 C with the process and supply of tt, slow_cold and fast_hot (ci trim, extracted
+ota). The project rows hold the step at -20 C and 100 C within 3 % of its 27 C value, the step at
+0.5 mV or less, and the range of 31 steps at 1.5 times the sample's own untrimmed offset or more.
 
-The table gives each sample's 27 C code, its trimmed offset at 27 C, and the offset that the same
-code leaves at -20 C and 100 C, all in mV at the driver's input.
+| corner (process and supply, at 27 C) | step (mV) | step at -20 C (%) | step at 100 C (%) | least range over offset | worst trimmed offset (mV) | worst offset at -20 C or 100 C (mV) |
+|---|---|---|---|---|---|---|
+| tt | {{ci trim lsb_mv min:tt_temp_27}} to {{ci trim lsb_mv max:tt_temp_27}} | {{ci trim step_m20_pct min:tt_temp_27 .2f}} to {{ci trim step_m20_pct max:tt_temp_27 .2f}} | {{ci trim step_100_pct min:tt_temp_27 .2f}} to {{ci trim step_100_pct max:tt_temp_27 .2f}} | {{ci trim range_ratio min:tt_temp_27 .2f}} | {{ci trim offset_trimmed_mv max:tt_temp_27}} | {{ci trim offset_temp_mv max:tt_temp_27}} |
+| slow_cold | {{ci trim lsb_mv min:slow_cold_temp_27}} to {{ci trim lsb_mv max:slow_cold_temp_27}} | {{ci trim step_m20_pct min:slow_cold_temp_27 .2f}} to {{ci trim step_m20_pct max:slow_cold_temp_27 .2f}} | {{ci trim step_100_pct min:slow_cold_temp_27 .2f}} to {{ci trim step_100_pct max:slow_cold_temp_27 .2f}} | {{ci trim range_ratio min:slow_cold_temp_27 .2f}} | {{ci trim offset_trimmed_mv max:slow_cold_temp_27}} | {{ci trim offset_temp_mv max:slow_cold_temp_27}} |
+| fast_hot | {{ci trim lsb_mv min:fast_hot_temp_27}} to {{ci trim lsb_mv max:fast_hot_temp_27}} | {{ci trim step_m20_pct min:fast_hot_temp_27 .2f}} to {{ci trim step_m20_pct max:fast_hot_temp_27 .2f}} | {{ci trim step_100_pct min:fast_hot_temp_27 .2f}} to {{ci trim step_100_pct max:fast_hot_temp_27 .2f}} | {{ci trim range_ratio min:fast_hot_temp_27 .2f}} | {{ci trim offset_trimmed_mv max:fast_hot_temp_27}} | {{ci trim offset_temp_mv max:fast_hot_temp_27}} |
+
+The step spreads over the corners because dv follows rppd's sheet resistance (wcs at slow_cold, bcs
+at fast_hot), while the transconductance cancels. The untrimmed offset drifts on its own between
+27 C and the ends of the range, and the 27 C residual can be up to half a step, so a part trimmed at
+27 C does not promise 0.4 mV over temperature. The row offset_temp prints the worst offset at -20 C
+or 100 C against an aim of 0.6 mV and gates nothing, because the specification holds the trimmed
+offset at 27 C.
 
 ## Curves
 
@@ -163,9 +212,11 @@ The 200 mV input step at gain 2 at the three corners (ci step2, extracted ota).
 
 ![supply rejection](curve_psrr.png)
 
-Differential supply rejection against frequency at code +31 (mag=1 in the bench) on the 30 mismatch
-samples at tt (ds psrr_sweep, extracted ota). Without mismatch it lies above 100 dB at 1 kHz, so the
-mismatch sets it.
+Differential supply rejection against frequency at codes 0, +31 and -31 on the 30 mismatch samples
+at tt, with the code pins on vdd (ds psrr_sweep, extracted ota). At 1 kHz the worse of the two
+full-scale codes reads {{ds psrr_sweep psrr_1k_db min .1f}} to {{ds psrr_sweep psrr_1k_db max .1f}} dB
+over the samples, while code 0 reads {{ds psrr_sweep psrr_1k_code0_db min .1f}} dB at its worst, so the
+trim DAC at full scale sets the rejection and not the amplifier's mismatch.
 
 ![offset before and after trim](curve_offset.png)
 

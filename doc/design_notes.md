@@ -33,6 +33,21 @@ is named. Runs in scratch decks outside the project are named as such.
 | The 16 against 15 step was 0.944 LSB at slow_cold with d = 0.5 V (scratch cell deck). | Equal 0.3 um switches drop more as the group current grows. | Switch widths follow the group current: 1.006 LSB. |
 | The PMOS copy gave 0.97 to 0.99 uA, not 1 uA (scratch cell deck). | Its drain sits about 0.25 V from vdd, unlike the bias cell's diode. | Absorbed in the width of the DAC's diode, which sets the LSB in one place. |
 
+The rows below come from the replica reference that makes the step follow stage 1's Gm, and from supply
+rejection at every corner. Unless another run is named, the figures are from a scratch deck of the macro at
+gain 2 on the schematic, with the code pins driven from the vdd node, run at each corner and at -20, 27 and
+100 C, and with the kit's mismatch models on seeds 1 to 30 where samples are named.
+
+| symptom | cause | fix |
+|---|---|---|
+| With the DAC fed by a fixed share of Ib, the step grew by 16.5 % from 27 C to 100 C and fell by 10.5 % at -20 C (tt). | Stage 1 runs near weak inversion, so its Gm is its current over n kT/q, while the DAC's current does not move. | The unit diode takes the difference current of a replica of M1, M2 and MT driven by a fixed step dv = Ib R. The unit is then gm1 dv over a fixed ratio, and the step referred to the input is dv times that ratio over the mirror gain of 2. |
+| The first replica read 41 dB of supply rejection at codes +-31 at slow_cold. | Its gates' common mode, Ib times 250 um of rhigh, rose to 0.49 V when cold with rhigh's negative tempco, which left the replica's tail 0.118 V of VSD against 0.125 V of VDSAT. | rcm shortened to 180 um: the common mode is 0.26 V at tt and the tail keeps about 0.2 V at slow_cold, as MT does. |
+| The rejection was still 63 to 64 dB at slow_cold. | The group and sign switches dropped 15 and 20 mV at full scale, and their gates sit at vdd, so the units' drains moved 0.36 V for each volt of vdd, and the units follow their drain by about 11 % a volt. | Switches four times as wide (4.8 um for the group of 16, 8 um for the sign pair): 76.5 dB without mismatch and 69.7 dB on the worst of 30 seeds. The sign pair's off side sees no drain-source voltage, so its width adds no leakage. |
+| A replica tail made independent of vdd lowered the rejection at slow_cold to 56.8 dB (an ideal 9.73 uA source in place of xmrt). | Stage 1's own Gm moves by 14.8 % a volt of vdd at slow_cold, because MT is not cascoded and keeps only 0.2 V. The input-referred correction is the DAC's current over that Gm, so a steady current is not a steady correction. | The replica's tail is a copy of MT, uncascoded, with its gates ground-referenced like the input pair's. The full-scale current moves 14.7 % a volt there, within 0.2 % a volt of Gm, and only that net part reaches the output. |
+| With dv across rppd alone, the step at 100 C rose 1.3 % at tt and 2.0 % at fast_hot, and a smaller dv (14 mV) made it 4 % at fast_hot. | rppd's positive tempco and the pair's tanh curvature both raise gm dv when hot, and the smaller dv left the pair's own mismatch a larger share. | dv about 29 mV, and 1.5 um of rhigh (-2300 ppm/K) in series with the 108 um of rppd. The step stays within -1.2 to +1.1 % of its 27 C value at tt, slow_cold, fast_hot and ff_wcs_1v08_100, and within -1.6 to +1.4 % on 30 seeds. |
+| The step read 4 % higher at 100 C at sign 1 than at sign 0 (fast_hot). | The scratch deck took the output at magnitude 0 at sign 0 for both signs, so the off group switches' leakage, about 1.5 % of full scale at 100 C, landed on the other d node. | The step is taken between magnitudes 0 and 31 at one sign, as the trim search and the trim bench do. |
+| The step spreads from 0.351 mV at fast_hot to 0.489 mV at slow_cold over 30 seeds. | dv is Ib times rppd, whose sheet resistance spans bcs to wcs by about 11 % either side of typical, while gm1 cancels. | The diode's 58 fingers centre the spread, so the lowest step at fast_hot still covers 1.59 times its sample's offset and the highest at slow_cold stays under 0.5 mV. |
+
 ## Benches and tools
 
 | symptom | cause | fix |
@@ -44,7 +59,9 @@ is named. Runs in scratch decks outside the project are named as such.
 | A malformed netlist line loaded without error in libngspice. | ngspice only warns and ignores such a line. | The session treats any stderr line that says "ignored", and any stderr line that is not a warning or note, as an error. |
 | The first operating-point table showed every PMOS device in triode. | PSP103 reports PMOS voltages as magnitudes, which the first script negated. | The magnitudes are used as they are. |
 | startup read 0 us at every corner (startup). | The outputs settled within 10 mV while vdd was still on its 10 us ramp. | A second run ramps vdd and ib in 100 ns, and the later of the two settling times is printed: 0.37 to 0.64 us over the corners and crossings. A 1 us ramp still read 0 us at fast_hot. |
+| startup read met, 0.82 us at tt, with the common-mode loop reversed, while the outputs sat at about 4 mV (startup on a copy with tests/faults/cm_swapped.patch applied, ota extracted). | The figure asked only that each output stop moving within 10 mV, and outputs stuck at a rail stop moving at once. | The deck runs an op at the final vdd and ib first, and a ramp counts as started only with the output common mode within 15 mV of vocm and the differential output within 10 mV of its value there. Outputs that end elsewhere stop the post step with a message. The fault cm_swapped_startup applies the same patch and must fail startup. |
 | The feedback network simulated without its capacitance to substrate. | fbnet tied each rppd's body to its own end. | fbnet has a vss port, and every body sits on it. |
+| Without mismatch at slow_cold, psrr read 60.4 dB at code +31 and 58.4 dB at -31 (psrr, `--samples 0`, ota extracted). | The fixture drove the code pins from DC sources, which held still while vdd rippled, but the DAC's sign inverter on vdd followed the ripple. Logic on the same supply moves its high pins with vdd. | The fixture drives each pin from the vdd node through a voltage-controlled source of gain sign or mag: 63.3 dB at both codes. Every bench that includes the fixture follows, and only psrr and psrr_sweep ripple vdd. The dc results of op, step2 and psrr did not move. |
 
 ## Corners and crossings
 
@@ -74,7 +91,7 @@ datasheet's benches (`signoff sim corners/datasheet.toml BENCH`), with the ota e
 | Under cc_tenth the model bench stopped with "the output has not settled". | The slope was read between a start and an end taken from a settled record, and the faulty loop rings. | The step's levels come from operating points at its two inputs, and the slope from their first crossings. |
 | The trim search on 1000 model draws slowed from 0.05 s to 0.3 s a draw (records). | Each op leaves a plot in the session, and ngspice slows as they pile up. | The plots are destroyed after each search. |
 | The model's THD read -219 dBc and its dc transfer had no INL (records, first cut). | The model was linear, and the kit's rppd has no voltage coefficient. | The model carries a gain compression, a0 / (1 + c2 v^2), fitted to the transistors' incremental gain at 0.4 V. It reads -117.3 dBc at 400 mV against -116.1 dBc on the transistors. |
-| After a trim at 27 C, 14 of 30 samples leave 0.4 mV at -20 C or 100 C, the worst at 1.35 mV (offset_temp, 30 samples). | The correction is the DAC's current over the weak-inversion Gm of stage 1, so it grows with absolute temperature, while the untrimmed offset hardly moves. The error follows the code, about +0.078 mV a step at 100 C and -0.050 mV at -20 C, close to the 24 % and -16 % that the ratio of absolute temperatures gives. | None in this release, because the specification holds the trimmed offset at 27 C. The datasheet states it and advises a trim near the working temperature. |
+| After a trim at 27 C, 14 of 30 samples leave 0.4 mV at -20 C or 100 C, the worst at 1.35 mV (the datasheet bench offset_temp, now folded into trim, 30 samples). | The correction is the DAC's current over the weak-inversion Gm of stage 1, so it grows with absolute temperature, while the untrimmed offset hardly moves. The error follows the code, about +0.078 mV a step at 100 C and -0.050 mV at -20 C, close to the 24 % and -16 % that the ratio of absolute temperatures gives. | At first none, because the specification holds the trimmed offset at 27 C. The DAC's unit now follows stage 1's Gm through a replica (section trimdac), so the code-dependent part is gone. |
 | The offset over temperature read the 27 C figures. | reset brings back the header's .temp. | The bench sets the temperature again after every reset and fails if the supply current did not move. |
 
 ## Layout of the ota
