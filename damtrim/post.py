@@ -159,13 +159,11 @@ def power_up(path, point):
     common = (outp + outn) / 2 - point["vocm"]
     differential = (outp - outn) - (point["outp"] - point["outn"])
     if abs(common[-1]) > COMMON_BAND or abs(differential[-1]) > BAND:
-        raise MeasureError(f"{path}: the outputs end {common[-1] * 1e3:+.1f} mV from vocm in common mode and "
-                           f"{differential[-1] * 1e3:+.1f} mV from the operating point differentially, "
-                           "so start-up never reaches the operating point")
+        return float(t[-1] - t[reached]), float(common[-1]), float(differential[-1]), False
 
     settled = max(measure.settled_time(t, outp, BAND), measure.settled_time(t, outn, BAND),
                   held_from(t, common, COMMON_BAND), held_from(t, differential, BAND))
-    return max(settled - t[reached], 0.0), float(common[-1]), float(differential[-1])
+    return max(settled - t[reached], 0.0), float(common[-1]), float(differential[-1]), True
 
 
 def startup(folder):
@@ -173,7 +171,8 @@ def startup(folder):
 
     The operating point comes from the deck's op at the final supply and reference. A ramp whose
     outputs end outside the common-mode or differential band of it never reaches the operating
-    point, and that stops the post step with a message (exit 1), so the row fails with no figure.
+    point: its time is then the whole record after the supply reached 90 %, a lower bound far past
+    the row's limit, and op_reached reads 0.
     """
     point = read_scalars(folder / "startup_op.txt", ["outp", "outn", "vocm", "vdd"])
     ramps = {ramp: power_up(folder / f"startup_{ramp}.txt", point) for ramp in ("slow", "fast")}
@@ -181,7 +180,7 @@ def startup(folder):
     differential = measure.worst({ramp: ramps[ramp][2] for ramp in ramps}, key=lambda error: -abs(error))[1]
     return {"t_up_us": max(ramps["slow"][0], ramps["fast"][0]) * 1e6, "t_up_slow_ramp_us": ramps["slow"][0] * 1e6,
             "t_up_fast_ramp_us": ramps["fast"][0] * 1e6, "ocm_final_mv": common * 1e3,
-            "out_diff_final_mv": differential * 1e3}
+            "out_diff_final_mv": differential * 1e3, "op_reached": float(all(ramp[3] for ramp in ramps.values()))}
 
 
 def thd(folder):

@@ -219,8 +219,9 @@ test or run that covers it now.
      - The deck also runs an op at the final vdd and ib and writes the outputs there. A ramp has
        started up only once each output holds within 10 mV of its final value, the output common
        mode within 15 mV of vocm and the differential output within 10 mV of its value at the
-       operating point. Outputs that end outside those bands stop the post step with a message, so
-       the row fails. On the copy the outputs end 446 mV below vocm at tt and slow_cold, and at
+       operating point. Outputs that end outside those bands read the whole record after the supply
+       reached 90 % (about 50 us), a lower bound that misses the limit, with op_reached = 0. On the
+       copy the outputs end 446 mV below vocm at tt and slow_cold, and at
        fast_hot at the upper rail (867 mV above vocm) after the slow ramp and at the lower rail after
        the fast one.
      - startup (t_up_us, with ocm_final_mv and out_diff_final_mv) at every corner; faults:

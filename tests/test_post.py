@@ -179,19 +179,21 @@ def test_startup_of_known_records_in_either_order(case, slow, fast):
     assert figures["out_diff_final_mv"] == pytest.approx(6.0, abs=0.01)
 
 
-@pytest.mark.parametrize("case, error", [("startup_wrong_cm", r"\+16\.0 mV from vocm"),
-                                         ("startup_wrong_diff", r"-11\.0 mV from the operating point")])
-def test_startup_refuses_outputs_that_stop_off_the_operating_point(case, error):
-    with pytest.raises(MeasureError, match=error):
-        post.startup(CASES / case)
+# the slow record reaches 90 % of the supply at 9 us and ends at 16 us, the fast one at 0.09 and 7.09 us,
+# so a start-up that never reaches the operating point reads the 7 us after it
+@pytest.mark.parametrize("case, common, differential", [("startup_wrong_cm", 16.0, None), ("startup_wrong_diff", None, -11.0)])
+def test_startup_off_the_operating_point_reads_the_whole_record(case, common, differential):
+    figures = post.startup(CASES / case)
+    assert figures["op_reached"] == 0
+    assert figures["t_up_us"] == pytest.approx(7.0, abs=0.05)
+    if common is not None:
+        assert figures["ocm_final_mv"] == pytest.approx(common, abs=0.05)
+    if differential is not None:
+        assert figures["out_diff_final_mv"] == pytest.approx(differential, abs=0.05)
 
 
-def test_startup_off_the_operating_point_fails_the_post_step(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "startup_wrong_cm"))
-    assert post.main(["post", "startup"]) == 1
-    captured = capsys.readouterr()
-    assert "never reaches the operating point" in captured.err
-    assert captured.out == ""
+def test_startup_at_the_operating_point_is_reached():
+    assert post.startup(CASES / "startup_slow_later")["op_reached"] == 1
 
 
 @pytest.mark.parametrize("case", ["startup_no_op", "startup_garbled_op"])

@@ -59,7 +59,8 @@ gain 2 on the schematic, with the code pins driven from the vdd node, run at eac
 | A malformed netlist line loaded without error in libngspice. | ngspice only warns and ignores such a line. | The session treats any stderr line that says "ignored", and any stderr line that is not a warning or note, as an error. |
 | The first operating-point table showed every PMOS device in triode. | PSP103 reports PMOS voltages as magnitudes, which the first script negated. | The magnitudes are used as they are. |
 | startup read 0 us at every corner (startup). | The outputs settled within 10 mV while vdd was still on its 10 us ramp. | A second run ramps vdd and ib in 100 ns, and the later of the two settling times is printed: 0.37 to 0.64 us over the corners and crossings. A 1 us ramp still read 0 us at fast_hot. |
-| startup read met, 0.82 us at tt, with the common-mode loop reversed, while the outputs sat at about 4 mV (startup on a copy with tests/faults/cm_swapped.patch applied, ota extracted). | The figure asked only that each output stop moving within 10 mV, and outputs stuck at a rail stop moving at once. | The deck runs an op at the final vdd and ib first, and a ramp counts as started only with the output common mode within 15 mV of vocm and the differential output within 10 mV of its value there. Outputs that end elsewhere stop the post step with a message. The fault cm_swapped_startup applies the same patch and must fail startup. |
+| startup read met, 0.82 us at tt, with the common-mode loop reversed, while the outputs sat at about 4 mV (startup on a copy with tests/faults/cm_swapped.patch applied, ota extracted). | The figure asked only that each output stop moving within 10 mV, and outputs stuck at a rail stop moving at once. | The deck runs an op at the final vdd and ib first, and a ramp counts as started only with the output common mode within 15 mV of vocm and the differential output within 10 mV of its value there. Outputs that end elsewhere read the whole record after the supply reached 90 % (a lower bound, about 50 us) with op_reached = 0. The fault cm_swapped_startup applies the same patch and must fail startup. |
+| signoff reported the fault cm_swapped_startup as not caught, although startup gave no figure under it (signoff run). | The first post step stopped with a message when the outputs missed the operating point, and a run with no value is an error to signoff, not a row that went from met to missed. | The post step prints the lower bound above, which misses the 20 us limit, so the row fails on a figure. |
 | The feedback network simulated without its capacitance to substrate. | fbnet tied each rppd's body to its own end. | fbnet has a vss port, and every body sits on it. |
 | Without mismatch at slow_cold, psrr read 60.4 dB at code +31 and 58.4 dB at -31 (psrr, `--samples 0`, ota extracted). | The fixture drove the code pins from DC sources, which held still while vdd rippled, but the DAC's sign inverter on vdd followed the ripple. Logic on the same supply moves its high pins with vdd. | The fixture drives each pin from the vdd node through a voltage-controlled source of gain sign or mag: 63.3 dB at both codes. Every bench that includes the fixture follows, and only psrr and psrr_sweep ripple vdd. The dc results of op, step2 and psrr did not move. |
 
