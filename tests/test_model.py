@@ -1,4 +1,6 @@
 import math
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -142,3 +144,10 @@ def test_compression_sign_and_refusals():
         model_bench.compression(1e4, 1.9994, math.nan, 0.4)
     with pytest.raises(MeasureError):
         model_bench.compression(1e4, -1.9994, 1.9994, 0.4)
+
+
+def test_offset_command_needs_its_corner():
+    missing = subprocess.run([sys.executable, "-m", "damtrim.model_offset", f"{CASES}/tt"], capture_output=True, text=True)
+    assert missing.returncode != 0 and "usage" in missing.stderr
+    found = subprocess.run([sys.executable, "-m", "damtrim.model_offset", f"{CASES}/tt", "tt"], capture_output=True, text=True)
+    assert found.returncode == 0 and f"model_offset {CASES}/tt tt`" in found.stdout

@@ -13,6 +13,8 @@ by 1 uA and a 6-bit sign-magnitude trim DAC complete it, and the offset trim is 
   inn ──Rin──► in ─┘  d1  d2  cmg  └─► outp ──┼── 2 pF
                       ▲   ▲    ▲              │
           t5..t0 ─► trimdac    cmo ◄── cmfb ◄─┘  (outp, outn, vocm)
+                    ▲  unit = gm1 dv, from a replica of M1, M2 and MT
+                    └─ dv = Ib R (rppd)
                  ib ─► bias ─► vbp vcp vgn vcn
   feedback (fbnet): Rf from outn to ip, Rf from outp to in
 ```
@@ -21,45 +23,56 @@ by 1 uA and a 6-bit sign-magnitude trim DAC complete it, and the offset trim is 
 into the cascoded nodes d1 and d2. Each d node drives the NMOS output MN1 directly and the PMOS output MP1
 through a floating pair, whose gates sit on two-diode stacks shared by both sides. CC and RZ wrap each
 output back to its d node. The common-mode loop senses the outputs through rhigh and cap_cmim and sets
-the whole 10 uA that feeds each d node from above.
+the whole 10 uA that feeds each d node from above. The trim DAC sinks its current from d1 or d2. Its
+unit diode takes the difference current of a replica of the input pair and its tail, driven by a fixed
+gate step dv = Ib R of about 29 mV, so a unit carries gm1 dv and the step referred to the input holds
+over temperature and process while dv follows only the resistors.
 
 ## Results
 
 The driver's figures come from `signoff run signoff/damtrim.toml` as `make test` runs it on a clean clone
 of this revision, in ngspice with the kit's corner models. The ota is simulated as extracted from its
 layout (capacitance only) and the other cells from their schematics, with estimated wire loads on the
-nets between cells, which the column netlist calls extracted ota. Rows with 30 samples run at tt with the
-kit's mismatch models and fixed seeds. The corner ff_wcs_1v08_100 (ff, 1.08 V, 100 C, resistors and
+nets between cells, which the column netlist calls extracted ota. Rows with 30 samples use the kit's
+mismatch models with fixed seeds. The supply rejection runs them at each corner of CI, and the trim runs
+them at 27 C with the process and supply of each corner; offset_sigma and trim_lsb take the samples at tt. The corner ff_wcs_1v08_100 (ff, 1.08 V, 100 C, resistors and
 capacitors at wcs) is the worst of the crossings and is kept in CI. The verdict is SIGNOFF PASS, and the
-wall time of the whole of CI is in runs/ci_wall_time.txt. The datasheet (doc/datasheet.md) gives the
+wall time of the whole of CI is in runs/ci_wall_time.txt. signoff/pending lists what is not built yet
+(power-down and the drawn cells other than the ota) and the targets that stand unmet. The datasheet (doc/datasheet.md) gives the
 rest: noise, common-mode rejection, input and output ranges, the offset over temperature and its budget,
 the model's parameters and the curves.
 
 | row | limit | tt | slow_cold | fast_hot | ff_wcs_1v08_100 | bench | netlist |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 66 dB | 80.7 dB | 83.3 dB | 75.0 dB | 76.4 dB | ol | extracted ota |
-| pm_diff | at least 55 deg | 70.6 deg | 71.7 deg | 69.5 deg | 72.4 deg | lg_dm | extracted ota |
-| pm_cm | at least 50 deg | 79.9 deg | 83.3 deg | 75.6 deg | 83.4 deg | lg_cm | extracted ota |
+| dc_gain | at least 66 dB | 80.7 dB | 83.3 dB | 74.7 dB | 76.1 dB | ol | extracted ota |
+| pm_diff | at least 55 deg | 70.6 deg | 71.6 deg | 69.5 deg | 72.4 deg | lg_dm | extracted ota |
+| pm_cm | at least 50 deg | 79.8 deg | 83.2 deg | 75.6 deg | 83.4 deg | lg_cm | extracted ota |
 | settle_gain2 | at most 600 ns | 186 ns | 201 ns | 179 ns | 242 ns | step2 | extracted ota |
 | function_tt, function | 1.98 to 2.02 | 1.9993 | 1.9995 | 1.9986 | 1.9988 | step2 | extracted ota |
-| ocm_error (worst of codes 0, +31, -31) | -15 to 15 mV | -3.6 mV | -2.2 mV | -4.2 mV | +5.5 mV | op | extracted ota |
-| supply_current | at most 180 uA at tt | 102.5 uA | | | | op | extracted ota |
-| startup (later of a 10 us and a 100 ns ramp) | at most 20 us | 0.48 us | 0.62 us | 0.38 us | 0.45 us | startup | extracted ota |
-| psrr_1k, worst of 30 samples | at least 60 dB | 66.9 dB | | | | psrr | extracted ota |
-| offset_trimmed, worst of 30 samples | at most 0.4 mV | 0.183 mV | | | | trim | extracted ota |
-| model_bw | at most 15 % | 0.90 % | 0.50 % | 1.60 % | 0.69 % | model | model and extracted ota |
-| psrr_1m (stretch), worst of 30 samples | at least 30 dB | 46.4 dB | | | | psrr | extracted ota |
+| ocm_error (worst of codes 0, +31, -31) | -15 to 15 mV | -3.6 mV | +4.1 mV | -4.1 mV | +5.9 mV | op | extracted ota |
+| supply_current | at most 180 uA at tt | 112.5 uA | | | | op | extracted ota |
+| startup (later of a 10 us and a 100 ns ramp, to the operating point) | at most 20 us | 0.55 us | 0.71 us | 0.44 us | 0.52 us | startup | extracted ota |
+| psrr_1k, worst of 30 samples and codes +-31 | at least 60 dB | 75.4 dB | 70.5 dB | 80.9 dB | | psrr | extracted ota |
+| offset_trimmed, worst of 30 samples, at 27 C | at most 0.4 mV | 0.199 mV | 0.221 mV | 0.191 mV | | trim | extracted ota |
+| model_bw | at most 15 % | 0.92 % | 0.51 % | 1.62 % | 0.70 % | model | model and extracted ota |
+| psrr_1m (stretch), worst of 30 samples | at least 30 dB | 39.0 dB | 37.7 dB | 39.7 dB | | psrr | extracted ota |
 | thd (stretch), the circuit's own (runs/thd_accuracy.md) | at most -60 dBc | -112 dBc | | | | thd | extracted ota |
 | settle_unity (stretch) | at most 600 ns | 150 ns | 149 ns | 159 ns | 156 ns | step1 | extracted ota |
 | offset_sigma (reported) | | 2.21 mV | | | | trim | extracted ota |
-| trim_lsb (reported), mean | | 0.369 mV | | | | trim | extracted ota |
+| trim_lsb (reported), mean | | 0.422 mV | | | | trim | extracted ota |
+| trim_step_m20 (project), step at -20 C against 27 C, 30 samples | -3 to 3 % | +0.09 to +0.94 % | +0.13 to +0.91 % | -0.22 to +0.65 % | | trim | extracted ota |
+| trim_step_100 (project), step at 100 C against 27 C, 30 samples | -3 to 3 % | -0.64 to +0.45 % | -0.95 to +0.09 % | +0.12 to +1.29 % | | trim | extracted ota |
+| trim_step (project), 30 samples at 27 C | at most 0.5 mV | 0.407 to 0.440 mV | 0.455 to 0.491 mV | 0.361 to 0.391 mV | | trim | extracted ota |
+| trim_range (project), 31 steps over the sample's own offset, least of 30 | at least 1.5 | 2.26 | 2.52 | 2.00 | | trim | extracted ota |
+| offset_temp (project, stretch), worst at -20 C or 100 C with the 27 C code | aim at most 0.6 mV | 0.53 mV | 0.38 mV | 0.57 mV | | trim | extracted ota |
+| dac_supply_net (project), worst of 30 samples | at most 30 nA/V | 10.9 nA/V | 25.8 nA/V | 3.9 nA/V | | psrr | extracted ota |
 | d1_headroom (project) | at least 0.3 V | 0.431 V | 0.493 V | 0.360 V | 0.345 V | op | extracted ota |
-| ocm_error_p31, ocm_error_m31 (project) | -15 to 15 mV | +1.4 mV | +2.2 mV | +2.0 mV | +5.5 mV | op | extracted ota |
+| ocm_error_p31, ocm_error_m31 (project) | -15 to 15 mV | +2.2 mV | +4.1 mV | +1.3 mV | +5.9 mV | op | extracted ota |
 | saturated_ota (project), least VDS - VDSAT | at least 10 mV | 30.3 mV | 13.9 mV | 10.8 mV | 12.9 mV | oppoint | extracted ota |
-| saturated_ota_swing (project), outputs at 0.45 V +- 0.2 V | at least 0 mV | 30.3 mV | 12.0 mV | 9.3 mV | 4.2 mV | oppoint | extracted ota |
-| saturated_cmfb (project) | at least 60 mV | 161 mV | 108 mV | 64 mV | 73 mV | oppoint | extracted ota |
+| saturated_ota_swing (project), outputs at 0.45 V +- 0.2 V | at least 0 mV | 30.3 mV | 12.0 mV | 9.2 mV | 4.2 mV | oppoint | extracted ota |
+| saturated_cmfb (project) | at least 60 mV | 161 mV | 108 mV | 64 mV | 74 mV | oppoint | extracted ota |
 | saturated_bias (project) | at least 40 mV | 153 mV | 239 mV | 40.9 mV | 40.6 mV | oppoint | extracted ota |
-| model_gbw (project), the model's fitted gain-bandwidth | 5 to 12 MHz | 8.03 MHz | 7.84 MHz | 7.80 MHz | 6.56 MHz | model | model |
+| model_gbw (project), the model's fitted gain-bandwidth | 5 to 12 MHz | 8.02 MHz | 7.84 MHz | 7.79 MHz | 6.56 MHz | model | model |
 
 The THD figure is the circuit's third harmonic and not the transient's accuracy: it does not move when the
 tolerance is tightened a hundredfold and rises with the amplitude as a third harmonic does
@@ -156,6 +169,21 @@ the sign change and keeps the smaller output. A whole search runs in one ngspice
 libngspice, and it refuses a missing, non-finite or garbled measurement with an error rather than a
 code. Offsets are referred to the driver input, as the output over the closed-loop gain measured in the
 same session.
+
+The trim bench then keeps the code and moves the same session to -20 C and to 100 C, where it reads the
+step and the offset that the code leaves. Because the DAC's unit follows stage 1's transconductance, the
+step stays within -0.95 to +1.29 % of its 27 C value over the 90 trims of CI (trim, extracted ota), where
+a unit that was a fixed share of ib grew by 16.5 % at 100 C and fell by 10.5 % at -20 C (a scratch run of
+the earlier DAC at tt, doc/design_notes.md). A part trimmed at 27 C still keeps the untrimmed offset's own
+drift and up to half a step, so the offset over temperature is printed against an aim of 0.6 mV (0.57 mV
+at worst) and not held to 0.4 mV, which the specification asks at 27 C only.
+
+The DAC's full-scale current follows vdd as stage 1's tail does (35 to 294 nA/V over the corners and
+samples, psrr), so that the correction at the input does not. What stage 1 does not follow, the only
+part that reaches the output, is at most 25.8 nA/V (row dac_supply_net). A DAC current held still against
+vdd read 56.8 dB of supply rejection at slow_cold in a scratch run, below the 60 dB limit, because stage
+1's transconductance itself moves by about 15 % a volt there; the target of under 30 nA/V on the raw
+current is therefore listed in signoff/pending as not adopted.
 
 ## Layout of the project
 

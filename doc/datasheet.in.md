@@ -17,6 +17,8 @@ procedure damtrim.trim at test.
   inn ──Rin──► in ─┘  d1  d2  cmg  └─► outp ──┼── 2 pF
                       ▲   ▲    ▲              │
           t5..t0 ─► trimdac    cmo ◄── cmfb ◄─┘  (outp, outn, vocm)
+                    ▲  unit = gm1 dv, from a replica of M1, M2 and MT
+                    └─ dv = Ib R (rppd)
                  ib ─► bias ─► vbp vcp vgn vcn
   feedback (fbnet): Rf from outn to ip, Rf from outp to in
 ```

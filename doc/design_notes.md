@@ -121,11 +121,12 @@ of CI, with the ota extracted (see the README).
 | gain-2 crossover | at least 3 MHz | 2.2 to 3.1 MHz | lg_dm, corners and crossings (runs/crossings.md) |
 | phase margin at unity gain | at least 55 deg | 48.4 to 57.9 deg of open-loop phase at the unity-gain frequency (settle_unity still 149 to 159 ns at the corners of CI) | ol, corners and crossings (runs/crossings.md); step1 |
 | untrimmed offset sigma at the driver input | at most 2 mV | 2.21 mV | trim, 30 samples at tt |
-| trim LSB | 0.25 to 0.30 mV | 0.359 to 0.379 mV | trim, 30 samples at tt |
+| trim LSB | 0.25 to 0.30 mV | 0.361 to 0.491 mV over the corners (0.407 to 0.440 mV at tt) | trim, 30 samples at 27 C at the process and supply of each corner |
 | saturation margin at the corners and crossings | about 25 mV asked | 10.1 mV (ff_bcs_1v08_100), 4.2 mV at the settled step levels (ff_wcs_1v08_100) | oppoint (runs/crossings.md, runs/attempts/saturated_ota.md, runs/attempts/saturated_ota_swing.md) |
 
-The trim range covers the worst of 30 samples 1.98 times with the ota extracted (31 x 0.359 mV against
-5.61 mV, trim at tt). The larger LSB follows from the lower Gm. The resized output stage (section Corners
+The trim range covers each sample's own offset at least 2.00 times with the ota extracted (trim, least at
+fast_hot, where the step is smallest). The step now follows dv = Ib R and so rppd's sheet resistance, which
+spreads it over the corners, and the diode is set so that the highest step stays under 0.5 mV. The resized output stage (section Corners
 and crossings) lowered the open-loop phase at the unity-gain frequency from 52.7 to 69.4 deg to 48.4 to
 57.9 deg over the corners and crossings. The narrow MN1's lower transconductance, which lowers the
 output pole, is the expected cause; it was not measured apart.
