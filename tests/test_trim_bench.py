@@ -10,7 +10,7 @@ from test_benches import FakeSession
 
 LSB = 0.3e-3
 
-# the step at -20 C and 100 C as today's dac gives it, -16 % and +24 %
+# a step that grows with absolute temperature, -16 % at -20 C and +24 % at 100 C
 STEPS = {27: LSB, -20: 0.84 * LSB, 100: 1.24 * LSB}
 
 
