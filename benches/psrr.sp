@@ -17,6 +17,8 @@ cl2 outn 0 2p
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vdd)
 
+set vstep = 0.01
+
 * code 0, then full-scale magnitude at sign 0 (+31) and sign 1 (-31)
 foreach step 0 1 2
   if $step = 0
@@ -32,7 +34,7 @@ foreach step 0 1 2
   end
   reset
 
-  * dac current through the closed sign switch, and its move over 10 mV of vdd
+  * dac current through the closed sign switch, and its move over a small step of vdd
   if $step = 2
     set switch = xs5
   else
@@ -45,7 +47,7 @@ foreach step 0 1 2
   set ifs = "$&ifs"
   let vnom = @vdd[dc]
   set vnom = "$&vnom"
-  let vnext = vnom + 0.01
+  let vnext = vnom + $vstep
   alter vdd dc = $&vnext
   op
   let ifs_up = @n.xdut.xdrv.xamp.xtrim.{$switch}.nsg13_lv_nmos[ids]
@@ -85,6 +87,7 @@ foreach step 0 1 2
   echo "vout_dc = $vout" >> psrr_{$code}.txt
   echo "idac = $ifs" >> psrr_{$code}.txt
   echo "idac_up = $ifs_up" >> psrr_{$code}.txt
+  echo "vdd_step = $vstep" >> psrr_{$code}.txt
 end
 .endc
 .end

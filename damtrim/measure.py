@@ -83,7 +83,12 @@ def settled_time(t, v, band, tail=0.1):
     final = float(np.mean(v[end]))
     if np.max(np.abs(v[end] - final)) > band / 2:
         raise MeasureError("the signal is still moving at the end of the record")
-    outside = np.where(np.abs(v - final) > band)[0]
+    return held_from(t, v - final, band)
+
+
+def held_from(t, error, band):
+    """Time after which |error| stays within band; the record's last point must be inside."""
+    outside = np.where(np.abs(error) > band)[0]
     return float(t[outside[-1] + 1]) if len(outside) else float(t[0])
 
 

@@ -91,8 +91,6 @@ def step(folder, gain_figures=True):
 
 
 PSRR_RECORDS = {"p31": "sign0", "m31": "sign1", "code0": "code0"}
-# the psrr deck's step of vdd for the dac current's slope, in volts
-DAC_SUPPLY_STEP = 0.01
 
 
 def psrr(folder):
@@ -113,7 +111,7 @@ def psrr(folder):
 def dac_supply(folder):
     """The trim dac's full-scale current against vdd at codes +31 and -31, in nA/V.
 
-    The raw figure is the switch current's move over 10 mV of vdd. The net figure is the current
+    The raw figure is the switch current's move over the deck's small step of vdd. The net figure is the current
     that would make the output ripple that the code adds to code 0's at 1 kHz: that ripple over the
     output's full-scale move at dc, times the full-scale current. It is the part of the raw move
     that stage 1's own transconductance does not follow, and the only part that reaches the output.
@@ -122,24 +120,20 @@ def dac_supply(folder):
     zero = read_scalars(folder / f"psrr_{PSRR_RECORDS['code0']}.txt", names)
     figures, raw, net = {}, {}, {}
     for code in ("p31", "m31"):
-        values = read_scalars(folder / f"psrr_{PSRR_RECORDS[code]}.txt", names + ["idac", "idac_up"])
+        values = read_scalars(folder / f"psrr_{PSRR_RECORDS[code]}.txt", names + ["idac", "idac_up", "vdd_step"])
         moved = values["vout_dc"] - zero["vout_dc"]
+        if values["vdd_step"] <= 0:
+            raise MeasureError(f"{folder}: the dac at {code} was read over a vdd step of {values['vdd_step']:.3g} V")
         if moved == 0 or values["idac"] <= 0:
             raise MeasureError(f"{folder}: the dac at {code} carries {values['idac']:.3g} A and moves the output by {moved:.3g} V")
         ripple = complex(values["avdd_re_1k"] - zero["avdd_re_1k"], values["avdd_im_1k"] - zero["avdd_im_1k"])
-        raw[code] = (values["idac_up"] - values["idac"]) / DAC_SUPPLY_STEP * 1e9
+        raw[code] = (values["idac_up"] - values["idac"]) / values["vdd_step"] * 1e9
         net[code] = values["idac"] * abs(ripple) / abs(moved) * 1e9
         figures.update({f"dac_fs_{code}_na": values["idac"] * 1e9, f"dac_supply_{code}_na_v": raw[code],
                         f"dac_net_{code}_na_v": net[code]})
     figures["dac_supply_na_v"] = measure.worst(raw, key=lambda value: -abs(value))[1]
     figures["dac_net_na_v"] = measure.worst(net, key=lambda value: -value)[1]
     return figures
-
-
-def held_from(t, error, band):
-    """Time after which |error| stays within band; the record's last point must be inside."""
-    outside = np.where(np.abs(error) > band)[0]
-    return float(t[outside[-1] + 1]) if len(outside) else float(t[0])
 
 
 def power_up(path, point):
@@ -162,7 +156,7 @@ def power_up(path, point):
         return float(t[-1] - t[reached]), float(common[-1]), float(differential[-1]), False
 
     settled = max(measure.settled_time(t, outp, BAND), measure.settled_time(t, outn, BAND),
-                  held_from(t, common, COMMON_BAND), held_from(t, differential, BAND))
+                  measure.held_from(t, common, COMMON_BAND), measure.held_from(t, differential, BAND))
     return max(settled - t[reached], 0.0), float(common[-1]), float(differential[-1]), True
 
 

@@ -73,7 +73,7 @@ def test_dac_supply_of_known_records():
     assert figures["dac_net_p31_na_v"] == pytest.approx(99.994, rel=1e-4)
 
 
-@pytest.mark.parametrize("case", ["psrr_code0_missing", "psrr_code0_garbled", "psrr_absent", "psrr_dac_still"])
+@pytest.mark.parametrize("case", ["psrr_code0_missing", "psrr_code0_garbled", "psrr_absent", "psrr_dac_still", "psrr_no_step"])
 def test_psrr_refuses_bad_records(case):
     with pytest.raises(MeasureError):
         post.psrr(CASES / case)
