@@ -1,6 +1,6 @@
 * common-mode feedback: resistive detector, pmos error pair, diode m31 sets cmo
 
-.subckt cmfb outp outn vocm cmo vbp vdd vss
+.subckt cmfb outp outn vocm cmo vbp pdb vdd vss
 
 * average detector
 * 200 kohm each, a light load on the outputs
@@ -26,4 +26,7 @@ xm32 cmo dref vss vss sg13_lv_nmos w=0.5u l=3u
 * a fifth of m11, 2 uA at balance
 * no pmos drain goes on cmo: m28's drain there reverses m28 at fast_hot
 xm31 cmo cmo vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+
+* power-down: cmo to vdd turns m11 and m12 off, minimum size, since m31 is off too
+xpcm cmo pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends cmfb

@@ -7,11 +7,11 @@
 .include trimdac.spice
 .include fbnet.spice
 
-.subckt amplifier ip in outp outn vocm ib t5 t4 t3 t2 t1 t0 cmo cmg vdd vss
-xota ip in outp outn d1 d2 cmg vbp vcp vgn vcn vdd vss ota
-xcmfb outp outn vocm cmo vbp vdd vss cmfb
-xbias ib vbp vcp vgn vcn vdd vss bias
-xtrim d1 d2 t0 t1 t2 t3 t4 t5 vbp vcp vdd vss trimdac
+.subckt amplifier ip in outp outn vocm ib pd t5 t4 t3 t2 t1 t0 cmo cmg vdd vss
+xota ip in outp outn d1 d2 cmg vbp vcp vgn vcn pd pdb vdd vss ota
+xcmfb outp outn vocm cmo vbp pdb vdd vss cmfb
+xbias ib pd pdb vbp vcp vgn vcn vdd vss bias
+xtrim d1 d2 t0 t1 t2 t3 t4 t5 vbp vcp pd pdb vdd vss trimdac
 
 * estimated wire loads
 * ip, in: 60 um of metal2 from the resistor array to the pair
@@ -32,7 +32,7 @@ xwgn vgn vss cparasitic c=20f
 xwcn vcn vss cparasitic c=20f
 .ends amplifier
 
-.subckt driver inp inn outp outn vocm ib t5 t4 t3 t2 t1 t0 cmo cmg vdd vss
+.subckt driver inp inn outp outn vocm ib pd t5 t4 t3 t2 t1 t0 cmo cmg vdd vss
 xfb inp inn ip in outp outn vss fbnet
-xamp ip in outp outn vocm ib t5 t4 t3 t2 t1 t0 cmo cmg vdd vss amplifier
+xamp ip in outp outn vocm ib pd t5 t4 t3 t2 t1 t0 cmo cmg vdd vss amplifier
 .ends driver

@@ -1,7 +1,7 @@
 * two-stage class-ab ota: pmos pair, gain-2 mirrors into cascoded d nodes,
 * monticelli floating pairs and common-source outputs
 
-.subckt ota ip in outp outn d1 d2 cmg vbp vcp vgn vcn vdd vss
+.subckt ota ip in outp outn d1 d2 cmg vbp vcp vgn vcn pd pdb vdd vss
 
 * input pair, wells on the sources
 * 10 pmos units in the tail, so 5 uA a side near weak inversion for gm/id about 25
@@ -63,4 +63,15 @@ xcc1 outn z1 cap_cmim w=45u l=45u
 xrz1 z1 d1 vss rppd w=1u l=7u b=0
 xcc2 outp z2 cap_cmim w=45u l=45u
 xrz2 z2 d2 vss rppd w=1u l=7u b=0
+
+* power-down
+* minimum-size switches on gate and stack nodes only, none in the signal path, each holding a node
+* whose own source is off
+* the stack clamps switch with the gate pulls, so the floating pairs never conduct from gp1 to d1
+xpd1 d1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpd2 d2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpg1 gp1 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpg2 gp2 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpsn vbn2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpsp vbp2 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends ota

@@ -145,6 +145,22 @@ class Mos:
         return self.x0 + 0.34 + self.l / 2
 
 
+# metal2 from y over a metal1 bar, down onto a rail
+def hop(x, y, rail_y):
+    rect("Metal2", x - 0.2, y, x + 0.2, rail_y)
+    via(1, x, rail_y)
+
+
+def clamp(device, bar_y, rail_y, gate_y):
+    """A stack clamp with its gate down: drain up into the stack's bar, source hopped to its rail."""
+    device.sd(1, bar_y, False)
+    device.sd(0, device.ysd - 0.15)
+    hop(device.strip(0), device.ysd - 0.15, rail_y)
+    device.bar()
+    device.riser(device.centre(), gate_y)
+    return device
+
+
 def rail(kind, x0, x1, y0, h, net, m0, m1):
     pcell(kind, x0, y0, w=x1 - x0, l=h)
     rect("Metal1", m0, y0, m1, y0 + h)
@@ -165,7 +181,8 @@ SIZE = dict(MT=(40, 2, 10), M1=(40, 2, 4), M2=(40, 2, 4), M3=(16, 2, 4), M4=(16,
             M7=(40, 2, 4), M8=(40, 2, 4), M11=(40, 0.5, 10), M12=(40, 0.5, 10), M13=(60, 0.5, 12), M14=(60, 0.5, 12),
             M15=(30, 0.3, 10), M16=(30, 0.3, 10), M17=(75, 0.3, 15), M18=(75, 0.3, 15), MSN=(8, 2, 2), MS2=(12, 0.3, 4),
             MS1=(0.3, 0.5, 1), MS3=(3.6, 0.5, 2), MS4=(30, 0.3, 6), MSP=(4, 2, 2), MN1=(3, 0.5, 10),
-            MP1=(36, 0.5, 20), MN2=(3, 0.5, 10), MP2=(36, 0.5, 20))
+            MP1=(36, 0.5, 20), MN2=(3, 0.5, 10), MP2=(36, 0.5, 20), PD1=(0.3, 0.13, 1), PD2=(0.3, 0.13, 1),
+            PG1=(0.3, 0.13, 1), PG2=(0.3, 0.13, 1), PSN=(0.3, 0.13, 1), PSP=(0.3, 0.13, 1))
 UNIT3 = (4, 2, 1)
 UNIT1 = (10, 2, 1)
 HALF_MT = (20, 2, 5)
@@ -180,9 +197,9 @@ for i, letter in ((1, "A"), (2, "B")):
     assert "".join(PAIR).count(letter) * UNIT1[0] == SIZE[f"M{i}"][0] == 4 * UNIT1[0]
 assert 2 * HALF_MT[0] == SIZE["MT"][0] and 2 * HALF_MT[2] == SIZE["MT"][2]
 SIDES = [(1, dict(a="a1", c="c1", d="d1", g="gp1", e="e1", o="outn", z="z1", M7="M7", M11="M11", M13="M13",
-                  M15="M15", M17="M17", MN="MN1", MP="MP1")),
+                  M15="M15", M17="M17", MN="MN1", MP="MP1", PD="PD1", PG="PG1")),
          (-1, dict(a="a2", c="c2", d="d2", g="gp2", e="e2", o="outp", z="z2", M7="M8", M11="M12", M13="M14",
-                   M15="M16", M17="M18", MN="MN2", MP="MP2"))]
+                   M15="M16", M17="M18", MN="MN2", MP="MP2", PD="PD2", PG="PG2"))]
 X = dict(d=-5.5, g=-7.5, o=-9.5, c=-11.5, e=-13.5, a=-3.5, tail=-8.5, vss=-41.5, vdd=-29.6,
          sn=-1.0, vbn2=1.0, vbp2=2.5, sp=-1.5, vbp=-0.5)  # spine of each net, side 1
 VSS_M1, VDD_M1 = 41.7, 29.8  # rails' metal1 half widths, out to the supply spines
@@ -219,6 +236,7 @@ y9b = g9[1] + 1.2 + 10  # gates down
 p9b = [y9b + 0.6, y9b + 1.5]  # a1, a2
 TOP_RAIL = y9b + 2.15
 VBP_Y = TOP_RAIL + 1.0 + 0.65
+PD_Y, PDB_Y = y2 + 1.5, y5 + 2.5  # power-down lines across rows 2 and 5
 
 # side 1, then side 2 mirrored
 for mirror, side in SIDES:
@@ -247,6 +265,16 @@ for mirror, side in SIDES:
     m15.tracks(side["g"], side["d"], t2, X["g"], X["d"])
     m15.bar()
 
+    # d pull-down at the row end, its source over to the vss rail
+    pd = nmos(side["PD"], -12.3, y2)
+    pd.sd(1, t2[1])
+    track(side["d"], t2[1], [pd.strip(1), m15.strip(0)])
+    pd.sd(0, t2[0])
+    hop(pd.strip(0), t2[0], r3 + 0.3)
+    # its gate pad runs on toward m15, so the pd via clears the metal2 hop
+    pd.bar(ext=(0, 0.45))
+    pd.riser(pd.x0 + 0.9, PD_Y)
+
     # m7
     m7 = nmos(side["M7"], -12.0, y4)
     m7.tracks(side["d"], side["c"], t4, X["d"], X["c"])
@@ -256,6 +284,14 @@ for mirror, side in SIDES:
     m17 = pmos(side["M17"], -14.4, y5)
     m17.tracks(side["d"], side["g"], t5, X["d"], X["g"])
     m17.bar()
+
+    # gp pull-up at the row end
+    pg = pmos(side["PG"], -15.9, y5)
+    pg.sd(1, t5[1])
+    track(side["g"], t5[1], [pg.strip(1), m17.strip(0)])
+    pg.sd(0, r5 + 0.5, False)
+    pg.bar()
+    pg.riser(pg.centre(), PDB_Y)
 
     # mp1
     mp = pmos(side["MP"], -20.0, y6)
@@ -307,6 +343,11 @@ yb = ms2.bar()
 rect("Metal1", -10.66, yb - 0.13, 10.66, yb + 0.13)
 register("vbn2", 1, yb, -10.66, 10.66)
 
+# vbn2 clamp in the gap beside ms2, gate down, drain up into the bar
+clamp(nmos("PSN", -3.11, y2 + 3, -1), yb, r3 + 0.3, PD_Y)
+track("pd", PD_Y, [pd.x0 + 0.9, -pd.x0 - 0.9])
+label("pd", 2, 0, PD_Y)
+
 # m3 to m6 interdigitated, a dummy at each end
 NETS3 = {3: ("a1", "a1"), 4: ("a2", "a2"), 5: ("c1", "a1"), 6: ("c2", "a2")}  # drain, gate
 T3 = {"a1": t3[0], "a2": t3[1], "c1": t3[2], "c2": t3[3]}
@@ -337,6 +378,13 @@ ms4.tracks("vbp2", "sp", t5, X["vbp2"], X["sp"])
 yb = ms4.bar()
 rect("Metal1", -10.66, yb - 0.13, 10.66, yb + 0.13)
 register("vbp2", 1, yb, -10.66, 10.66)
+
+# vbp2 clamp in the gap beside ms4, as the vbn2 clamp
+psp = clamp(pmos("PSP", -3.45, y5 + 5, -1), yb, r6 + 0.5, PDB_Y)
+# one psd from m17 to ms4, since the clamp's own would leave slivers to theirs (pSD.b)
+rect("pSD", psp.x0 - 0.45, psp.ysd - 0.6, psp.x1 + 0.45, psp.ysd + 0.3)
+track("pdb", PDB_Y, [pg.centre(), -pg.centre()])
+label("pdb", 2, 0, PDB_Y)
 
 # ms3 between mp1 and mp2
 ms3 = pmos("MS3", -1.03, y6)
