@@ -14,7 +14,7 @@ vmx cmo m dc 0
 vinj cmg m dc 0 ac 1
 iinj 0 m dc 0 ac 0
 
-xdrv inp inn outp outn vocm ib t5 t4 t3 t2 t1 t0 cmo cmg vdd 0 driver
+xdrv inp inn outp outn vocm ib pd t5 t4 t3 t2 t1 t0 cmo cmg vdd 0 driver
 cl1 outp 0 2p
 cl2 outn 0 2p
 

@@ -18,7 +18,7 @@ vinjn in mn dc 0 ac 0.5 180
 iinjp 0 mp dc 0 ac 0
 iinjn 0 mn dc 0 ac 0
 
-xamp ip in outp outn vocm ib t5 t4 t3 t2 t1 t0 cm cm vdd 0 amplifier
+xamp ip in outp outn vocm ib pd t5 t4 t3 t2 t1 t0 cm cm vdd 0 amplifier
 cl1 outp 0 2p
 cl2 outn 0 2p
 

@@ -15,7 +15,7 @@ esn sn cm d 0 -0.5
 rsp sp inp 100 noisy=0
 rsn sn inn 100 noisy=0
 
-xdut inp inn outp outn vocm ib t5 t4 t3 t2 t1 t0 vdd 0 damtrim
+xdut inp inn outp outn vocm ib pd t5 t4 t3 t2 t1 t0 vdd 0 damtrim
 cl1 outp 0 2p
 cl2 outn 0 2p
 

@@ -18,7 +18,7 @@ van an 0 dc 0 ac 0.5 180
 cp ap ip 1
 cn an in 1
 
-xamp ip in outp outn vocm ib t5 t4 t3 t2 t1 t0 cm cm vdd 0 amplifier
+xamp ip in outp outn vocm ib pd t5 t4 t3 t2 t1 t0 cm cm vdd 0 amplifier
 cl1 outp 0 2p
 cl2 outn 0 2p
 

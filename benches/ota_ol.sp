@@ -6,6 +6,8 @@
 .include ../ip/fbnet.spice
 vdd vdd 0 {vdd}
 iib ib 0 1u
+* power-down pin low through 1 kohm
+rpd pd 0 1k
 vocm vocm 0 0.45
 
 vin in0 0 0.40
@@ -21,9 +23,9 @@ van an 0 dc 0 ac 0.5 180
 cp ap ip 1
 cn an in 1
 
-xota ip in outp outn d1 d2 cm vbp vcp vgn vcn vdd 0 ota
-xcmfb outp outn vocm cm vbp vdd 0 cmfb
-xbias ib vbp vcp vgn vcn vdd 0 bias
+xota ip in outp outn d1 d2 cm vbp vcp vgn vcn pd pdb vdd 0 ota
+xcmfb outp outn vocm cm vbp pdb vdd 0 cmfb
+xbias ib pd pdb vbp vcp vgn vcn vdd 0 bias
 cl1 outp 0 2p
 cl2 outn 0 2p
 

@@ -11,7 +11,7 @@ vin in0 0 0.40
 rsp in0 inp 100
 rsn in0 inn 100
 
-xdut inp inn outp outn vocm ib t5 t4 t3 t2 t1 t0 vdd 0 damtrim
+xdut inp inn outp outn vocm ib pd t5 t4 t3 t2 t1 t0 vdd 0 damtrim
 cl1 outp 0 2p
 cl2 outn 0 2p
 

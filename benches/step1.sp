@@ -6,6 +6,8 @@
 .param t0=2u
 vdd vdd 0 {vdd}
 iib ib 0 1u
+* power-down pin low through 1 kohm
+rpd pd 0 1k
 vocm vocm 0 0.45
 
 vsp sp 0 pwl(0 0.40 {t0} 0.40 {t0+2n} 0.50)
@@ -19,9 +21,9 @@ xrin2 inn in 0 rppd w=1u l=75u b=0
 xrf1 outn ip 0 rppd w=1u l=75u b=0
 xrf2 outp in 0 rppd w=1u l=75u b=0
 
-xota ip in outp outn d1 d2 cm vbp vcp vgn vcn vdd 0 ota
-xcmfb outp outn vocm cm vbp vdd 0 cmfb
-xbias ib vbp vcp vgn vcn vdd 0 bias
+xota ip in outp outn d1 d2 cm vbp vcp vgn vcn pd pdb vdd 0 ota
+xcmfb outp outn vocm cm vbp pdb vdd 0 cmfb
+xbias ib pd pdb vbp vcp vgn vcn vdd 0 bias
 cl1 outp 0 2p
 cl2 outn 0 2p
 

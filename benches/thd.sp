@@ -10,7 +10,7 @@ vsn sn 0 sin(0.40 -0.10 1k)
 rsp sp inp 100
 rsn sn inn 100
 
-xdut inp inn outp outn vocm ib t5 t4 t3 t2 t1 t0 vdd 0 damtrim
+xdut inp inn outp outn vocm ib pd t5 t4 t3 t2 t1 t0 vdd 0 damtrim
 cl1 outp 0 2p
 cl2 outn 0 2p
 

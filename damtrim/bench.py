@@ -28,7 +28,7 @@ def code_pins():
 
 
 def supplies():
-    return ["vdd vdd 0 {vdd}", "iib ib 0 1u", f"vocm vocm 0 {VOCM}"]
+    return ["vdd vdd 0 {vdd}", "iib ib 0 1u", f"vocm vocm 0 {VOCM}", "rpd pd 0 1k"]
 
 
 def static_drive():
@@ -43,7 +43,7 @@ def deck(header, netlist, title="damtrim trim search", drive=None, amplifier=Non
     and then only fbnet is needed from the netlist.
     """
     core = (["xfb inp inn ip in outp outn 0 fbnet", *amplifier] if amplifier else
-            [*level_definitions(), "xdut inp inn outp outn vocm ib t5 t4 t3 t2 t1 t0 vdd 0 damtrim"])
+            [*level_definitions(), "xdut inp inn outp outn vocm ib pd t5 t4 t3 t2 t1 t0 vdd 0 damtrim"])
     return [f"* {title}", f".include {header}", f".include {netlist}", *supplies(), *code_pins(),
             *(drive or static_drive()), "rsp sp inp 100", "rsn sn inn 100", *core, "cl1 outp 0 2p", "cl2 outn 0 2p"]
 

@@ -13,7 +13,9 @@ CONFIG = "corners/crossings.toml"
 NAME = "crossings"
 # the limits and signoff/damtrim.toml hold the corners of CI, CONFIG the rest of the crossings
 SOURCES = ("signoff/damtrim.limits.toml", "signoff/damtrim.toml", CONFIG)
-BENCHES = ("op", "ol", "lg_dm", "lg_cm", "step2", "startup", "oppoint")
+BENCHES = ("op", "ol", "lg_dm", "lg_cm", "step2", "startup", "oppoint", "pd")
+# the wake is slowest where the supply is lowest, so pd runs only at the crossings of the lowest supply
+LOWEST_SUPPLY_ONLY = ("pd",)
 WORKERS = 3
 
 
@@ -47,6 +49,13 @@ def run(bench, corner):
     return {"values": {name: f"{value:.6g}" for name, value in values.items()}, "missed": missed, "failure": failure}
 
 
+def bench_corners(bench, conditions):
+    if bench not in LOWEST_SUPPLY_ONLY:
+        return [corner["name"] for corner in conditions]
+    lowest = min(corner["vdd"] for corner in conditions)
+    return [corner["name"] for corner in conditions if corner["vdd"] == lowest]
+
+
 def bench_runs(bench, names):
     # runs of one bench share its run folder, so they go one after another
     return bench, {corner: run(bench, corner) for corner in names}
@@ -71,23 +80,24 @@ def main(argv):
         print("usage: python3 -m damtrim.crossings OUT.md", file=sys.stderr)
         return 2
     conditions = corners()
-    names = [corner["name"] for corner in conditions]
+    names = {bench: bench_corners(bench, conditions) for bench in BENCHES}
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     if subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip():
         commit += " with uncommitted changes"
     with ThreadPoolExecutor(WORKERS) as pool:
-        done = dict(pool.map(lambda bench: bench_runs(bench, names), BENCHES))
+        done = dict(pool.map(lambda bench: bench_runs(bench, names[bench]), BENCHES))
     header = [
         "# Crossings", "",
         f"Written by `make crossings` (damtrim/crossings.py) on {datetime.now(timezone.utc):%Y-%m-%d} at commit {commit}. "
         f"Each bench ran once a corner as `signoff sim {CONFIG} BENCH --corner CORNER`, {netlists()} "
         "(oppoint with --schematic, every cell from its schematic). The corners of CI stand beside the crossings for reference. "
+        "pd runs only at the corners of the lowest supply. "
         "A missed row is quoted as signoff printed it, and a run that wrote no figures is listed with its last error line.", "",
         "| corner | process | vdd (V) | temp (C) | res, cap |", "|---|---|---|---|---|"]
     header += [f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | {c.get('res', 'typ')} |" for c in conditions]
-    body = [table(bench, done[bench], names) for bench in BENCHES]
+    body = [table(bench, done[bench], names[bench]) for bench in BENCHES]
     Path(argv[1]).write_text("\n".join(header) + "\n\n" + "\n".join(body))
-    failed = [f"{bench} {corner}" for bench in BENCHES for corner in names if done[bench][corner]["failure"]]
+    failed = [f"{bench} {corner}" for bench in BENCHES for corner in names[bench] if done[bench][corner]["failure"]]
     if failed:
         print("crossings: no figures from " + ", ".join(failed), file=sys.stderr)
     return 1 if failed else 0

@@ -43,7 +43,7 @@ def open_loop_deck(header, netlist):
             *level_definitions(), *supplies(), *code_pins(),
             f"vin in0 0 {INPUT_CM}", "rsp in0 inp 100", "rsn in0 inn 100", "xfb inp inn fp fn outp outn 0 fbnet",
             "lp fp ip 1T", "ln fn in 1T", "vap ap 0 dc 0 ac 0.5", "van an 0 dc 0 ac 0.5 180", "cp ap ip 1", "cn an in 1",
-            "xamp ip in outp outn vocm ib t5 t4 t3 t2 t1 t0 cm cm vdd 0 amplifier", "cl1 outp 0 2p", "cl2 outn 0 2p"]
+            "xamp ip in outp outn vocm ib pd t5 t4 t3 t2 t1 t0 cm cm vdd 0 amplifier", "cl1 outp 0 2p", "cl2 outn 0 2p"]
 
 
 def card(parameters):
@@ -53,7 +53,7 @@ def card(parameters):
 def model_deck(header, netlist, parameters, sources=None):
     """The fitted model at gain 2 with fbnet, driven by sources (the step and ac drive by default)."""
     amplifier = [".param " + " ".join(f"{name}={value:.9g}" for name, value in parameters.items()), card(parameters),
-                 "namp ip in outp outn vocm ib t5 t4 t3 t2 t1 t0 vdd 0 damtrim_fit"]
+                 "namp ip in outp outn vocm ib pd t5 t4 t3 t2 t1 t0 vdd 0 damtrim_fit"]
     return deck(header, netlist, "damtrim model: the fitted model at gain 2", sources or drive(), amplifier)
 
 

@@ -15,21 +15,25 @@ CELLS = {"ota": "xdut.xdrv.xamp.xota", "cmfb": "xdut.xdrv.xamp.xcmfb", "bias": "
 QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss")
 # differential input at gain 2: idle, and each output 0.2 V either side of 0.45 V, where step2 settles
 STATES = {"idle": 0.0, "high": 0.2, "low": -0.2}
-DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\b", re.I)
+DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\b", re.I)
+# the power-down switches and the wake kick's logic rest on a rail or fully on, where saturation
+# means nothing, so a device with its gate or drain on these nets is left out
+SWITCHED = {"pd", "pdb", "sense", "kick"}
 
 
 def transistors(netlist, cell):
     """Instance names and kinds of the MOS devices in a cell's subcircuit of the netlist.
 
-    A device whose drain and source share a net is a dummy of the layout and is left out.
+    A device whose drain and source share a net is a dummy of the layout and is left out, and so is
+    a switch or logic device of power-down and the wake kick.
     """
     text = Path(netlist).read_text()
     body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.S | re.M | re.I)
     if not body:
         raise SimulationError(f"no subcircuit {cell} in {netlist}")
-    found = [(name, kind) for name, drain, source, kind in
+    found = [(name, kind) for name, drain, gate, source, kind in
              (match.groups() for match in map(DEVICE.match, body[0].splitlines()) if match)
-             if drain.lower() != source.lower()]
+             if drain.lower() != source.lower() and not {drain.lower(), gate.lower()} & SWITCHED]
     if not found:
         raise SimulationError(f"no transistors in {cell}")
     return found

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from damtrim import measure
+from damtrim import measure, power_down
 from damtrim.measure import MeasureError
 
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -55,11 +55,14 @@ def complex_columns(path, *names):
 
 
 def op(folder):
+    """Idle figures, and the differential output at code +0 less that at -0, which the off units' leakage sets."""
     codes = ("code0", "p31", "m31")
-    values = read_scalars(folder / "op.txt", ["idd_ua", "d1_v"] + [f"err_{code}_mv" for code in codes])
+    names = ["idd_ua", "d1_v", "out_p0_mv", "out_m0_mv"] + [f"err_{code}_mv" for code in codes]
+    values = read_scalars(folder / "op.txt", names)
     errors = {f"ocm_err_{code}_mv": values[f"err_{code}_mv"] for code in codes}
     worst = measure.worst(errors, key=lambda error: -abs(error))[1]
-    return {"idd_ua": values["idd_ua"], "ocm_err_mv": worst, **errors, "d1_v": values["d1_v"]}
+    return {"idd_ua": values["idd_ua"], "ocm_err_mv": worst, **errors, "d1_v": values["d1_v"],
+            "split_zero_mv": values["out_p0_mv"] - values["out_m0_mv"]}
 
 
 def ol(folder):
@@ -186,7 +189,8 @@ def thd(folder):
 
 
 BENCHES = {"op": op, "ol": ol, "ota_ol": ol, "lg_dm": loop, "lg_cm": loop, "step2": step,
-           "step1": lambda folder: step(folder, gain_figures=False), "psrr": psrr, "startup": startup, "thd": thd}
+           "step1": lambda folder: step(folder, gain_figures=False), "psrr": psrr, "startup": startup, "thd": thd,
+           "pd": power_down.figures}
 
 
 def print_figures(figures):

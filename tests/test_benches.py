@@ -58,7 +58,9 @@ def test_transistors_of_a_cell(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt other a b\nxq a b a a sg13_lv_nmos w=1u l=1u\n.ends\n"
                        ".subckt ota a b\nxm1 a b c a sg13_lv_pmos w=1u l=1u\nxr a b a rppd w=1u l=1u\n"
-                       "xm2 a b 0 0 sg13_lv_nmos w=1u l=1u\n.ends ota\n")
+                       "xm2 a b 0 0 sg13_lv_nmos w=1u l=1u\nxp a pd 0 0 sg13_lv_nmos w=1u l=1u\n"
+                       "xq a PDB vdd vdd sg13_lv_pmos w=1u l=1u\nxk sense vbp vdd vdd sg13_lv_pmos w=1u l=1u\n"
+                       "xi kick sense 0 0 sg13_lv_nmos w=1u l=1u\n.ends ota\n")
     assert oppoint.transistors(netlist, "ota") == [("xm1", "sg13_lv_pmos"), ("xm2", "sg13_lv_nmos")]
     with pytest.raises(SimulationError):
         oppoint.transistors(netlist, "cmfb")

@@ -20,6 +20,14 @@ def test_no_crossing_is_refused(tmp_path):
         crossings.corners((limits, extra))
 
 
+def test_wake_runs_only_at_the_lowest_supply():
+    conditions = [{"name": "tt", "vdd": 1.2}, {"name": "low1", "vdd": 1.08}, {"name": "high", "vdd": 1.32},
+                  {"name": "low2", "vdd": 1.08}]
+    assert crossings.bench_corners("pd", conditions) == ["low1", "low2"]
+    assert crossings.bench_corners("pd", list(reversed(conditions))) == ["low2", "low1"]
+    assert crossings.bench_corners("op", conditions) == ["tt", "low1", "high", "low2"]
+
+
 def test_table_puts_each_figure_under_its_corner():
     results = {"a": {"values": {"gain_db": "70"}, "missed": [], "failure": ""},
                "b": {"values": {"gain_db": "60", "pm_deg": "50"}, "missed": ["row x, missed"], "failure": ""},

@@ -8,7 +8,7 @@ import pytest
 from damtrim.bench import ROOT
 
 DECK = ROOT / "tests" / "cases" / "model_va" / "check.sp"
-A0, LSB, VOS, OCM, IDD, SR = 1e4, 0.25e-3, 1e-3, 2e-3, 100e-6, 5e6
+A0, LSB, VOS, OCM, IDD, SR, RSW = 1e4, 0.25e-3, 1e-3, 2e-3, 100e-6, 5e6, 10e3
 # closed at gain 2, the output is the input times 2, plus the amplifier's input times the noise gain 3
 LOOP = 1 / (1 + 3 / A0)
 
@@ -64,3 +64,17 @@ def test_slew_limit(printed):
 def test_open_loop_output_is_held_at_the_supply(printed):
     # 10 mV into a gain of 1e4 would ask for 100 V
     assert printed["open_loop"][0] == pytest.approx(1.2, abs=0.02)
+
+
+def test_power_down_draws_nothing_from_vdd(printed):
+    supply, reference = printed["out_pd"][2:]
+    assert abs(supply) < 1e-12
+    # the reference's 1 uA now comes from vss through the switch
+    assert reference == pytest.approx(-1e-6 * RSW, rel=1e-3)
+
+
+def test_power_down_releases_the_outputs(printed):
+    # each output is driven by the opposite input through 60 kohm, 0.45 and 0.35 V
+    outp, outn = printed["out_pd"][:2]
+    assert outp == pytest.approx(0.35, abs=1e-4)
+    assert outn == pytest.approx(0.45, abs=1e-4)

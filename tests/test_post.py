@@ -17,7 +17,12 @@ def test_op_keeps_the_worst_error_with_its_sign():
     assert figures["d1_v"] == pytest.approx(0.46)
 
 
-@pytest.mark.parametrize("case", ["op_garbled", "op_missing", "op_absent"])
+@pytest.mark.parametrize("case, split", [("op_high", 0.016), ("op_split_swapped", -0.016)])
+def test_op_split_is_plus_zero_less_minus_zero(case, split):
+    assert post.op(CASES / case)["split_zero_mv"] == pytest.approx(split)
+
+
+@pytest.mark.parametrize("case", ["op_garbled", "op_missing", "op_split_missing", "op_absent"])
 def test_op_refuses_bad_records(case):
     with pytest.raises(MeasureError):
         post.op(CASES / case)
