@@ -8,9 +8,11 @@ its shortest benches run at three crossings, found cases 12 to 14. The mend of c
 PMOS sources M9 and M10, so the changed plan was reviewed again from the requirements and the changed
 plan alone, which found cases 15 to 18. The plan for power-down, the trim over temperature and the whole
 macro was reviewed before design work on them, which found cases 19 to 23, and a reading of the drawn
-ota, the model and the datasheet found cases 24 to 29. Cases 19 to 21 belong to power-down, which is not
-built yet and stands in signoff/pending. Each row gives the failing case, its severity, the fix and the
-test or run that covers it now.
+ota, the model and the datasheet found cases 24 to 29. The replica-fed trim DAC was then read against
+the plan for power-down, which found cases 30 to 33 and changed the plan for cases 19 to 21. Each row
+gives the failing case, its severity, the fix and the test or run that covers it now. The figures of
+the fixes come from `signoff run signoff/damtrim.toml` with the ota extracted, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +151,30 @@ test or run that covers it now.
      - minor
      - The layout script draws the devices of the netlist, M11 to M14 on each side.
      - lvs of signoff/damtrim_ota.toml
+   * - 19
+     - Power-down pulled gp1 to vdd and d1 to vss but left the stack nodes vbn2 and vbp2 to relax on
+       their own, so the floating pairs kept conducting from gp1 to d1, about 1 uA for 60 to 100 us.
+     - serious
+     - vbn2 is clamped to vss and vbp2 to vdd by switches on pd and pdb, the same edge as the gate
+       pulls. The supply current in power-down is read 20 us after entry and after 205 us: 21.2 and
+       21.0 nA at tt. With the vbp2 clamp left out (tests/faults/pd_stack_open.patch, schematic and
+       layout alike) it reads 1762 nA 20 us after entry and 1008 nA after 205 us.
+     - pd (pd_current at tt, printed at every corner); faults: pd_stack_open, caught by pd_current
+   * - 20
+     - With MB opened from ib and vbp pulled to vdd, the reference's 1 uA had only vdd to come from,
+       through the pull-up and RB, or, with a PMOS switch, from nowhere.
+     - serious
+     - ib is taken to vss by an NMOS switch, and a transmission gate opens MB's diode from it, so the
+       reference may keep drawing its 1 uA, from vss. The pd bench draws ib throughout.
+     - pd (pd_current, 21.2 nA at tt with ib drawn)
+   * - 21
+     - The trim DAC's gate line decays in power-down and recharges on waking from about 1 uA, so at code
+       +31 the correction at the output was inside its band only 2 to 2.6 us after waking, which a
+       start-up at code 0 cannot show.
+     - serious
+     - Replaced by cases 30 and 31: both DAC lines are pulled to vss and recharged with a kick, and the
+       wake runs at codes 0, +31 and -31 after both off times.
+     - pd (pd_wake, three codes at every corner)
    * - 22
      - A replica that makes the trim step follow the stage-1 transconductance removes the drift that
        follows the code, but not the untrimmed offset's own drift (up to 0.27 mV from 27 C to 100 C
@@ -246,3 +272,48 @@ test or run that covers it now.
        signoff/pending name the refusal alone, and `make rules` stands in.
      - signoff run of signoff/damtrim_ota.toml, with `make rules` standing in (12.154 um to the
        farthest tie, no space under the wide-line rules)
+   * - 30
+     - The DAC's two lines held 4144 um2 of gate, nb 2720 um2 of it in MLA and MLB. With the plan's
+       pulls, codes +31 and -31 woke in 2.63 to 2.87 us over tt, slow_cold and fast_hot (0.83 to 1.21
+       us at code 0), because nb recharged on the replica's 4 uA and za overshot while nb lagged.
+     - serious
+     - MLA and MLB at 31 um2 each in 0.25 um fingers at about two thirds of the unit's density, so za
+       and nb sit within 6 mV at those corners, and the unit diode at 61 fingers to re-centre the step.
+       A comparator drives 22 to 36 uA into za from vdd while za is more than about 19 mV below nb. The
+       wake reads 0.49 us at tt and slow_cold and 0.32 us at fast_hot at the slowest code. At
+       ff_wcs_1v08_100 it reads 1.05 us, because za rests 28 mV above nb there and climbs the last
+       46 mV on the DAC's own current. pd_wake is listed in signoff/pending after the attempts of
+       runs/attempts/pd_wake.md. The trim rows hold: step 0.340 to 0.481 mV, least range 2.15.
+     - pd (pd_wake at every corner and code); trim (trim_step, trim_range, trim_step_m20,
+       trim_step_100, every sample at every corner); `make crossings` (pd at the 1.08 V crossings)
+   * - 31
+     - A held DAC line drops about 50 mV on entry, droops in power-down through gate tunnelling and
+       switch leakage, and is drained on waking before the replica is back, so the DAC was within
+       15 % only 1.8 to 2.1 us after waking.
+     - serious
+     - Both lines are pulled to vss in power-down and never held. The kick on za ends on what the
+       comparator senses, because za's own level moves from 0.24 to 0.40 V with the corner and sample.
+       The wake is the same after 20 us and 205 us off (0.491 and 0.491 us at tt, code -31).
+     - pd (wake after both off times)
+   * - 32
+     - Even at code 0 the pulls alone missed 1 us at slow_cold (1.21 us), because ib's 1 uA brought vbp
+       down through about 280 um2 of PMOS gate and CB while the outputs swung back by about 560 mV.
+     - moderate
+     - A kick in bias sinks vbp and vcp from pd falling until a copy of three reference-diode units on
+       vbp outruns an NMOS pull-down, and an inverter takes its line to a rail, so it leaks nothing
+       once it ends and draws nothing in power-down. A first kick ended on vgn, which lags vbp, and
+       overshot the level. The wake at code 0 reads 0.35, 0.47, 0.30 and 0.34 us at tt, slow_cold,
+       fast_hot and ff_wcs_1v08_100. With pd low, the kicks' sensing and the switches' leakage raise
+       the supply current at tt from 112.5 to 115.2 uA.
+     - pd at every corner; `make crossings` (pd at the 1.08 V crossings); op (supply_current)
+   * - 33
+     - At fast_hot, code 0 sank 15.4 nA from d2 through the five off group switches, so codes +0 and -0
+       put +0.315 and -0.315 mV on the output at 100 C.
+     - moderate
+     - The groups are switched on their units' gates, to za or to vss, and the drain switches are gone.
+       An off unit still conducts 0.64 nA at zero gate voltage when fast and hot, so a twin of the 31
+       units with its gate at vss is steered to the other d node. op runs codes +0 and -0 and the
+       project row split_zero holds their difference at 0.02 mV or less: 1.3e-5 mV at fast_hot and
+       1.7e-5 mV at ff_wcs_1v08_100. The datasheet no longer says that the units carry no current at
+       code 0.
+     - op (split_zero at every corner); trim (offset_temp, 0.36 mV at worst)

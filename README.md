@@ -15,7 +15,7 @@ by 1 uA and a 6-bit sign-magnitude trim DAC complete it, and the offset trim is 
           t5..t0 ─► trimdac    cmo ◄── cmfb ◄─┘  (outp, outn, vocm)
                     ▲  unit = gm1 dv, from a replica of M1, M2 and MT
                     └─ dv = Ib R (rppd)
-                 ib ─► bias ─► vbp vcp vgn vcn
+             ib, pd ─► bias ─► vbp vcp vgn vcn, pdb to every cell
   feedback (fbnet): Rf from outn to ip, Rf from outp to in
 ```
 
@@ -36,43 +36,47 @@ layout (capacitance only) and the other cells from their schematics, with estima
 nets between cells, which the column netlist calls extracted ota. Rows with 30 samples use the kit's
 mismatch models with fixed seeds. The supply rejection runs them at each corner of CI, and the trim runs
 them at 27 C with the process and supply of each corner; offset_sigma and trim_lsb take the samples at tt. The corner ff_wcs_1v08_100 (ff, 1.08 V, 100 C, resistors and
-capacitors at wcs) is the worst of the crossings and is kept in CI. The verdict is SIGNOFF PASS, and the
+capacitors at wcs) is the worst of the crossings and is kept in CI. The verdict is SIGNOFF OPEN, only on pd_wake at
+ff_wcs_1v08_100, which stands in signoff/pending after the attempts of runs/attempts/pd_wake.md, and the
 wall time of the whole of CI is in runs/ci_wall_time.txt. signoff/pending lists what is not built yet
-(power-down and the drawn cells other than the ota) and the targets that stand unmet. The datasheet (doc/datasheet.md) gives the
+(the drawn cells other than the ota) and the targets that stand unmet. The datasheet (doc/datasheet.md) gives the
 rest: noise, common-mode rejection, input and output ranges, the offset over temperature and its budget,
 the model's parameters and the curves.
 
 | row | limit | tt | slow_cold | fast_hot | ff_wcs_1v08_100 | bench | netlist |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 66 dB | 80.7 dB | 83.3 dB | 74.7 dB | 76.1 dB | ol | extracted ota |
-| pm_diff | at least 55 deg | 70.6 deg | 71.6 deg | 69.5 deg | 72.4 deg | lg_dm | extracted ota |
-| pm_cm | at least 50 deg | 79.8 deg | 83.2 deg | 75.6 deg | 83.4 deg | lg_cm | extracted ota |
-| settle_gain2 | at most 600 ns | 186 ns | 201 ns | 179 ns | 242 ns | step2 | extracted ota |
+| dc_gain | at least 66 dB | 80.7 dB | 83.3 dB | 74.9 dB | 76.3 dB | ol | extracted ota |
+| pm_diff | at least 55 deg | 70.5 deg | 71.6 deg | 69.4 deg | 72.3 deg | lg_dm | extracted ota |
+| pm_cm | at least 50 deg | 79.8 deg | 83.2 deg | 75.5 deg | 83.4 deg | lg_cm | extracted ota |
+| settle_gain2 | at most 600 ns | 185 ns | 200 ns | 178 ns | 240 ns | step2 | extracted ota |
 | function_tt, function | 1.98 to 2.02 | 1.9993 | 1.9995 | 1.9986 | 1.9988 | step2 | extracted ota |
-| ocm_error (worst of codes 0, +31, -31) | -15 to 15 mV | -3.6 mV | +4.1 mV | -4.1 mV | +5.9 mV | op | extracted ota |
-| supply_current | at most 180 uA at tt | 112.5 uA | | | | op | extracted ota |
-| startup (later of a 10 us and a 100 ns ramp, to the operating point) | at most 20 us | 0.55 us | 0.71 us | 0.44 us | 0.52 us | startup | extracted ota |
-| psrr_1k, worst of 30 samples and codes +-31 | at least 60 dB | 75.4 dB | 70.5 dB | 80.9 dB | | psrr | extracted ota |
-| offset_trimmed, worst of 30 samples, at 27 C | at most 0.4 mV | 0.199 mV | 0.221 mV | 0.191 mV | | trim | extracted ota |
-| model_bw | at most 15 % | 0.92 % | 0.51 % | 1.62 % | 0.70 % | model | model and extracted ota |
-| psrr_1m (stretch), worst of 30 samples | at least 30 dB | 39.0 dB | 37.7 dB | 39.7 dB | | psrr | extracted ota |
+| ocm_error (worst of codes 0, +31, -31) | -15 to 15 mV | -3.6 mV | +3.8 mV | -3.9 mV | +5.7 mV | op | extracted ota |
+| supply_current | at most 180 uA at tt | 115.2 uA | | | | op | extracted ota |
+| startup (later of a 10 us and a 100 ns ramp, to the operating point) | at most 20 us | 0.12 us | 0.18 us | 0.11 us | 0.17 us | startup | extracted ota |
+| psrr_1k, worst of 30 samples and codes +-31 | at least 60 dB | 76.2 dB | 72.4 dB | 76.3 dB | | psrr | extracted ota |
+| offset_trimmed, worst of 30 samples, at 27 C | at most 0.4 mV | 0.196 mV | 0.223 mV | 0.170 mV | | trim | extracted ota |
+| model_bw | at most 15 % | 0.94 % | 0.52 % | 1.65 % | 0.72 % | model | model and extracted ota |
+| psrr_1m (stretch), worst of 30 samples | at least 30 dB | 43.1 dB | 39.9 dB | 45.3 dB | | psrr | extracted ota |
 | thd (stretch), the circuit's own (runs/thd_accuracy.md) | at most -60 dBc | -112 dBc | | | | thd | extracted ota |
-| settle_unity (stretch) | at most 600 ns | 150 ns | 149 ns | 159 ns | 156 ns | step1 | extracted ota |
-| offset_sigma (reported) | | 2.21 mV | | | | trim | extracted ota |
-| trim_lsb (reported), mean | | 0.422 mV | | | | trim | extracted ota |
-| trim_step_m20 (project), step at -20 C against 27 C, 30 samples | -3 to 3 % | +0.09 to +0.94 % | +0.13 to +0.91 % | -0.22 to +0.65 % | | trim | extracted ota |
-| trim_step_100 (project), step at 100 C against 27 C, 30 samples | -3 to 3 % | -0.64 to +0.45 % | -0.95 to +0.09 % | +0.12 to +1.29 % | | trim | extracted ota |
-| trim_step (project), 30 samples at 27 C | at most 0.5 mV | 0.407 to 0.440 mV | 0.455 to 0.491 mV | 0.361 to 0.391 mV | | trim | extracted ota |
-| trim_range (project), 31 steps over the sample's own offset, least of 30 | at least 1.5 | 2.26 | 2.52 | 2.00 | | trim | extracted ota |
-| offset_temp (project, stretch), worst at -20 C or 100 C with the 27 C code | aim at most 0.6 mV | 0.53 mV | 0.38 mV | 0.57 mV | | trim | extracted ota |
-| dac_supply_net (project), worst of 30 samples | at most 30 nA/V | 10.9 nA/V | 25.8 nA/V | 3.9 nA/V | | psrr | extracted ota |
+| settle_unity (stretch) | at most 600 ns | 150 ns | 150 ns | 159 ns | 157 ns | step1 | extracted ota |
+| offset_sigma (reported) | | 2.28 mV | | | | trim | extracted ota |
+| trim_lsb (reported), mean | | 0.403 mV | | | | trim | extracted ota |
+| trim_step_m20 (project), step at -20 C against 27 C, 30 samples | -3 to 3 % | +0.23 to +1.34 % | +0.26 to +1.21 % | +0.01 to +1.26 % | | trim | extracted ota |
+| trim_step_100 (project), step at 100 C against 27 C, 30 samples | -3 to 3 % | -1.48 to +0.11 % | -1.48 to -0.12 % | -1.46 to +0.51 % | | trim | extracted ota |
+| trim_step (project), 30 samples at 27 C | at most 0.5 mV | 0.388 to 0.430 mV | 0.437 to 0.481 mV | 0.340 to 0.379 mV | | trim | extracted ota |
+| trim_range (project), 31 steps over the sample's own offset, least of 30 | at least 1.5 | 2.45 | 2.77 | 2.15 | | trim | extracted ota |
+| offset_temp (project, stretch), worst at -20 C or 100 C with the 27 C code | aim at most 0.6 mV | 0.36 mV | 0.33 mV | 0.34 mV | | trim | extracted ota |
+| dac_supply_net (project), worst of 30 samples | at most 30 nA/V | 10.2 nA/V | 22.0 nA/V | 9.8 nA/V | | psrr | extracted ota |
 | d1_headroom (project) | at least 0.3 V | 0.431 V | 0.493 V | 0.360 V | 0.345 V | op | extracted ota |
-| ocm_error_p31, ocm_error_m31 (project) | -15 to 15 mV | +2.2 mV | +4.1 mV | +1.3 mV | +5.9 mV | op | extracted ota |
-| saturated_ota (project), least VDS - VDSAT | at least 10 mV | 30.3 mV | 13.9 mV | 10.8 mV | 12.9 mV | oppoint | extracted ota |
-| saturated_ota_swing (project), outputs at 0.45 V +- 0.2 V | at least 0 mV | 30.3 mV | 12.0 mV | 9.2 mV | 4.2 mV | oppoint | extracted ota |
+| ocm_error_p31, ocm_error_m31 (project) | -15 to 15 mV | +1.9 mV | +3.8 mV | +1.1 mV | +5.7 mV | op | extracted ota |
+| saturated_ota (project), least VDS - VDSAT | at least 10 mV | 30.3 mV | 13.9 mV | 11.1 mV | 13.0 mV | oppoint | extracted ota |
+| saturated_ota_swing (project), outputs at 0.45 V +- 0.2 V | at least 0 mV | 30.3 mV | 12.0 mV | 9.5 mV | 4.0 mV | oppoint | extracted ota |
 | saturated_cmfb (project) | at least 60 mV | 161 mV | 108 mV | 64 mV | 74 mV | oppoint | extracted ota |
-| saturated_bias (project) | at least 40 mV | 153 mV | 239 mV | 40.9 mV | 40.6 mV | oppoint | extracted ota |
-| model_gbw (project), the model's fitted gain-bandwidth | 5 to 12 MHz | 8.02 MHz | 7.84 MHz | 7.79 MHz | 6.56 MHz | model | model |
+| saturated_bias (project), power-down switches and the wake kick left out | at least 40 mV | 153 mV | 239 mV | 41.0 mV | 40.7 mV | oppoint | extracted ota |
+| model_gbw (project), the model's fitted gain-bandwidth | 5 to 12 MHz | 8.02 MHz | 7.84 MHz | 7.81 MHz | 6.57 MHz | model | model |
+| split_zero (project), output at code +0 less -0 | -0.02 to 0.02 mV | 0.0000004 mV | 0.0000006 mV | 0.000013 mV | 0.000017 mV | op | extracted ota |
+| pd_current (project), supply current in power-down, the higher of 20 us and 205 us after entry | at most 100 nA at tt | 21.2 nA | 0.42 nA | 1645 nA | 1478 nA | pd | extracted ota |
+| pd_wake (project), to 1 % of a 400 mV step, slowest of codes 0, +31, -31 after 20 us and 205 us off | at most 1 us | 0.49 us | 0.49 us | 0.32 us | 1.05 us (missed, listed) | pd | extracted ota |
 
 The THD figure is the circuit's third harmonic and not the transient's accuracy: it does not move when the
 tolerance is tightened a hundredfold and rises with the amplitude as a third harmonic does
@@ -90,7 +94,7 @@ doc/operating_point.md.
 model/damtrim.va models the amplifier (the driver less its feedback network) in Verilog-A for OpenVAF: a
 slew-limited first stage with the dominant pole, a second pole and a zero, a gain that falls with the
 output's swing, the output common mode held to vocm by its own loop, the input offset and the trim step, the
-input capacitance and the idle current. The command bench model characterises the transistors at each corner
+input capacitance and the idle current, which pd turns off while it releases the outputs. The command bench model characterises the transistors at each corner
 of CI, fits the model, closes both at gain 2 with fbnet and 2 pF per side, and prints their -3 dB
 bandwidths (row model_bw). CI compiles the model from source. The model's default offset (model/offset.vams)
 is the sigma of the trim run, written by `make model-offset`. `make records` runs the records too long for
@@ -105,7 +109,9 @@ model_gbw.
 The ota core is drawn by layout/ota.py, a klayout.db script that places the kit's PCells and draws the
 wires between them. M1 and M2 are in common centroid (ABBA over BAAB) with dummies, M3 to M6 are
 interdigitated in one row of 4/2 um units with dummies at the ends, and side 2 is the mirror image of
-side 1 about the vertical centre line, with the shared stack devices on it. `make gds` writes
+side 1 about the vertical centre line, with the shared stack devices on it. The six power-down switches sit beside
+the nodes they pull, mirrored on the two sides, and add about 1.3 fF to each of d1, d2, gp1 and gp2
+(Magic's extraction before and after, and the switches' junctions from a small ac run at tt). `make gds` writes
 build/gds/ota.gds, which is never committed, and `make layout-png` redraws the picture. The core is
 93.2 by 154.7 um (0.0144 mm2).
 
@@ -115,7 +121,7 @@ driver's loads. Its verdict is SIGNOFF OPEN, with only the two rule rows below o
 | check or row | limit | result | netlist |
 |---|---|---|---|
 | drc (the kit's KLayout deck) | no violation | clean | layout |
-| lvs (Magic and netgen) | match | 31 devices and 13 ports match | layout |
+| lvs (Magic and netgen) | match | 37 devices and 15 ports match | layout |
 | dc_gain (ota_ol) | at least 66 dB | 80.7 dB at tt, 83.3 dB at slow_cold, 75.1 dB at fast_hot | extracted |
 | layout_via (planted fault) | caught | lvs fails | layout |
 | lu_b_distance (project, own script) | at most 20 um | 12.15 um | layout |
@@ -156,6 +162,7 @@ everything that failed is listed in signoff/pending.
 | ib | bias | 1 uA drawn out of this pin by the reference |
 | t5 | input | trim sign: 1 steers the DAC to d1, which lowers (outp - outn) |
 | t4..t0 | input | trim magnitude, t0 the LSB |
+| pd | input | power-down, 1 = off; ib may keep flowing, to vss |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The driver level (ip/driver.spice) also brings out cmo and cmg, the break of the common-mode loop. The
@@ -172,18 +179,36 @@ same session.
 
 The trim bench then keeps the code and moves the same session to -20 C and to 100 C, where it reads the
 step and the offset that the code leaves. Because the DAC's unit follows stage 1's transconductance, the
-step stays within -0.95 to +1.29 % of its 27 C value over the 90 trims of CI (trim, extracted ota), where
+step stays within -1.48 to +1.34 % of its 27 C value over the 90 trims of CI (trim, extracted ota), where
 a unit that was a fixed share of ib grew by 16.5 % at 100 C and fell by 10.5 % at -20 C (a scratch run of
 the earlier DAC at tt, doc/design_notes.md). A part trimmed at 27 C still keeps the untrimmed offset's own
-drift and up to half a step, so the offset over temperature is printed against an aim of 0.6 mV (0.57 mV
+drift and up to half a step, so the offset over temperature is printed against an aim of 0.6 mV (0.36 mV
 at worst) and not held to 0.4 mV, which the specification asks at 27 C only.
 
-The DAC's full-scale current follows vdd as stage 1's tail does (35 to 294 nA/V over the corners and
+The DAC's full-scale current follows vdd as stage 1's tail does (40 to 266 nA/V over the corners and
 samples, psrr), so that the correction at the input does not. What stage 1 does not follow, the only
-part that reaches the output, is at most 25.8 nA/V (row dac_supply_net). A DAC current held still against
+part that reaches the output, is at most 22.0 nA/V (row dac_supply_net). A DAC current held still against
 vdd read 56.8 dB of supply rejection at slow_cold in a scratch run, below the 60 dB limit, because stage
 1's transconductance itself moves by about 15 % a volt there; the target of under 30 nA/V on the raw
 current is therefore listed in signoff/pending as not adopted.
+
+## Power-down
+
+pd (1 = off) cuts every current from vdd: ib is switched to vss, so the reference may keep drawing its
+1 uA from vss, the bias lines go to the rails, the floating pairs' stacks are clamped together with the
+gate pulls, and d1, d2, gp1, gp2, cmo and the trim DAC's lines za and nb are pulled. No switch sits in a
+signal path. On waking, a kick in bias sinks vbp and vcp until a copy of the reference diode on vbp
+outruns a weak pull-down, and a kick in the trim DAC drives za until it is within about 19 mV of nb.
+Both end on what they sense, never on a timer, and draw nothing in power-down.
+
+In power-down the supply draws 21.2 nA at tt (pd, extracted ota), within the 100 nA of the row
+pd_current. The wake to 1 % of a 400 mV output step takes at most 0.49 us at tt and slow_cold and
+0.32 us at fast_hot over codes 0, +31 and -31, and 1.05 us at ff_wcs_1v08_100, where the row pd_wake
+(at most 1 us) is missed and listed. There the trim DAC's za rests 28 mV above nb, so its kick ends
+46 mV short and za climbs the rest on the DAC's own current (runs/attempts/pd_wake.md). The datasheet
+gives each code and off time at each corner, and how to sequence pd around a sample. The planted fault
+pd_stack_open, the ota with its vbp2 clamp left out, draws about 1.8 uA 20 us after entry at tt and is
+caught by pd_current.
 
 ## Layout of the project
 

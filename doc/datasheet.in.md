@@ -19,7 +19,7 @@ procedure damtrim.trim at test.
           t5..t0 ─► trimdac    cmo ◄── cmfb ◄─┘  (outp, outn, vocm)
                     ▲  unit = gm1 dv, from a replica of M1, M2 and MT
                     └─ dv = Ib R (rppd)
-                 ib ─► bias ─► vbp vcp vgn vcn
+             ib, pd ─► bias ─► vbp vcp vgn vcn, pdb to every cell
   feedback (fbnet): Rf from outn to ip, Rf from outp to in
 ```
 
@@ -36,6 +36,7 @@ series.
 | ib | bias | 1 uA out of the pin | reference current, drawn out of the pin by an external source |
 | t5 | digital input | vss or vdd | trim sign; 1 steers the DAC to d1 and lowers (outp - outn) |
 | t4..t0 | digital input | vss or vdd | trim magnitude, t0 the LSB |
+| pd | digital input | vss or vdd | power-down, 1 = off |
 | vdd | supply | 1.08 to 1.32 V | supply |
 | vss | ground | 0 V | ground, and the substrate under the resistors |
 
@@ -170,8 +171,8 @@ with a sigma of {{file build/datasheet/offset_budget.txt offset_sigma_mv value}}
 Each share is the variance of one fitted term over the offset's variance. Over 60 samples the terms
 are not quite independent of each other, so the shares need not add to 100 % and the remainder can
 come out negative. A share is also uncertain by several points, so the run shows that the three
-current-mode pairs dominate rather than the exact split between them. The trim DAC's units carry no current at code 0 and are
-left out.
+current-mode pairs dominate rather than the exact split between them. The trim DAC is left out,
+because its code-0 current cancels (below).
 
 The DAC's unit current follows the transconductance of stage 1, so the step referred to the input
 holds over temperature. A replica of the input pair and its tail (copies of M1, M2 and MT) is driven
@@ -181,6 +182,14 @@ gm1 dv over a fixed ratio of widths, and the correction at the input is that cur
 stage-1 transconductance 2 gm1. dv follows only the resistors' sheet resistance and tempco, and the
 short rhigh piece cancels the rise that rppd and the pair's curvature give when hot. The replica
 adds about 10 uA to the supply current.
+
+Each binary group is switched on its units' gates, to za while its bit is 1 and to vss while it is
+0, and the units' drains stay on the sum line that t5 steers to d1 or d2. An off unit still conducts
+about 0.64 nA at zero gate voltage when fast and hot, 1.7 % of its current, so a twin of the 31 units
+with its gate at vss is steered to the other d node. At magnitude 0 both signs then put the same
+current on each side, and the outputs at codes +0 and -0 agree within
+{{ci op split_zero_mv maxabs .2g}} mV at every corner (ci op, row split_zero, at most 0.02 mV). At
+code k the leak only scales the step, by k times the off unit's share.
 
 After the search at 27 C, the trim bench keeps the code and moves the same session to -20 C and
 then to 100 C. At each temperature it measures the closed-loop gain, the trim step at the search's
@@ -201,6 +210,60 @@ at fast_hot), while the transconductance cancels. The untrimmed offset drifts on
 27 C does not promise 0.4 mV over temperature. The row offset_temp prints the worst offset at -20 C
 or 100 C against an aim of 0.6 mV and gates nothing, because the specification holds the trimmed
 offset at 27 C.
+
+## Power-down
+
+pd (a CMOS level on vdd, 1 = off) cuts every current from vdd. An inverter in bias makes pdb for
+the other cells. In power-down ib is switched to vss, so the reference may keep drawing its 1 uA,
+which then comes from vss. vbp and vcp are pulled to vdd and vgn and vcn to vss, so every unit source
+is off. The floating pairs' stack lines vbn2 and vbp2 are clamped to vss and vdd by the same edge as
+the gate pulls, d1 and d2 go to vss, gp1, gp2 and cmo to vdd, and the trim DAC's lines za and nb to
+vss. The switches are minimum-length devices on bias and gate lines, never in a signal path, so with
+pd low they add only junction capacitance and leakage (about 1.3 fF on each of d1, d2, gp1 and gp2
+in the drawn ota). The outputs are not driven in power-down. fbnet and the common-mode detector
+hold them near the inputs' levels, which is not a high-impedance state.
+
+Waking is a start-up from the rails. ib alone would take over a microsecond to bring vbp down through
+its gate load, so a kick in bias sinks vbp and vcp from pd falling until a copy of three units of
+the reference diode on vbp outruns a weak pull-down. The trim DAC's line za, which holds the unit
+diode and the units' gates, charges on the replica's difference current of about 2.6 uA, so a second
+kick drives it from vdd while a comparator finds it more than about 19 mV below nb, the replica's
+load line. Neither kick runs on a timer or draws current in power-down. With pd low, their sensing
+and the switches' leakage raise the supply current at tt from 112.5 to 115.2 uA (op before and after
+power-down was added, extracted ota).
+
+The pd bench holds 143 mV across the inputs, so the outputs step by 400 mV on waking, and draws ib
+throughout. It turns the driver off for 20 us and then for 205 us. The supply current is the mean
+over the last microsecond of each off period, and the wake runs from pd falling until the
+differential output stays within 1 % of its step from the operating point and the common mode within
+15 mV (ci pd, extracted ota).
+
+| figure | condition | tt | slow_cold | fast_hot | ff_wcs_1v08_100 | unit |
+|---|---|---|---|---|---|---|
+| supply current, power-down | 20 us after entry | {{ci pd idd_off_short_na tt .1f}} | {{ci pd idd_off_short_na slow_cold .2f}} | {{ci pd idd_off_short_na fast_hot .0f}} | {{ci pd idd_off_short_na ff_wcs_1v08_100 .0f}} | nA |
+| supply current, power-down | 205 us after entry | {{ci pd idd_off_long_na tt .1f}} | {{ci pd idd_off_long_na slow_cold .2f}} | {{ci pd idd_off_long_na fast_hot .0f}} | {{ci pd idd_off_long_na ff_wcs_1v08_100 .0f}} | nA |
+| wake, code 0 | after 20 us off | {{ci pd wake_code0_short_us tt .2f}} | {{ci pd wake_code0_short_us slow_cold .2f}} | {{ci pd wake_code0_short_us fast_hot .2f}} | {{ci pd wake_code0_short_us ff_wcs_1v08_100 .2f}} | us |
+| wake, code 0 | after 205 us off | {{ci pd wake_code0_long_us tt .2f}} | {{ci pd wake_code0_long_us slow_cold .2f}} | {{ci pd wake_code0_long_us fast_hot .2f}} | {{ci pd wake_code0_long_us ff_wcs_1v08_100 .2f}} | us |
+| wake, code +31 | after 20 us off | {{ci pd wake_p31_short_us tt .2f}} | {{ci pd wake_p31_short_us slow_cold .2f}} | {{ci pd wake_p31_short_us fast_hot .2f}} | {{ci pd wake_p31_short_us ff_wcs_1v08_100 .2f}} | us |
+| wake, code +31 | after 205 us off | {{ci pd wake_p31_long_us tt .2f}} | {{ci pd wake_p31_long_us slow_cold .2f}} | {{ci pd wake_p31_long_us fast_hot .2f}} | {{ci pd wake_p31_long_us ff_wcs_1v08_100 .2f}} | us |
+| wake, code -31 | after 20 us off | {{ci pd wake_m31_short_us tt .2f}} | {{ci pd wake_m31_short_us slow_cold .2f}} | {{ci pd wake_m31_short_us fast_hot .2f}} | {{ci pd wake_m31_short_us ff_wcs_1v08_100 .2f}} | us |
+| wake, code -31 | after 205 us off | {{ci pd wake_m31_long_us tt .2f}} | {{ci pd wake_m31_long_us slow_cold .2f}} | {{ci pd wake_m31_long_us fast_hot .2f}} | {{ci pd wake_m31_long_us ff_wcs_1v08_100 .2f}} | us |
+
+The rows pd_current (at most 100 nA at tt) and pd_wake (at most 1 us at every corner and code) hold
+these figures. pd_wake is missed at ff_wcs_1v08_100 and stands in signoff/pending. There the trim
+DAC's za rests about 28 mV above nb, so its kick ends well short of za's level and za climbs the rest
+on the DAC's own current (runs/attempts/pd_wake.md). The power-down current is the leakage of the off devices, which grows steeply with
+temperature, so it is held at tt and only printed at the hot corners.
+
+To use power-down around a sample:
+
+1. Keep ib flowing whenever pd is low, because the bias and its wake kick take their levels from
+   it. In power-down ib may keep running.
+2. Lower pd before the end of the SAR's tracking phase by at least the slowest wake above,
+   {{ci pd wake_us max .2f}} us, so the outputs are within 1 % of a 400 mV step of the input's
+   value when the sample is taken.
+3. Raise pd once the sample is taken. The trim code may stay on t5..t0 throughout, since the pins
+   draw no current in either state.
 
 ## Curves
 
@@ -233,6 +296,11 @@ closed at gain 2 with fbnet and 2 pF per side beside the transistors. Its defaul
 sigma of the trim run at the amplifier's input, in model/offset.vams, written by `make
 model-offset`.
 
+The model follows pd, read as a logic level like the code pins. In power-down its idle current is off,
+its outputs are released to roff (1 Gohm by default), its common-mode loop rests at vocm, and ib is
+taken to vss through rsw (10 kohm), so the reference's current comes from vss. It does not model the
+wake, which the pd bench gives from the transistors.
+
 | parameter | meaning | tt | slow_cold | fast_hot | ff_wcs_1v08_100 |
 |---|---|---|---|---|---|
 | a0 (dB) | DC gain | {{ci model a0_db tt .1f}} | {{ci model a0_db slow_cold .1f}} | {{ci model a0_db fast_hot .1f}} | {{ci model a0_db ff_wcs_1v08_100 .1f}} |
@@ -262,7 +330,8 @@ transient's accuracy.
 ![ota layout](ota_layout.png)
 
 The ota core is drawn by layout/ota.py from the kit's PCells, with a common-centroid input pair,
-interdigitated mirrors and dummies, and one side the mirror image of the other. It is DRC clean and
+interdigitated mirrors and dummies, and one side the mirror image of the other. The power-down
+switches are drawn beside the nodes they pull, mirrored on the two sides. It is DRC clean and
 matches its schematic in LVS (signoff/damtrim_ota.toml). The common-mode loop, the bias generator,
 the trim DAC and the feedback network are not drawn yet, so the macro's area is not known.
 

@@ -19,7 +19,7 @@ procedure damtrim.trim at test.
           t5..t0 ─► trimdac    cmo ◄── cmfb ◄─┘  (outp, outn, vocm)
                     ▲  unit = gm1 dv, from a replica of M1, M2 and MT
                     └─ dv = Ib R (rppd)
-                 ib ─► bias ─► vbp vcp vgn vcn
+             ib, pd ─► bias ─► vbp vcp vgn vcn, pdb to every cell
   feedback (fbnet): Rf from outn to ip, Rf from outp to in
 ```
 
@@ -36,6 +36,7 @@ series.
 | ib | bias | 1 uA out of the pin | reference current, drawn out of the pin by an external source |
 | t5 | digital input | vss or vdd | trim sign; 1 steers the DAC to d1 and lowers (outp - outn) |
 | t4..t0 | digital input | vss or vdd | trim magnitude, t0 the LSB |
+| pd | digital input | vss or vdd | power-down, 1 = off |
 | vdd | supply | 1.08 to 1.32 V | supply |
 | vss | ground | 0 V | ground, and the substrate under the resistors |
 
@@ -62,35 +63,35 @@ schematics with estimated wire loads, which the netlist column calls extracted o
 
 | parameter | condition | min | typ | max | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| DC open-loop gain | loop closed at DC through 1 TH, loads as in use | 74.7 | 80.7 | 83.3 | dB | extracted ota | ci ol |
-| unity-gain frequency | open loop | 6.37 | 7.77 | 7.77 | MHz | extracted ota | ci ol |
-| loop crossover | gain 2, 2 pF per side | 2.17 | 2.65 | 2.65 | MHz | extracted ota | ci lg_dm |
-| phase margin, differential loop | gain 2, 2 pF per side | 69.5 | 70.6 | 72.4 | deg | extracted ota | ci lg_dm |
-| phase margin, common-mode loop | | 75.6 | 79.8 | 83.4 | deg | extracted ota | ci lg_cm |
+| DC open-loop gain | loop closed at DC through 1 TH, loads as in use | 74.9 | 80.7 | 83.3 | dB | extracted ota | ci ol |
+| unity-gain frequency | open loop | 6.38 | 7.76 | 7.76 | MHz | extracted ota | ci ol |
+| loop crossover | gain 2, 2 pF per side | 2.18 | 2.65 | 2.65 | MHz | extracted ota | ci lg_dm |
+| phase margin, differential loop | gain 2, 2 pF per side | 69.4 | 70.5 | 72.3 | deg | extracted ota | ci lg_dm |
+| phase margin, common-mode loop | | 75.5 | 79.8 | 83.4 | deg | extracted ota | ci lg_cm |
 | closed-loop gain | settled step over input step | 1.9986 | 1.9993 | 1.9995 | V/V | extracted ota | ci step2 |
-| -3 dB bandwidth | gain 2, 2 pF per side | 3.33 | 4.31 | 4.36 | MHz | extracted ota | ci model |
-| settling to 1 % | 200 mV input step | 179 | 186 | 242 | ns | extracted ota | ci step2 |
-| slew rate, 20 to 80 % | 400 mV input step | 4.38 | 4.93 | 5.28 | V/us | extracted ota | ci model |
-| output common mode less vocm | worst of codes 0, +31 and -31 | -4.1 | -3.6 | 5.9 | mV | extracted ota | ci op |
-| supply current | idle, from a transient | 95.3 | 112.5 | 128.9 | uA | extracted ota | ci op |
-| power-up time | later of a 10 us and a 100 ns ramp, to 10 mV of the operating point with the common mode within 15 mV of vocm | 0.44 | 0.55 | 0.71 | us | extracted ota | ci startup |
-| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot | 70.5 | 80.0 | | dB | extracted ota | ci psrr |
-| PSRR at 1 MHz | the same | 37.7 | 39.4 | | dB | extracted ota | ci psrr |
-| CMRR at 1 kHz | 30 samples, resistor mismatch included | 48.3 | 61.9 | | dB | extracted ota | ds cmrr |
-| input offset, untrimmed | sigma of 30 samples at tt | | 2.21 | | mV | extracted ota | ci trim |
-| input offset, trimmed at 27 C | worst of 30 samples at the process and supply of each of tt, slow_cold and fast_hot | | | 0.221 | mV | extracted ota | ci trim |
-| input offset at -20 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.402 | mV | extracted ota | ci trim |
-| input offset at 100 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.572 | mV | extracted ota | ci trim |
-| trim step, at the input | 27 C, 30 samples at the process and supply of each of tt, slow_cold and fast_hot | 0.361 | 0.423 | 0.491 | mV | extracted ota | ci trim |
-| trim step at -20 C against 27 C | the same samples, 27 C code kept | -0.22 | 0.47 | 0.94 | % | extracted ota | ci trim |
-| trim step at 100 C against 27 C | the same | -0.95 | -0.04 | 1.29 | % | extracted ota | ci trim |
+| -3 dB bandwidth | gain 2, 2 pF per side | 3.34 | 4.31 | 4.39 | MHz | extracted ota | ci model |
+| settling to 1 % | 200 mV input step | 178 | 185 | 240 | ns | extracted ota | ci step2 |
+| slew rate, 20 to 80 % | 400 mV input step | 4.38 | 4.93 | 5.3 | V/us | extracted ota | ci model |
+| output common mode less vocm | worst of codes 0, +31 and -31 | -3.9 | -3.6 | 5.7 | mV | extracted ota | ci op |
+| supply current | idle, from a transient | 97.7 | 115.2 | 132.1 | uA | extracted ota | ci op |
+| power-up time | later of a 10 us and a 100 ns ramp, to 10 mV of the operating point with the common mode within 15 mV of vocm | 0.11 | 0.12 | 0.18 | us | extracted ota | ci startup |
+| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot | 72.4 | 80.1 | | dB | extracted ota | ci psrr |
+| PSRR at 1 MHz | the same | 39.9 | 43.7 | | dB | extracted ota | ci psrr |
+| CMRR at 1 kHz | 30 samples, resistor mismatch included | 48.2 | 62.0 | | dB | extracted ota | ds cmrr |
+| input offset, untrimmed | sigma of 30 samples at tt | | 2.28 | | mV | extracted ota | ci trim |
+| input offset, trimmed at 27 C | worst of 30 samples at the process and supply of each of tt, slow_cold and fast_hot | | | 0.223 | mV | extracted ota | ci trim |
+| input offset at -20 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.322 | mV | extracted ota | ci trim |
+| input offset at 100 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.363 | mV | extracted ota | ci trim |
+| trim step, at the input | 27 C, 30 samples at the process and supply of each of tt, slow_cold and fast_hot | 0.34 | 0.402 | 0.481 | mV | extracted ota | ci trim |
+| trim step at -20 C against 27 C | the same samples, 27 C code kept | 0.01 | 0.60 | 1.34 | % | extracted ota | ci trim |
+| trim step at 100 C against 27 C | the same | -1.48 | -0.51 | 0.51 | % | extracted ota | ci trim |
 | THD at 1 kHz | 400 mV differential peak at the output | | -112 | | dBc | extracted ota | ci thd |
 | input noise density at 1 kHz | estimated from .noise | 499 | 526 | 572 | nV/rtHz | extracted ota | ds noise |
 | input noise density at 100 kHz | estimated from .noise | 74 | 80 | 92 | nV/rtHz | extracted ota | ds noise |
-| output noise, integrated | differential, 1 Hz to 100 MHz | 303 | 338 | 387 | uV rms | extracted ota | ds noise |
+| output noise, integrated | differential, 1 Hz to 100 MHz | 303 | 339 | 389 | uV rms | extracted ota | ds noise |
 | input common mode, high end | gain within 1 %, output common mode within 15 mV | 0.63 | 0.88 | 1.17 | V | extracted ota | ds range |
 | input common mode, low end | the same | | 0.00 | 0.00 | V | extracted ota | ds range |
-| output swing | differential peak, incremental gain within 1 % | 0.75 | 0.81 | 0.86 | V | extracted ota | ds range |
+| output swing | differential peak, incremental gain within 1 % | 0.76 | 0.81 | 0.86 | V | extracted ota | ds range |
 | input resistance | differential, at the pins | 35.3 | 38.7 | 43.2 | kohm | extracted ota | ds range |
 | ota core area | as drawn | | 14413 | | um2 | layout | report damtrim_ota |
 
@@ -116,18 +117,18 @@ supply drives them.
 
 | code | least over the corners | tt | slow_cold | fast_hot | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| 0 | 78.7 | 81.9 | 78.7 | 81.9 | dB | extracted ota | ci psrr |
-| +31 | 74.1 | 75.8 | 74.1 | 81.8 | dB | extracted ota | ci psrr |
-| -31 | 70.5 | 75.4 | 70.5 | 80.9 | dB | extracted ota | ci psrr |
+| 0 | 79.1 | 82.6 | 79.1 | 84.7 | dB | extracted ota | ci psrr |
+| +31 | 73.5 | 76.3 | 73.5 | 76.3 | dB | extracted ota | ci psrr |
+| -31 | 72.4 | 76.2 | 72.4 | 76.9 | dB | extracted ota | ci psrr |
 
 At full scale the trim DAC sets the rejection, and code 0 lies far above it. The DAC's error is
 linear in the code, so codes +31 and -31 bound every code, and the PSRR rows above give the worse
 of the two.
 
-The DAC's full-scale current moves with vdd by 35 to
-294 nA/V over the corners and samples, because the replica's tail,
+The DAC's full-scale current moves with vdd by 40 to
+266 nA/V over the corners and samples, because the replica's tail,
 like MT, is not cascoded. Stage 1's transconductance moves alike, and only the difference reaches
-the output. Expressed as a current, that difference is at most 25.8 nA/V
+the output. Expressed as a current, that difference is at most 22.0 nA/V
 (row dac_supply_net, at most 30 nA/V). It is the output ripple that the code adds to code 0's at
 1 kHz, over the code's output shift at dc, times the full-scale current, from the same psrr runs. A
 DAC current held still against vdd would make the rejection worse, not better: with an ideal source
@@ -139,39 +140,39 @@ about 15 % a volt there (a scratch run on the schematic, recorded in the design 
 With the inputs shorted at 0.40 V at 27 C, damtrim.trim reads (outp - outn) at magnitude 0 to
 choose t5, searches t4..t0 on the output's sign, then measures the found code and the next one
 across the sign change and keeps the smaller output. The DAC's range, 31 steps, covers
-5.62 mV, the largest untrimmed offset of the 30 samples, with
+4.93 mV, the largest untrimmed offset of the 30 samples, with
 room to spare.
 
 The untrimmed offset comes mostly from the current-mode devices of stage 1 and not from the input
 pair, whose devices are large. Its budget by device pair comes from a regression of each sample's
 offset on the threshold differences of every matched pair (and on the resistor ratios), over 60
-samples. The fit explains 0.9903 of the variance
-with a sigma of 2.43 mV, and the rest
+samples. The fit explains 0.9908 of the variance
+with a sigma of 2.26 mV, and the rest
 (threshold-independent mismatch and the residual) is listed as remainder.
 
 | pair | devices | share of the variance (%) | sigma (mV) |
 |---|---|---|---|
-| M3, M4 | NMOS diode loads of the input pair | 46 | 1.6 |
-| M5, M6 | NMOS mirrors with a gain of 2 | 34 | 1.4 |
-| M11, M12 | PMOS sources feeding d1 and d2 | 18 | 1.1 |
-| M1, M2 | PMOS input pair | 4.3 | 0.51 |
-| M7, M8 | NMOS cascodes at d1 and d2 | 0.14 | 0.093 |
-| M13, M14 | PMOS cascodes at d1 and d2 | 0.058 | 0.058 |
-| M15, M16 | NMOS halves of the floating pairs | 0.016 | 0.031 |
-| M17, M18 | PMOS halves of the floating pairs | 0.064 | 0.061 |
-| MN1, MN2 | NMOS outputs | 0.017 | 0.031 |
-| MP1, MP2 | PMOS outputs | 0.00061 | 0.006 |
-| M27, M28 | error amplifier's input pair (cmfb) | 0.039 | 0.048 |
-| M29, M30 | error amplifier's loads (cmfb) | 0.012 | 0.027 |
-| Rin1, Rin2 | input resistors | 0.17 | 0.1 |
-| Rf1, Rf2 | feedback resistors | 0.087 | 0.072 |
-| remainder | | -2.9 | |
+| M3, M4 | NMOS diode loads of the input pair | 35 | 1.3 |
+| M5, M6 | NMOS mirrors with a gain of 2 | 32 | 1.3 |
+| M11, M12 | PMOS sources feeding d1 and d2 | 22 | 1.1 |
+| M1, M2 | PMOS input pair | 5.6 | 0.54 |
+| M7, M8 | NMOS cascodes at d1 and d2 | 0.19 | 0.098 |
+| M13, M14 | PMOS cascodes at d1 and d2 | 0.0011 | 0.0075 |
+| M15, M16 | NMOS halves of the floating pairs | 0.012 | 0.025 |
+| M17, M18 | PMOS halves of the floating pairs | 0.068 | 0.059 |
+| MN1, MN2 | NMOS outputs | 0.0058 | 0.017 |
+| MP1, MP2 | PMOS outputs | 0.018 | 0.03 |
+| M27, M28 | error amplifier's input pair (cmfb) | 0.011 | 0.023 |
+| M29, M30 | error amplifier's loads (cmfb) | 0.0021 | 0.01 |
+| Rin1, Rin2 | input resistors | 0.0038 | 0.014 |
+| Rf1, Rf2 | feedback resistors | 0.0023 | 0.011 |
+| remainder | | 5 | |
 
 Each share is the variance of one fitted term over the offset's variance. Over 60 samples the terms
 are not quite independent of each other, so the shares need not add to 100 % and the remainder can
 come out negative. A share is also uncertain by several points, so the run shows that the three
-current-mode pairs dominate rather than the exact split between them. The trim DAC's units carry no current at code 0 and are
-left out.
+current-mode pairs dominate rather than the exact split between them. The trim DAC is left out,
+because its code-0 current cancels (below).
 
 The DAC's unit current follows the transconductance of stage 1, so the step referred to the input
 holds over temperature. A replica of the input pair and its tail (copies of M1, M2 and MT) is driven
@@ -182,6 +183,14 @@ stage-1 transconductance 2 gm1. dv follows only the resistors' sheet resistance 
 short rhigh piece cancels the rise that rppd and the pair's curvature give when hot. The replica
 adds about 10 uA to the supply current.
 
+Each binary group is switched on its units' gates, to za while its bit is 1 and to vss while it is
+0, and the units' drains stay on the sum line that t5 steers to d1 or d2. An off unit still conducts
+about 0.64 nA at zero gate voltage when fast and hot, 1.7 % of its current, so a twin of the 31 units
+with its gate at vss is steered to the other d node. At magnitude 0 both signs then put the same
+current on each side, and the outputs at codes +0 and -0 agree within
+1.7e-5 mV at every corner (ci op, row split_zero, at most 0.02 mV). At
+code k the leak only scales the step, by k times the off unit's share.
+
 After the search at 27 C, the trim bench keeps the code and moves the same session to -20 C and
 then to 100 C. At each temperature it measures the closed-loop gain, the trim step at the search's
 sign referred to the input, and the offset that the kept code leaves. Every mismatch sample is
@@ -191,9 +200,9 @@ ota). The project rows hold the step at -20 C and 100 C within 3 % of its 27 C v
 
 | corner (process and supply, at 27 C) | step (mV) | step at -20 C (%) | step at 100 C (%) | least range over offset | worst trimmed offset (mV) | worst offset at -20 C or 100 C (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.407 to 0.44 | 0.09 to 0.94 | -0.64 to 0.45 | 2.26 | 0.199 | 0.531 |
-| slow_cold | 0.454 to 0.491 | 0.13 to 0.91 | -0.95 to 0.09 | 2.52 | 0.221 | 0.385 |
-| fast_hot | 0.361 to 0.391 | -0.22 to 0.65 | 0.12 to 1.29 | 2.00 | 0.191 | 0.572 |
+| tt | 0.388 to 0.43 | 0.23 to 1.34 | -1.48 to 0.11 | 2.45 | 0.196 | 0.363 |
+| slow_cold | 0.437 to 0.481 | 0.26 to 1.21 | -1.48 to -0.12 | 2.77 | 0.223 | 0.329 |
+| fast_hot | 0.34 to 0.379 | 0.01 to 1.26 | -1.46 to 0.51 | 2.15 | 0.17 | 0.339 |
 
 The step spreads over the corners because dv follows rppd's sheet resistance (wcs at slow_cold, bcs
 at fast_hot), while the transconductance cancels. The untrimmed offset drifts on its own between
@@ -201,6 +210,60 @@ at fast_hot), while the transconductance cancels. The untrimmed offset drifts on
 27 C does not promise 0.4 mV over temperature. The row offset_temp prints the worst offset at -20 C
 or 100 C against an aim of 0.6 mV and gates nothing, because the specification holds the trimmed
 offset at 27 C.
+
+## Power-down
+
+pd (a CMOS level on vdd, 1 = off) cuts every current from vdd. An inverter in bias makes pdb for
+the other cells. In power-down ib is switched to vss, so the reference may keep drawing its 1 uA,
+which then comes from vss. vbp and vcp are pulled to vdd and vgn and vcn to vss, so every unit source
+is off. The floating pairs' stack lines vbn2 and vbp2 are clamped to vss and vdd by the same edge as
+the gate pulls, d1 and d2 go to vss, gp1, gp2 and cmo to vdd, and the trim DAC's lines za and nb to
+vss. The switches are minimum-length devices on bias and gate lines, never in a signal path, so with
+pd low they add only junction capacitance and leakage (about 1.3 fF on each of d1, d2, gp1 and gp2
+in the drawn ota). The outputs are not driven in power-down. fbnet and the common-mode detector
+hold them near the inputs' levels, which is not a high-impedance state.
+
+Waking is a start-up from the rails. ib alone would take over a microsecond to bring vbp down through
+its gate load, so a kick in bias sinks vbp and vcp from pd falling until a copy of three units of
+the reference diode on vbp outruns a weak pull-down. The trim DAC's line za, which holds the unit
+diode and the units' gates, charges on the replica's difference current of about 2.6 uA, so a second
+kick drives it from vdd while a comparator finds it more than about 19 mV below nb, the replica's
+load line. Neither kick runs on a timer or draws current in power-down. With pd low, their sensing
+and the switches' leakage raise the supply current at tt from 112.5 to 115.2 uA (op before and after
+power-down was added, extracted ota).
+
+The pd bench holds 143 mV across the inputs, so the outputs step by 400 mV on waking, and draws ib
+throughout. It turns the driver off for 20 us and then for 205 us. The supply current is the mean
+over the last microsecond of each off period, and the wake runs from pd falling until the
+differential output stays within 1 % of its step from the operating point and the common mode within
+15 mV (ci pd, extracted ota).
+
+| figure | condition | tt | slow_cold | fast_hot | ff_wcs_1v08_100 | unit |
+|---|---|---|---|---|---|---|
+| supply current, power-down | 20 us after entry | 21.2 | 0.42 | 1645 | 1478 | nA |
+| supply current, power-down | 205 us after entry | 21.0 | 0.28 | 1645 | 1478 | nA |
+| wake, code 0 | after 20 us off | 0.35 | 0.47 | 0.30 | 0.34 | us |
+| wake, code 0 | after 205 us off | 0.35 | 0.47 | 0.30 | 0.34 | us |
+| wake, code +31 | after 20 us off | 0.40 | 0.43 | 0.28 | 1.00 | us |
+| wake, code +31 | after 205 us off | 0.40 | 0.44 | 0.28 | 1.00 | us |
+| wake, code -31 | after 20 us off | 0.49 | 0.49 | 0.32 | 1.05 | us |
+| wake, code -31 | after 205 us off | 0.49 | 0.49 | 0.32 | 1.05 | us |
+
+The rows pd_current (at most 100 nA at tt) and pd_wake (at most 1 us at every corner and code) hold
+these figures. pd_wake is missed at ff_wcs_1v08_100 and stands in signoff/pending. There the trim
+DAC's za rests about 28 mV above nb, so its kick ends well short of za's level and za climbs the rest
+on the DAC's own current (runs/attempts/pd_wake.md). The power-down current is the leakage of the off devices, which grows steeply with
+temperature, so it is held at tt and only printed at the hot corners.
+
+To use power-down around a sample:
+
+1. Keep ib flowing whenever pd is low, because the bias and its wake kick take their levels from
+   it. In power-down ib may keep running.
+2. Lower pd before the end of the SAR's tracking phase by at least the slowest wake above,
+   1.05 us, so the outputs are within 1 % of a 400 mV step of the input's
+   value when the sample is taken.
+3. Raise pd once the sample is taken. The trim code may stay on t5..t0 throughout, since the pins
+   draw no current in either state.
 
 ## Curves
 
@@ -216,8 +279,8 @@ The 200 mV input step at gain 2 at the three corners (ci step2, extracted ota).
 
 Differential supply rejection against frequency at codes 0, +31 and -31 on the 30 mismatch samples
 at tt, with the code pins on vdd (ds psrr_sweep, extracted ota). At 1 kHz the worse of the two
-full-scale codes reads 75.4 to 82.7 dB
-over the samples, while code 0 reads 81.9 dB at its worst, so the
+full-scale codes reads 76.2 to 84.1 dB
+over the samples, while code 0 reads 82.6 dB at its worst, so the
 trim DAC at full scale sets the rejection and not the amplifier's mismatch.
 
 ![offset before and after trim](curve_offset.png)
@@ -233,19 +296,24 @@ closed at gain 2 with fbnet and 2 pF per side beside the transistors. Its defaul
 sigma of the trim run at the amplifier's input, in model/offset.vams, written by `make
 model-offset`.
 
+The model follows pd, read as a logic level like the code pins. In power-down its idle current is off,
+its outputs are released to roff (1 Gohm by default), its common-mode loop rests at vocm, and ib is
+taken to vss through rsw (10 kohm), so the reference's current comes from vss. It does not model the
+wake, which the pd bench gives from the transistors.
+
 | parameter | meaning | tt | slow_cold | fast_hot | ff_wcs_1v08_100 |
 |---|---|---|---|---|---|
-| a0 (dB) | DC gain | 80.7 | 83.3 | 74.7 | 76.1 |
-| gbw (MHz) | gain-bandwidth of the dominant pole | 8.02 | 7.84 | 7.79 | 6.56 |
-| fp2 (MHz) | second pole | 20.5 | 23.4 | 16.9 | 18.2 |
-| tz (ns) | zero's time constant, negative in the right half-plane | -5.48 | -5.07 | -6.43 | -6.04 |
-| c2 (1/V2) | gain compression, a0 / (1 + c2 v^2) | 0.243 | 0.253 | 0.423 | 0.319 |
-| sr (V/us) | slew limit of the first stage | 5.81 | 4.99 | 6.49 | 5.58 |
-| cin (fF) | input capacitance of each side | 529 | 533 | 517 | 517 |
-| lsb (uV) | trim step at the amplifier's input | 281 | 315 | 251 | 300 |
-| -3 dB bandwidth, model (MHz) | gain 2 | 4.27 | 4.04 | 4.29 | 3.31 |
-| -3 dB bandwidth, transistors (MHz) | gain 2 | 4.31 | 4.06 | 4.36 | 3.33 |
-| disagreement (%) | row model_bw, at most 15 | 0.92 | 0.51 | 1.62 | 0.70 |
+| a0 (dB) | DC gain | 80.7 | 83.3 | 74.9 | 76.3 |
+| gbw (MHz) | gain-bandwidth of the dominant pole | 8.02 | 7.84 | 7.81 | 6.57 |
+| fp2 (MHz) | second pole | 20.4 | 23.2 | 16.9 | 18.2 |
+| tz (ns) | zero's time constant, negative in the right half-plane | -5.52 | -5.1 | -6.45 | -6.06 |
+| c2 (1/V2) | gain compression, a0 / (1 + c2 v^2) | 0.243 | 0.253 | 0.418 | 0.314 |
+| sr (V/us) | slew limit of the first stage | 5.81 | 4.99 | 6.5 | 5.59 |
+| cin (fF) | input capacitance of each side | 529 | 533 | 518 | 517 |
+| lsb (uV) | trim step at the amplifier's input | 267 | 301 | 234 | 280 |
+| -3 dB bandwidth, model (MHz) | gain 2 | 4.27 | 4.05 | 4.31 | 3.32 |
+| -3 dB bandwidth, transistors (MHz) | gain 2 | 4.31 | 4.07 | 4.39 | 3.34 |
+| disagreement (%) | row model_bw, at most 15 | 0.94 | 0.52 | 1.65 | 0.72 |
 
 The input capacitance matters to the fit. The input pair puts about half a picofarad on each of ip
 and in, which with Rin and Rf (about 13 kohm in parallel) adds phase lead to the closed loop near
@@ -262,7 +330,8 @@ transient's accuracy.
 ![ota layout](ota_layout.png)
 
 The ota core is drawn by layout/ota.py from the kit's PCells, with a common-centroid input pair,
-interdigitated mirrors and dummies, and one side the mirror image of the other. It is DRC clean and
+interdigitated mirrors and dummies, and one side the mirror image of the other. The power-down
+switches are drawn beside the nodes they pull, mirrored on the two sides. It is DRC clean and
 matches its schematic in LVS (signoff/damtrim_ota.toml). The common-mode loop, the bias generator,
 the trim DAC and the feedback network are not drawn yet, so the macro's area is not known.
 

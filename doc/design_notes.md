@@ -48,6 +48,20 @@ gain 2 on the schematic, with the code pins driven from the vdd node, run at eac
 | The step read 4 % higher at 100 C at sign 1 than at sign 0 (fast_hot). | The scratch deck took the output at magnitude 0 at sign 0 for both signs, so the off group switches' leakage, about 1.5 % of full scale at 100 C, landed on the other d node. | The step is taken between magnitudes 0 and 31 at one sign, as the trim search and the trim bench do. |
 | The step spreads from 0.351 mV at fast_hot to 0.489 mV at slow_cold over 30 seeds. | dv is Ib times rppd, whose sheet resistance spans bcs to wcs by about 11 % either side of typical, while gm1 cancels. | The diode's 58 fingers centre the spread, so the lowest step at fast_hot still covers 1.59 times its sample's offset and the highest at slow_cold stays under 0.5 mV. |
 
+The rows below come from the changes that let the DAC wake within a microsecond and leave codes +0 and -0
+equal. Unless another run is named, the figures are from `signoff sim signoff/damtrim.toml BENCH` on the
+schematic (op, pd and trim, the trim with 30 samples) at tt, slow_cold and fast_hot, or from scratch decks
+of the macro at one corner where so named.
+
+| symptom | cause | fix |
+|---|---|---|
+| Codes +31 and -31 woke in 2.6 to 2.9 us, against 0.95 to 1.2 us at code 0 (pd). | nb held 2720 um2 of MLA and MLB and recharged on the replica's 4 uA, and za overshot while nb lagged. | MLA and MLB at 31 um2 each, so nb follows the replica's current on waking. Their mismatch scales the step by about 2 % sigma, which the re-centred step absorbs. |
+| With the small loads at the unit's density, nb sat 30 to 37 mV above za at tt, and with wide single fingers za less nb spread 67 to 79 mV over the corners (scratch op). | The short and narrow channel's threshold differs from the 40 um unit's. | Loads in 0.25 um fingers at about two thirds of the unit's density: za less nb is +5.7, +3.5 and +0.3 mV at tt, slow_cold and fast_hot. |
+| With the groups switched on their gates alone, codes +0 and -0 still put +-0.397 mV on the output at fast_hot, worse than the +-0.315 mV of the drain switches. | An off 0.4/40 um unit conducts 0.64 nA at zero gate voltage when fast and hot, 1.7 % of its current, because za sits at only 0.24 V. | A twin of the 31 units with its gate at vss is steered by t5 to the other d node, with switches as wide as the sign pair's, whose junctions leak another 0.2 nA when hot: 1.3e-5 mV at fast_hot (op). With 0.3 um switches on the twin the split was still -0.017 mV. |
+| The first kick on za, a latch, settled in op at fast_hot with its node half way and za 10 mV high. | A latch has a second operating point that op can find, which every op-based bench (trim, psrr, op) would then read. | A comparator that keeps no state, ending the kick about 19 mV below nb, which covers za less nb over the corners and samples (-4.8 mV at worst) and the comparator's own 2.6 mV sigma. |
+| A kick through an NMOS switch driven by the comparator barely conducted (scratch pd deck at tt). | The comparator's output only reached about 0.66 V. | A second stage with its load on vbp, so the kick line swings from rail to rail, and a PMOS source of 1/1 um from vdd into za (22 to 36 uA over the corners). |
+| With 63 fingers in the unit diode, trim_range fell to 1.53 at fast_hot (trim). | The step sat too low for the largest offset there. | 61 fingers: trim_step 0.422, 0.472 and 0.371 mV and trim_range 1.80, 2.02 and 1.58 at the worst sample of each corner. |
+
 ## Benches and tools
 
 | symptom | cause | fix |
@@ -94,6 +108,21 @@ datasheet's benches (`signoff sim corners/datasheet.toml BENCH`), with the ota e
 | The model's THD read -219 dBc and its dc transfer had no INL (records, first cut). | The model was linear, and the kit's rppd has no voltage coefficient. | The model carries a gain compression, a0 / (1 + c2 v^2), fitted to the transistors' incremental gain at 0.4 V. It reads -117.3 dBc at 400 mV against -116.1 dBc on the transistors. |
 | After a trim at 27 C, 14 of 30 samples leave 0.4 mV at -20 C or 100 C, the worst at 1.35 mV (the datasheet bench offset_temp, now folded into trim, 30 samples). | The correction is the DAC's current over the weak-inversion Gm of stage 1, so it grows with absolute temperature, while the untrimmed offset hardly moves. The error follows the code, about +0.078 mV a step at 100 C and -0.050 mV at -20 C, close to the 24 % and -16 % that the ratio of absolute temperatures gives. | At first none, because the specification holds the trimmed offset at 27 C. The DAC's unit now follows stage 1's Gm through a replica (section trimdac), so the code-dependent part is gone. |
 | The offset over temperature read the 27 C figures. | reset brings back the header's .temp. | The bench sets the temperature again after every reset and fails if the supply current did not move. |
+
+## Power-down
+
+Unless another run is named, the figures are from the pd bench on the schematic, in a scratch copy of its
+deck that runs code 0 alone, at tt, slow_cold and fast_hot.
+
+| symptom | cause | fix |
+|---|---|---|
+| With the pulls alone, the wake at code 0 read 0.95 us at tt and 1.16 us at slow_cold, and vbp was still 140 mV above its level 0.5 us after pd fell at slow_cold (pd, all three codes). | In power-down vbp sits at vdd, and on waking only ib's 1 uA brings it down, through about 280 um2 of PMOS gate and CB. vcp and vgn wait on vbp, so the output stage starts late and then swings about 400 mV. | A kick sinks vbp and vcp from pd falling until a copy of vgn's unit outruns a weak pull-up: 0.19 us at tt and 0.22 us at slow_cold. |
+| With the first kick, the supply current at tt with pd low was 147 uA, not 113 uA, and stayed there. | The pull-up, 0.3/8 um, gave 1.34 uA at tt (a scratch op of the device alone), more than the sense's 1 uA at vgn's level, so the loop settled with the kick half on and vgn held above its level. | The pull-up at 0.3/16 um (0.49 to 0.80 uA over the corners, the same scratch op) against two units of vgn (2 uA). |
+| With the sense ahead, fast_hot still drew 2.4 uA more with pd low than without the kick, and vbp sat 1 mV lower. | The sense node rested about 0.1 V above vss when hot, so the two sinks leaked. | Two inverters take the kick line to a rail, so each sink has no gate voltage once the kick ends. |
+| With the resized trim DAC, codes +31 and -31 woke in 1.02 to 1.22 us at tt and fast_hot (pd, all three codes). | vgn lags vbp, so the kick ended 50 to 84 mV past vbp's level, and vbp crept back on its own time constant of 0.25 to 0.3 us (about 5 pF through RB and the reference diode), which the replica's tail and za followed. | The kick ends when a copy of three reference-diode units on vbp outruns an NMOS pull-down of 0.3/30 um, and sinks about 10 uA: 0.30 to 0.50 us at tt, slow_cold and fast_hot. The attempts are in runs/attempts/pd_wake.md. |
+| The wake still read 1.06 us at ff_wcs_1v08_100 (pd). | The trim DAC's za rests 28 mV above nb there, and its kick must end 19 mV below nb to stay off at rest on every sample, so za climbs the last 46 mV on 2.6 uA into about 23 pF. | None found: listed in signoff/pending with the analysis in runs/attempts/pd_wake.md. |
+| The post step refused the long off period as 200 us short (pd). | The deck's edges were exactly 200 us apart, and the measured period came out a fraction of a nanosecond under. | 205 us off. |
+| The power-down current read 23.4 nA at tt where the steady figure is 20.3 nA (pd, the post step on a first window). | The driver draws up to 12 uA during pd's 2 ns edge, and the averaging window reached into it. | The window ends where pd starts to move. |
 
 ## Layout of the ota
 
