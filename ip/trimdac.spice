@@ -118,7 +118,7 @@ xip t5n t5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xin t5n t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * wake kick
-* za holds about 8 pF, and with the difference current alone the dac woke at code 31 in 1.8 us
+* za holds 6 to 20 pF, more as it nears its level, and with the difference current alone the dac woke at code 31 in 1.8 us
 * xkc drives 20 to 40 uA into za while za is more than about 19 mV below nb, since za's own level
 * moves from 0.24 to 0.40 V with corner and sample
 * the margin covers za less nb over corners and samples (-5 mV at worst), so the kick is off at

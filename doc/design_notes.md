@@ -120,7 +120,7 @@ deck that runs code 0 alone, at tt, slow_cold and fast_hot.
 | With the first kick, the supply current at tt with pd low was 147 uA, not 113 uA, and stayed there. | The pull-up, 0.3/8 um, gave 1.34 uA at tt (a scratch op of the device alone), more than the sense's 1 uA at vgn's level, so the loop settled with the kick half on and vgn held above its level. | The pull-up at 0.3/16 um (0.49 to 0.80 uA over the corners, the same scratch op) against two units of vgn (2 uA). |
 | With the sense ahead, fast_hot still drew 2.4 uA more with pd low than without the kick, and vbp sat 1 mV lower. | The sense node rested about 0.1 V above vss when hot, so the two sinks leaked. | Two inverters take the kick line to a rail, so each sink has no gate voltage once the kick ends. |
 | With the resized trim DAC, codes +31 and -31 woke in 1.02 to 1.22 us at tt and fast_hot (pd, all three codes). | vgn lags vbp, so the kick ended 50 to 84 mV past vbp's level, and vbp crept back on its own time constant of 0.25 to 0.3 us (about 5 pF through RB and the reference diode), which the replica's tail and za followed. | The kick ends when a copy of three reference-diode units on vbp outruns an NMOS pull-down of 0.3/30 um, and sinks about 10 uA: 0.30 to 0.50 us at tt, slow_cold and fast_hot. The attempts are in runs/attempts/pd_wake.md. |
-| The wake still read 1.06 us at ff_wcs_1v08_100 (pd). | The trim DAC's za rests 28 mV above nb there, and its kick must end 19 mV below nb to stay off at rest on every sample, so za climbs the last 46 mV on 2.6 uA into about 23 pF. | None found: listed in signoff/pending with the analysis in runs/attempts/pd_wake.md. |
+| The wake still read 1.06 us at ff_wcs_1v08_100 (pd). | The trim DAC's za rests 28 mV above nb there, and its kick must end 19 mV below nb to stay off at rest on every sample, so za climbs the last 46 mV on 2.6 uA into about 20 pF near its level. | None found: listed in signoff/pending with the analysis in runs/attempts/pd_wake.md. |
 | The post step refused the long off period as 200 us short (pd). | The deck's edges were exactly 200 us apart, and the measured period came out a fraction of a nanosecond under. | 205 us off. |
 | The power-down current read 23.4 nA at tt where the steady figure is 20.3 nA (pd, the post step on a first window). | The driver draws up to 12 uA during pd's 2 ns edge, and the averaging window reached into it. | The window ends where pd starts to move. |
 

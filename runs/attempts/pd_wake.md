@@ -25,8 +25,11 @@ raise the gate step, so the replica's difference current is a larger share of it
 the loads. The kick on za must end 19 mV below nb, so that it stays off at rest on every mismatch sample
 (za less nb reaches -4.8 mV on the samples, and the comparator's threshold has 2.6 mV of sigma). za then
 climbs the last 46 mV on the difference current alone. Its line holds the unit diode, the 31 units and
-their gate switches, about 1500 um2 of gate or roughly 23 pF, so its time constant C n kT/q over 2.6 uA is
-about 0.37 us, and the output reaches its band about 0.85 us after the kick ends.
+their gate switches, about 1500 um2 of gate, whose capacitance grows as za nears its level and the
+units begin to invert. Near 0.1 V the kick raised za at about 4.4 V/us, and in the last 60 mV za climbs
+about 9 mV in 100 ns on a net current of about 1.8 uA, which is about 20 pF (a scratch copy of the pd
+deck on the schematic with the kick's nodes saved, and the attempt 4 run). The replica's tail settles
+with vbp meanwhile, and the output reaches its band about 0.85 us after the kick ends.
 
 A reference that follows za's own rest level would end the kick closer to it. Every node that could give
 that level, such as a smaller copy of the unit diode fed at the same density, has the same time constant
