@@ -6,15 +6,10 @@ import pytest
 
 from damtrim import characterise
 from damtrim.measure import MeasureError
+from tables import write_table
 
 CASES = Path(__file__).parent / "cases"
 KT_27 = 4 * characterise.BOLTZMANN * 300.15
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([np.atleast_1d(columns[name]) for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
 
 
 # noise spectra

@@ -7,15 +7,9 @@ import pytest
 
 from damtrim import curves
 from damtrim.measure import MeasureError
+from tables import write_table
 
 CASES = Path(__file__).parent / "cases"
-
-
-def write_table(path, columns):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
 
 
 def one_pole(folder, dc_gain=1000.0, pole=1e3):

@@ -5,6 +5,7 @@ import pytest
 
 from damtrim import post
 from damtrim.measure import MeasureError
+from tables import write_table
 
 CASES = Path(__file__).parent / "cases"
 
@@ -82,12 +83,6 @@ def test_dac_supply_of_known_records():
 def test_psrr_refuses_bad_records(case):
     with pytest.raises(MeasureError):
         post.psrr(CASES / case)
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
 
 
 def test_loop_of_a_known_two_pole_gain(tmp_path):

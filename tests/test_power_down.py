@@ -5,6 +5,7 @@ import pytest
 
 from damtrim import power_down
 from damtrim.measure import MeasureError
+from tables import write_table
 
 VDD = 1.2
 EDGE = 2e-9
@@ -74,12 +75,6 @@ def record(case, periods, end):
 
     columns = {"time": t, "outp": common + differential / 2, "outn": common - differential / 2, "idd": idd, "pd": pd}
     return columns | lines
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
 
 
 def write_case(folder, shapes, periods=PERIODS, end=END):
