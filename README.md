@@ -201,14 +201,15 @@ signal path. On waking, a kick in bias sinks vbp and vcp until a copy of the ref
 outruns a weak pull-down, and a kick in the trim DAC drives za until it is within about 19 mV of nb.
 Both end on what they sense, never on a timer, and draw nothing in power-down.
 
-In power-down the supply draws 21.2 nA at tt (pd, extracted ota), within the 100 nA of the row
-pd_current. The wake to 1 % of a 400 mV output step takes at most 0.49 us at tt and slow_cold and
-0.32 us at fast_hot over codes 0, +31 and -31, and 1.05 us at ff_wcs_1v08_100, where the row pd_wake
+The figures below come from the pd bench of `signoff run signoff/damtrim.toml` in CI, with the ota
+extracted. In power-down the supply draws 21.2 nA at tt, within the 100 nA of the row pd_current. The
+wake to 1 % of a 400 mV output step takes at most 0.49 us at tt and slow_cold and 0.32 us at fast_hot
+over codes 0, +31 and -31, and 1.05 us at ff_wcs_1v08_100, where the row pd_wake
 (at most 1 us) is missed and listed. There the trim DAC's za rests 28 mV above nb, so its kick ends
 46 mV short and za climbs the rest on the DAC's own current (runs/attempts/pd_wake.md). The datasheet
 gives each code and off time at each corner, and how to sequence pd around a sample. The planted fault
-pd_stack_open, the ota with its vbp2 clamp left out, draws about 1.8 uA 20 us after entry at tt and is
-caught by pd_current.
+pd_stack_open, the ota with its vbp2 clamp left out, draws 1762 nA 20 us after entry at tt in the
+same signoff run's rerun of pd on the patched copy, and is caught by pd_current.
 
 ## Layout of the project
 

@@ -77,6 +77,7 @@ of the macro at one corner where so named.
 | signoff reported the fault cm_swapped_startup as not caught, although startup gave no figure under it (signoff run). | The first post step stopped with a message when the outputs missed the operating point, and a run with no value is an error to signoff, not a row that went from met to missed. | The post step prints the lower bound above, which misses the 20 us limit, so the row fails on a figure. |
 | The feedback network simulated without its capacitance to substrate. | fbnet tied each rppd's body to its own end. | fbnet has a vss port, and every body sits on it. |
 | Without mismatch at slow_cold, psrr read 60.4 dB at code +31 and 58.4 dB at -31 (psrr, `--samples 0`, ota extracted). | The fixture drove the code pins from DC sources, which held still while vdd rippled, but the DAC's sign inverter on vdd followed the ripple. Logic on the same supply moves its high pins with vdd. | The fixture drives each pin from the vdd node through a voltage-controlled source of gain sign or mag: 63.3 dB at both codes. Every bench that includes the fixture follows, and only psrr and psrr_sweep ripple vdd. The dc results of op, step2 and psrr did not move. |
+| saturated_bias read -780 mV at fast_hot once power-down was added (`signoff run signoff/damtrim.toml`, oppoint). | oppoint judged every transistor of bias, and the power-down switches and the wake kick's logic sit fully on or at a rail, where saturation means nothing (the transmission gate carries 1 uA with almost no VDS). | Devices with their gate or drain on pd, pdb or the kick's nets sense and kick are left out of the saturation rows: 40.7 mV at worst (ff_wcs_1v08_100). |
 
 ## Corners and crossings
 
