@@ -5,7 +5,7 @@ DATASHEET := corners/datasheet.toml
 CI_RUNS := build/signoff/damtrim/spec
 SAMPLES_30 := $(shell seq 1 30)
 
-.PHONY: test unit signoff pending demo sim oppoint gds layout-png crossings rules model model-offset records datasheet thd-accuracy
+.PHONY: test unit signoff pending demo sim oppoint gds wire-loads layout-png crossings rules model model-offset records datasheet thd-accuracy
 
 # every configuration runs and the pending list is printed whatever the verdicts; any failure fails the target
 test: unit gds model
@@ -64,8 +64,10 @@ records: gds model
 datasheet: gds model
 	signoff run $(CONFIG)
 	signoff run signoff/damtrim_ota.toml
+	signoff run signoff/damtrim_macro.toml
 	for bench in noise range; do signoff sim $(DATASHEET) $$bench || exit 1; done
 	signoff sim $(DATASHEET) cmrr --corner tt --samples 30
+	signoff sim $(DATASHEET) cmrr --corner tt --samples 30 --schematic --out build/signoff/datasheet.sim.cmrr.schematic
 	signoff sim $(DATASHEET) offset_budget --corner tt --samples 60
 	signoff sim $(DATASHEET) psrr_sweep --corner tt --samples 30
 	mkdir -p build/datasheet
@@ -82,17 +84,30 @@ thd-accuracy: gds model
 	signoff sim $(DATASHEET) thd_check --corner tt --at amp=0.05,0.1,0.2 -j 2
 	signoff sim $(DATASHEET) thd_tight --corner tt --at amp=0.05,0.1,0.2 -j 2
 
-# the ota core's layout, drawn by layout/ota.py from the kit's PCells (build/ is not committed)
+# every cell's layout from its script in layout/, then the macro that places them, and its lef
+# (build/ is not committed; views/damtrim.lef is the committed copy, held equal by signoff)
 # the kit's PCell library writes and deletes a file of a fixed name in the temporary folder, so
 # builds that run at once (signoff builds faults in parallel) each get a folder of their own
+LAYOUTS := ota fbnet cmfb bias trimdac damtrim
 gds:
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-	  $${PYTHON_EXE:-python3} layout/ota.py; status=$$?; rm -rf $$scratch; exit $$status
+	scratch=$$(mktemp -d) && export TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout; status=0; \
+	for cell in $(LAYOUTS); do $${PYTHON_EXE:-python3} layout/$$cell.py || { status=1; break; }; done; \
+	rm -rf $$scratch; [ $$status = 0 ] && python3 -m damtrim.lef build/gds/damtrim.gds ip/damtrim.spice build/lef/damtrim.lef
 
-# the project's own LU.b and wide-line spacing figures, failing on a violation
+# the top's wiring capacitance on each net between the cells, the macro's extraction less the cells'
+# own (runs/wire_loads.txt, generated), which ip/driver.spice carries as the benches' loads
+wire-loads: gds
+	signoff extract signoff/damtrim_macro.toml damtrim
+	for cell in ota fbnet cmfb bias trimdac; do signoff extract signoff/damtrim_$$cell.toml $$cell || exit 1; done
+	{ echo "# written by make wire-loads: python3 -m damtrim.wire_loads on signoff extract of the macro and of each cell"; \
+	  python3 -m damtrim.wire_loads build/extracted/damtrim.spice build/extracted ip/damtrim.spice; } > runs/wire_loads.txt.new
+	mv runs/wire_loads.txt.new runs/wire_loads.txt
+
+# the project's own LU.b and wide-line spacing figures on every layout, failing on a violation
 rules: gds
-	python3 -m damtrim.layout_rules --check build/gds/ota.gds
+	status=0; for cell in $(LAYOUTS); do python3 -m damtrim.layout_rules --check build/gds/$$cell.gds || status=1; done; exit $$status
 
-# a small picture of it for the README
+# small pictures of the ota core and the whole macro for the README and the datasheet
 layout-png: gds
 	python3 -m damtrim.layout_png build/gds/ota.gds doc/ota_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+	python3 -m damtrim.layout_png build/gds/damtrim.gds doc/damtrim_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp

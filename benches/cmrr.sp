@@ -1,6 +1,6 @@
 * damtrim cmrr: differential gain and common-mode to differential gain at 1 kHz, gain 2, code 0
 
-.include ../ip/damtrim.spice
+.include ../ip/driver.spice
 .include fixture.inc
 vdd vdd 0 {vdd}
 iib ib 0 1u

@@ -1,6 +1,6 @@
 * damtrim noise: differential output noise at gain 2, referred to the input, and a lone rppd unit
 
-.include ../ip/damtrim.spice
+.include ../ip/driver.spice
 .include fixture.inc
 vdd vdd 0 {vdd}
 iib ib 0 1u
@@ -30,17 +30,21 @@ xlone lone 0 0 rppd w=1u l=75u b=0
 set wr_singlescale
 set wr_vecnames
 
-* driver, with the contribution of every device kept
-noise v(outp,outn) vd dec 20 1 100meg 1
+* driver
+noise v(outp,outn) vd dec 20 1 100meg
 setplot noise1
-let fbnet = sqrt(onoise_n.xdut.xdrv.xfb.xrin1.nr1^2 + onoise_n.xdut.xdrv.xfb.xrin2.nr1^2 + onoise_n.xdut.xdrv.xfb.xrf1a.nr1^2 + onoise_n.xdut.xdrv.xfb.xrf1b.nr1^2 + onoise_n.xdut.xdrv.xfb.xrf2a.nr1^2 + onoise_n.xdut.xdrv.xfb.xrf2b.nr1^2)
 let onoise = onoise_spectrum
 let inoise = inoise_spectrum
-wrdata noise.txt onoise inoise fbnet
+wrdata noise.txt onoise inoise
+
+* every device's part at 100 khz, from which fbnet's units are picked by their path
+noise v(outp,outn) vd lin 1 100k 100k 1
+setplot noise3
+print all > noise_100k.txt
 
 * lone unit: output over input is its resistance
 noise v(lone) ilone lin 1 100k 100k
-setplot noise3
+setplot noise4
 let onoise = onoise_spectrum
 let inoise = inoise_spectrum
 wrdata noise_rppd.txt onoise inoise

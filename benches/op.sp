@@ -1,6 +1,6 @@
 * damtrim op: idle current and output common mode at codes 0, +31 and -31, output split at +0 and -0
 
-.include ../ip/damtrim.spice
+.include ../ip/driver.spice
 
 .include fixture.inc
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * damtrim pd: supply current in power-down and the wake at codes 0, +31 and -31
 
-.include ../ip/damtrim.spice
+.include ../ip/driver.spice
 .include fixture.inc
 vdd vdd 0 {vdd}
 iib ib 0 1u

@@ -1,6 +1,6 @@
 * damtrim psrr: closed-loop differential gain over the gain from vdd, at codes 0, +31 and -31, and the dac's current against vdd
 
-.include ../ip/damtrim.spice
+.include ../ip/driver.spice
 .include fixture.inc
 vdd vdd 0 dc {vdd} ac 0
 iib ib 0 1u
@@ -34,15 +34,15 @@ foreach step 0 1 2
   end
   reset
 
-  * dac current through the closed sign switch, and its move over a small step of vdd
+  * dac current into the line it is steered to, and its move over a small step of vdd
   if $step = 2
-    set switch = xs5
+    set line = vdac1
   else
-    set switch = xs5n
+    set line = vdac2
   end
   op
   let vout = v(outp)-v(outn)
-  let ifs = @n.xdut.xdrv.xamp.xtrim.{$switch}.nsg13_lv_nmos[ids]
+  let ifs = i(v.xdut.xdrv.xamp.{$line})
   set vout = "$&vout"
   set ifs = "$&ifs"
   let vnom = @vdd[dc]
@@ -50,7 +50,7 @@ foreach step 0 1 2
   let vnext = vnom + $vstep
   alter vdd dc = $&vnext
   op
-  let ifs_up = @n.xdut.xdrv.xamp.xtrim.{$switch}.nsg13_lv_nmos[ids]
+  let ifs_up = i(v.xdut.xdrv.xamp.{$line})
   set ifs_up = "$&ifs_up"
   alter vdd dc = $vnom
 

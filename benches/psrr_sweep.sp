@@ -1,6 +1,6 @@
 * damtrim psrr_sweep: closed-loop differential gain and the gain from vdd over frequency, at codes 0, +31 and -31
 
-.include ../ip/damtrim.spice
+.include ../ip/driver.spice
 .include fixture.inc
 vdd vdd 0 dc {vdd} ac 0
 iib ib 0 1u

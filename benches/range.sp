@@ -1,6 +1,6 @@
 * damtrim range: input common-mode range, output swing and differential input resistance, dc sweeps at gain 2
 
-.include ../ip/damtrim.spice
+.include ../ip/driver.spice
 .include fixture.inc
 vdd vdd 0 {vdd}
 iib ib 0 1u

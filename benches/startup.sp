@@ -1,6 +1,6 @@
 * damtrim startup: vdd and the reference current ramp from 0, in 10 us and then in 100 ns
 
-.include ../ip/damtrim.spice
+.include ../ip/driver.spice
 .include fixture.inc
 .param ramp=10u
 * op takes the dc values and the transients the ramps

@@ -15,11 +15,15 @@ vsn sn 0 pwl(0 0.40 {t0} 0.40 {t0+2n} 0.30)
 rsp sp inp 100
 rsn sn inn 100
 
-* one feedback unit each way, as in fbnet
-xrin1 inp ip 0 rppd w=1u l=75u b=0
-xrin2 inn in 0 rppd w=1u l=75u b=0
-xrf1 outn ip 0 rppd w=1u l=75u b=0
-xrf2 outp in 0 rppd w=1u l=75u b=0
+* one feedback unit each way, two halves in series as in fbnet
+xrin1a inp rin1 0 rppd w=1u l=37.5u b=0
+xrin1b rin1 ip 0 rppd w=1u l=37.5u b=0
+xrin2a inn rin2 0 rppd w=1u l=37.5u b=0
+xrin2b rin2 in 0 rppd w=1u l=37.5u b=0
+xrf1a outn rf1 0 rppd w=1u l=37.5u b=0
+xrf1b rf1 ip 0 rppd w=1u l=37.5u b=0
+xrf2a outp rf2 0 rppd w=1u l=37.5u b=0
+xrf2b rf2 in 0 rppd w=1u l=37.5u b=0
 
 xota ip in outp outn d1 d2 cm vbp vcp vgn vcn pd pdb vdd 0 ota
 xcmfb outp outn vocm cm vbp pdb vdd 0 cmfb

@@ -1,6 +1,6 @@
 * damtrim step2: 200 mV differential input step at gain 2
 
-.include ../ip/damtrim.spice
+.include ../ip/driver.spice
 .include fixture.inc
 .param t0=2u
 vdd vdd 0 {vdd}

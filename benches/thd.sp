@@ -1,6 +1,6 @@
 * damtrim thd: 1 kHz sine, 400 mV differential peak at the output, gain 2
 
-.include ../ip/damtrim.spice
+.include ../ip/driver.spice
 .include fixture.inc
 vdd vdd 0 {vdd}
 iib ib 0 1u

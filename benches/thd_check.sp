@@ -1,6 +1,6 @@
 * damtrim thd_check: 1 kHz sine at gain 2, amplitude set by amp (peak per input side), configured tolerance
 
-.include ../ip/damtrim.spice
+.include ../ip/driver.spice
 .include fixture.inc
 .param amp=0.10
 vdd vdd 0 {vdd}

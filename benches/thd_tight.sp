@@ -1,6 +1,6 @@
 * damtrim thd_tight: thd_check at reltol 1e-6, vntol 1 nV, abstol 10 fA and a tenth of its max step
 
-.include ../ip/damtrim.spice
+.include ../ip/driver.spice
 .include fixture.inc
 .param amp=0.10
 vdd vdd 0 {vdd}

@@ -7,14 +7,14 @@ from damtrim.ngspice import Session, SimulationError
 from damtrim.trim import BITS
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("ip/driver.spice", "ip/damtrim.spice")
+LEVELS = ("ip/driver.spice",)
 INPUT_CM = 0.40
 VOCM = 0.45
 GAIN_STEP = 0.01
 
 
 def level_definitions():
-    """The driver and macro levels without their .include lines, since the cells come from the netlist."""
+    """The benches' levels without their .include lines, since the cells come from the netlist."""
     lines = []
     for name in LEVELS:
         lines += [line for line in (ROOT / name).read_text().splitlines() if not line.lower().startswith(".include")]
@@ -62,18 +62,32 @@ def command_bench(program):
 
 
 class Bench:
-    """The macro of deck() in one session, operated at a trim code and a differential input."""
+    """The macro of deck() in one session, operated at a trim code and a differential input.
+
+    A new input needs a reset, since the drive's sources follow the parameter vd. A new code at the
+    same input moves the code pins' sources themselves, which skips the reset and its second of
+    netlist expansion on the extracted cells; the parameters still follow, for the next reset.
+    """
 
     def __init__(self, session):
         self.session = session
+        self.vd = None
+        self.supply = None
 
     def operate(self, sign, magnitude, vd=0.0):
-        settings = {f"b{bit}": (magnitude >> bit) & 1 for bit in range(BITS)}
-        settings.update({f"b{BITS}": sign, "vd": vd})
-        for name, value in settings.items():
-            self.session.command(f"alterparam {name}={value}")
-        self.session.command("reset")
+        levels = {bit: (magnitude >> bit) & 1 for bit in range(BITS)}
+        levels[BITS] = sign
+        for bit, level in levels.items():
+            self.session.command(f"alterparam b{bit}={level}")
+        if vd == self.vd and self.supply is not None:
+            for bit, level in levels.items():
+                self.session.command(f"alter vt{bit} dc={level * self.supply:.9g}")
+        else:
+            self.session.command(f"alterparam vd={vd}")
+            self.session.command("reset")
+            self.vd = vd
         self.session.command("op")
+        self.supply = self.session.value("vdd")
         outp, outn = self.session.value("outp"), self.session.value("outn")
         if abs((outp + outn) / 2 - VOCM) > 0.1:
             raise SimulationError(f"output common mode {(outp + outn) / 2:.3f} V: the driver is not working")

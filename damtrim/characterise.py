@@ -101,8 +101,38 @@ def span(x, margin, centre):
     return ends[0], ends[1]
 
 
+def share_of(path, path_prefix):
+    """Power share of the devices under an instance path in one noise point, from 'print all' lines.
+
+    A device's total is its line with no more words after the name; its parts follow as longer names.
+    """
+    totals, whole = {}, None
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    for line in lines:
+        name, equals, value = line.partition(" = ")
+        if not equals or " " in name:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is not a number") from None
+        if name == "onoise_spectrum":
+            whole = number
+        elif name.startswith("onoise_") and path_prefix in name:
+            totals[name] = number
+    totals = {name: value for name, value in totals.items() if not any(name.startswith(other + "_") for other in totals)}
+    if not whole or whole <= 0:
+        raise MeasureError(f"{path}: no output noise")
+    if not totals:
+        raise MeasureError(f"{path}: no device under {path_prefix}")
+    return sum(value ** 2 for value in totals.values()) / whole ** 2
+
+
 def noise(folder, temperature):
-    frequency, onoise, inoise, fbnet = measure.read_table(folder / "noise.txt", ["frequency", "onoise", "inoise", "fbnet"])
+    frequency, onoise, inoise = measure.read_table(folder / "noise.txt", ["frequency", "onoise", "inoise"])
     if np.any(inoise <= 0):
         raise MeasureError("input-referred noise is not positive")
     bandwidth = bandwidth_3db(frequency, onoise / inoise)
@@ -118,7 +148,7 @@ def noise(folder, temperature):
     resistance = lone_out / lone_in
     thermal = 4 * BOLTZMANN * (temperature + 273.15) * resistance
 
-    fbnet_share = (density_at(frequency, fbnet, 1e5) / density_at(frequency, onoise, 1e5)) ** 2
+    fbnet_share = share_of(folder / "noise_100k.txt", ".xdut.xdrv.xfb.")
     return {
         "in_noise_1k_nv": density_at(frequency, inoise, 1e3) * 1e9,
         "in_noise_100k_nv": density_at(frequency, inoise, 1e5) * 1e9,

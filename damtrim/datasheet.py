@@ -4,7 +4,8 @@ usage: python3 -m damtrim.datasheet doc/datasheet.in.md doc/datasheet.md
 
 A figure is {{SOURCE BENCH NAME WHICH}} and a table of every run of a bench is
 {{table SOURCE BENCH NAME,NAME,...}}. SOURCE is ci (build/signoff/damtrim, the run of
-signoff/damtrim.toml) or ds (build/signoff/datasheet.sim.BENCH, the datasheet's own benches), or
+signoff/damtrim.toml) or ds (build/signoff/datasheet.sim.BENCH, the datasheet's own benches) or sch (the
+same with every cell from its schematic, build/signoff/datasheet.sim.BENCH.schematic), or
 file, with a path relative to the root in place of BENCH, or report, with a configuration's name in
 place of BENCH (the figures of its report.json, such as ota.area_um2). WHICH is a run's folder (a corner, or
 CORNER_sample_N), or min, max, median, sigma or maxabs over every run of the bench, or the same over
@@ -22,7 +23,8 @@ from damtrim.measure import MeasureError
 from damtrim.post import LINE
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = {"ci": "build/signoff/damtrim/spec/{bench}", "ds": "build/signoff/datasheet.sim.{bench}/spec/{bench}"}
+SOURCES = {"ci": "build/signoff/damtrim/spec/{bench}", "ds": "build/signoff/datasheet.sim.{bench}/spec/{bench}",
+           "sch": "build/signoff/datasheet.sim.{bench}.schematic/spec/{bench}"}
 FIELD = re.compile(r"\{\{([^{}]+)\}\}")
 STATISTICS = {"min": np.min, "max": np.max, "median": np.median, "sigma": lambda v: np.std(v, ddof=1),
               "maxabs": lambda v: np.max(np.abs(v))}

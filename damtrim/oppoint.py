@@ -17,7 +17,8 @@ QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss")
 STATES = {"idle": 0.0, "high": 0.2, "low": -0.2}
 DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\b", re.I)
 # the power-down switches and the wake kick's logic rest on a rail or fully on, where saturation
-# means nothing, so a device with its gate or drain on these nets is left out
+# means nothing, so a device with any terminal but its body on these nets is left out; the source
+# counts too, because an extracted device may name its drain and source the other way round
 SWITCHED = {"pd", "pdb", "sense", "kick"}
 
 
@@ -33,7 +34,7 @@ def transistors(netlist, cell):
         raise SimulationError(f"no subcircuit {cell} in {netlist}")
     found = [(name, kind) for name, drain, gate, source, kind in
              (match.groups() for match in map(DEVICE.match, body[0].splitlines()) if match)
-             if drain.lower() != source.lower() and not {drain.lower(), gate.lower()} & SWITCHED]
+             if drain.lower() != source.lower() and not {drain.lower(), gate.lower(), source.lower()} & SWITCHED]
     if not found:
         raise SimulationError(f"no transistors in {cell}")
     return found

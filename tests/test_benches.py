@@ -60,7 +60,7 @@ def test_transistors_of_a_cell(tmp_path):
                        ".subckt ota a b\nxm1 a b c a sg13_lv_pmos w=1u l=1u\nxr a b a rppd w=1u l=1u\n"
                        "xm2 a b 0 0 sg13_lv_nmos w=1u l=1u\nxp a pd 0 0 sg13_lv_nmos w=1u l=1u\n"
                        "xq a PDB vdd vdd sg13_lv_pmos w=1u l=1u\nxk sense vbp vdd vdd sg13_lv_pmos w=1u l=1u\n"
-                       "xi kick sense 0 0 sg13_lv_nmos w=1u l=1u\n.ends ota\n")
+                       "xi kick sense 0 0 sg13_lv_nmos w=1u l=1u\nX7 vdd vbp sense vdd sg13_lv_pmos w=1u l=1u\n.ends ota\n")
     assert oppoint.transistors(netlist, "ota") == [("xm1", "sg13_lv_pmos"), ("xm2", "sg13_lv_nmos")]
     with pytest.raises(SimulationError):
         oppoint.transistors(netlist, "cmfb")
@@ -77,7 +77,7 @@ def driver_session(offset, gain=2.0, vocm=0.45):
                 out = gain * (vd + offset)
                 self.values.update(outp=vocm + out / 2, outn=vocm - out / 2, inp=0.4 + vd / 2, inn=0.4 - vd / 2)
 
-    return Driver({})
+    return Driver({"vdd": 1.2})
 
 
 @pytest.mark.parametrize("gain", [2.0, 4.0])
@@ -89,6 +89,12 @@ def test_bench_gain_and_code_pins(gain):
     settings = [c for c in session.commands if c.startswith("alterparam b")][-6:]
     assert settings == ["alterparam b0=0", "alterparam b1=1", "alterparam b2=1", "alterparam b3=0",
                         "alterparam b4=1", "alterparam b5=1"]
+    # the same input again: the pins' sources move, with no reset
+    count = session.commands.count("reset")
+    driver.operate(0, 0b00001)
+    assert session.commands.count("reset") == count
+    assert [c for c in session.commands if c.startswith("alter vt")][-6:] == [
+        "alter vt0 dc=1.2", "alter vt1 dc=0", "alter vt2 dc=0", "alter vt3 dc=0", "alter vt4 dc=0", "alter vt5 dc=0"]
 
 
 def test_bench_refuses_a_driver_off_its_common_mode():

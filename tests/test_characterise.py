@@ -66,7 +66,11 @@ def write_noise(folder, pole=4e6, input_density=40e-9, resistance=20e3, excess=1
     frequency = np.logspace(0, 8, 161) if frequency is None else frequency
     inoise = np.full_like(frequency, input_density)
     onoise = inoise * (np.abs(2 / (1 + 1j * frequency / pole)) if gain is None else gain(frequency))
-    write_table(folder / "noise.txt", {"frequency": frequency, "onoise": onoise, "inoise": inoise, "fbnet": onoise / 2})
+    write_table(folder / "noise.txt", {"frequency": frequency, "onoise": onoise, "inoise": inoise})
+    # fbnet's two units at half the output noise power between them
+    at_100k = onoise[np.argmin(np.abs(frequency - 1e5))]
+    (folder / "noise_100k.txt").write_text(f"onoise_spectrum = {at_100k:.10e}\n" + "".join(
+        f"onoise_n.xdut.xdrv.xfb.xr{unit}.nr1 = {at_100k / 2:.10e}\n" for unit in (1, 2)))
     lone = math.sqrt(excess * KT_27 * resistance)
     write_table(folder / "noise_rppd.txt", {"frequency": 1e5, "onoise": lone, "inoise": lone / resistance})
 
@@ -80,7 +84,7 @@ def test_noise_of_a_known_driver(tmp_path):
     # a single pole from 1 Hz to 100 MHz: (2 en)^2 fc (atan(100 MHz / fc) - atan(1 Hz / fc))
     expected = 80e-9 * math.sqrt(4e6 * (math.atan(1e8 / 4e6) - math.atan(1 / 4e6)))
     assert figures["out_noise_uv"] == pytest.approx(expected * 1e6, rel=0.01)
-    assert figures["fbnet_share_100k_pct"] == pytest.approx(25.0, rel=1e-6)
+    assert figures["fbnet_share_100k_pct"] == pytest.approx(50.0, rel=1e-6)
     assert figures["rppd_lone_kohm"] == pytest.approx(20.0, rel=1e-9)
     assert figures["rppd_noise_over_4ktr"] == pytest.approx(1.0, rel=1e-9)
 
@@ -231,3 +235,20 @@ def test_main_prints_figures_and_fails_on_bad_input(monkeypatch, capsys):
     assert characterise.main(["characterise", "cmrr"]) == 0
     assert "cmrr_1k_db = 60" in capsys.readouterr().out
     assert characterise.main(["characterise", "thd"]) == 2
+
+
+# fbnet's share of the output noise
+
+NOISE_SHARE = Path(__file__).resolve().parent / "cases" / "noise_share"
+
+
+def test_share_of_fbnet_units():
+    # (3e-8 ** 2 + 4e-8 ** 2) / 1e-7 ** 2, the unit's parts left out
+    assert characterise.share_of(NOISE_SHARE / "noise_100k.txt", ".xdut.xdrv.xfb.") == pytest.approx(0.25, rel=1e-9)
+    assert characterise.share_of(NOISE_SHARE / "noise_100k.txt", ".xdut.xdrv.xamp.") == pytest.approx(0.64, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, words", [("garbled.txt", "not a number"), ("no_fbnet.txt", "no device"), ("none.txt", "No such file")])
+def test_share_of_refuses_bad_points(name, words):
+    with pytest.raises(MeasureError, match=words):
+        characterise.share_of(NOISE_SHARE / name, ".xdut.xdrv.xfb.")

@@ -23,6 +23,11 @@ def test_statistics_over_samples_in_both_orders():
     assert fill("{{ds cmrr cmrr_1k_db tt_sample_10}}") == "98.2"
 
 
+def test_the_same_bench_on_the_schematics():
+    assert fill("{{sch cmrr cmrr_1k_db min}} {{sch cmrr cmrr_1k_db max}}") == "52.2 70.5"
+    assert fill("{{ds cmrr cmrr_1k_db min}}") == "48.1"
+
+
 def test_table_of_every_run():
     lines = fill("{{table ds cmrr cmrr_1k_db}}").splitlines()
     assert lines[0] == "| run | cmrr_1k_db |"

@@ -51,6 +51,7 @@ class HeatedDriver(FakeSession):
             out = math.nan
         self.values.update(outp=0.45 + out / 2, outn=0.45 - out / 2, inp=0.4 + vd / 2, inn=0.4 - vd / 2)
         self.values["vdd#branch"] = -(100e-6 + 1e-7 * (self.temperature - 27))
+        self.values["vdd"] = 1.2
 
 
 @pytest.mark.parametrize("cold, hot, m20, at_100, worst", [(0.2e-3, -0.5e-3, 0.374, -0.686, 0.686),

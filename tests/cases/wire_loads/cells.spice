@@ -1,0 +1,4 @@
+.subckt a i o vss
+.ends
+.subckt b i o vss
+.ends

@@ -1,0 +1,3 @@
+.subckt a i o vss
+C0 o vss lots
+.ends
