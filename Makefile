@@ -8,9 +8,16 @@ SAMPLES_30 := $(shell seq 1 30)
 .PHONY: test unit signoff pending demo sim oppoint gds wire-loads layout-png crossings rules model model-offset records datasheet thd-accuracy
 
 # every configuration runs and the pending list is printed whatever the verdicts; any failure fails the target
+# signoff/damtrim.toml runs beside the cells' own configurations, which take two cores one after another and
+# fill the cores that its faults and its last runs leave idle; each log is printed once all are done
 test: unit gds model
-	status=0; $(MAKE) --no-print-directory rules || status=1; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build/logs; status=0; \
+	signoff run signoff/damtrim.toml > build/logs/damtrim.log 2>&1 & main=$$!; \
+	for config in $(filter-out signoff/damtrim.toml,$(CONFIGS)); do \
+	  signoff run $$config -j 2 > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; done; \
+	$(MAKE) --no-print-directory rules > build/logs/rules.log 2>&1 || status=1; \
+	wait $$main || status=1; \
+	cat build/logs/rules.log; for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 unit:

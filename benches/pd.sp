@@ -8,6 +8,10 @@ iib ib 0 1u
 * 20 us off, then 205 us off; these edges replace the fixture's
 .param pd_rise1=5u pd_fall1=25u pd_rise2=35u pd_fall2=240u
 
+* a tight truncation error in place of a 20 ns cap on the step, so the long off period takes long steps;
+* the slowest wake at tt read 0.51 us, against 0.49 and 0.51 us under caps of 10 and 20 ns (schematic runs)
+.option trtol=1
+
 * 143 mV across the inputs: the outputs sit at +284 mV running and at -116 mV in power-down,
 * where only fbnet and the detector hold them, so waking is a 400 mV step
 vsp sp 0 0.4713
@@ -34,7 +38,7 @@ let vcp = v(xdut.xdrv.xamp.vcp)
 let za = v(xdut.xdrv.xamp.xtrim.za)
 let nb = v(xdut.xdrv.xamp.xtrim.nb)
 wrdata pd_op_code0.txt outp outn vbp vcp za nb
-tran 10n 250u 0 20n
+tran 10n 250u 0 100n
 let outp = v(outp)
 let outn = v(outn)
 let idd = -i(vdd)
@@ -56,7 +60,7 @@ let vcp = v(xdut.xdrv.xamp.vcp)
 let za = v(xdut.xdrv.xamp.xtrim.za)
 let nb = v(xdut.xdrv.xamp.xtrim.nb)
 wrdata pd_op_p31.txt outp outn vbp vcp za nb
-tran 10n 250u 0 20n
+tran 10n 250u 0 100n
 let outp = v(outp)
 let outn = v(outn)
 let idd = -i(vdd)
@@ -78,7 +82,7 @@ let vcp = v(xdut.xdrv.xamp.vcp)
 let za = v(xdut.xdrv.xamp.xtrim.za)
 let nb = v(xdut.xdrv.xamp.xtrim.nb)
 wrdata pd_op_m31.txt outp outn vbp vcp za nb
-tran 10n 250u 0 20n
+tran 10n 250u 0 100n
 let outp = v(outp)
 let outn = v(outn)
 let idd = -i(vdd)
