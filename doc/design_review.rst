@@ -9,10 +9,11 @@ PMOS sources M9 and M10, so the changed plan was reviewed again from the require
 plan alone, which found cases 15 to 18. The plan for power-down, the trim over temperature and the whole
 macro was reviewed before design work on them, which found cases 19 to 23, and a reading of the drawn
 ota, the model and the datasheet found cases 24 to 29. The replica-fed trim DAC was then read against
-the plan for power-down, which found cases 30 to 33 and changed the plan for cases 19 to 21. Each row
+the plan for power-down, which found cases 30 to 33 and changed the plan for cases 19 to 21. Drawing
+the other four cells and the macro met cases 34 to 39. Each row
 gives the failing case, its severity, the fix and the test or run that covers it now. The figures of
-the fixes come from `signoff run signoff/damtrim.toml` with the ota extracted, unless a row names
-another run.
+the fixes come from `signoff run signoff/damtrim.toml` with the ota extracted, and from rows 34 on with
+every cell extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +318,50 @@ another run.
        1.7e-5 mV at ff_wcs_1v08_100. The datasheet no longer says that the units carry no current at
        code 0.
      - op (split_zero at every corner); trim (offset_temp, 0.36 mV at worst)
+   * - 34
+     - A bench that reads a device by its instance name fails once that cell is extracted, because an
+       extracted cell's devices are renumbered: psrr gave no value in any of its 90 runs on the drawn
+       trim DAC, and the noise bench summed fbnet's units by name.
+     - serious
+     - The benches' levels carry a 0 V source on each of the DAC's lines, and psrr reads the current into
+       the line the DAC is steered to. The noise bench prints every device's part at 100 kHz and sums those
+       under fbnet's instance path. oppoint leaves out the power-down devices by their nets, the source
+       included, since an extracted device may swap its drain and source.
+     - psrr and trim on the extracted cells (damtrim, damtrim_trimdac); the noise bench of the datasheet;
+       tests/test_characterise.py and tests/test_benches.py
+   * - 35
+     - Estimated wire loads in the levels would put capacitors the layout does not draw into the netlist
+       that the macro's LVS reads.
+     - moderate
+     - ip/damtrim.spice joins the five cells and holds devices only; the benches read ip/driver.spice,
+       the same cells with the top's wiring as loads, each the extracted macro less the cells' own
+       (`make wire-loads`, runs/wire_loads.txt). A unit test holds the two equal but for the loads.
+     - lvs of damtrim_macro; tests/test_views.py
+   * - 36
+     - The macro's LVS left ip and in open from the input pair's gates.
+     - serious
+     - The top's taps sat past the ends of the pair's gate tracks. They now sit on them, mirror images
+       of each other.
+     - lvs of damtrim_macro
+   * - 37
+     - The trim DAC's first layout shorted its gate lines and za to vss, left the diode's gates off za and
+       the sign switches' gates open, and joined its centre row to vss only through the substrate.
+     - serious
+     - Each mended in layout/trimdac.py (doc/design_notes.md, section Layout of the cells and the macro).
+     - lvs of damtrim_trimdac and damtrim_macro
+   * - 38
+     - With every cell extracted, CI would have run far past 30 minutes: each operating point spent about
+       600 iterations in failed Newton steps and gmin stepping, and each code of the trim search reset
+       the session.
+     - moderate
+     - Operating points go straight to source stepping, and a new code at the same input moves the pins'
+       sources without a reset. The outputs agree with before within 0.3 nV.
+     - runs/ci_wall_time.txt; tests/test_benches.py (no reset for a new code)
+   * - 39
+     - With the extracted cells' own mismatch draws, one sample's untrimmed offset is 7.90 mV, and 31
+       steps at fast_hot cover it only 1.415 times against the project's 1.5.
+     - minor
+     - None within the frozen circuit: the step follows rppd over the corners, and the row trim_step
+       holds the highest step at slow_cold under 0.5 mV. The attempts are in runs/attempts/trim_range.md
+       and the row is listed in signoff/pending. offset_trimmed is met on every sample.
+     - trim (trim_range, trim_step, offset_trimmed on every sample at every corner)

@@ -1,4 +1,4 @@
-from draw import Canvas, Mos, PITCH, row_base
+from draw import Canvas, Mos, PITCH, row_base, units
 
 c = Canvas("cmfb")
 
@@ -123,15 +123,9 @@ c.rail("ntap1", 1.8, 12.6, P0, 1.0, "tail", 1.8, 12.6)
 c.rail("ntap1", 1.8, 12.6, TOP_RAIL, 1.0, "tail", 1.8, 12.6)
 risers = {"A": [], "B": []}
 drains = {"A": [], "B": []}
-for j, (lo, hi) in enumerate(zip(*PAIR)):
-    x = PX + j * UNIT_PITCH
-    for kind, yy, d, ts, rail_y, ext, off in ((lo, y_lo, 1, pa, TAIL_Y, (-0.5, 0), -0.5),
-                                              (hi, y_hi, -1, pb, TOP_RAIL + 0.5, (0, 0.5), 0.5)):
-        u = pmos(UNIT, x, yy, d)
-        if kind == "D":
-            u.dummy(rail_y)
-            continue
-        u.sd(0, rail_y, False)
+for order, yy, d, ts, rail_y, ext, off in ((PAIR[0], y_lo, 1, pa, TAIL_Y, (-0.5, 0), -0.5),
+                                         (PAIR[1], y_hi, -1, pb, TOP_RAIL + 0.5, (0, 0.5), 0.5)):
+    for kind, u in units(c, "pmos", UNIT, order, PX, UNIT_PITCH, yy, rail_y, d):
         u.sd(1, ts[kind == "B"])
         u.bar(ext=ext)
         u.riser(u.centre() + off, g[kind == "B"])

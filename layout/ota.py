@@ -1,4 +1,4 @@
-from draw import Canvas, Mos, db, row_base, PITCH
+from draw import Canvas, Mos, PITCH, db, row_base, units
 
 c = Canvas("ota")
 
@@ -188,7 +188,7 @@ c.label("pd", 2, 0, PD_Y)
 # m3 to m6 interdigitated, a dummy at each end
 NETS3 = {3: ("a1", "a1"), 4: ("a2", "a2"), 5: ("c1", "a1"), 6: ("c2", "a2")}  # drain, gate
 T3 = {"a1": t3[0], "a2": t3[1], "c1": t3[2], "c2": t3[3]}
-units = []
+row3 = []
 for j, dev in enumerate(ROW3):
     u = nmos(UNIT3, -39.84 + j * 3.08, y3)
     if dev:
@@ -198,11 +198,11 @@ for j, dev in enumerate(ROW3):
         u.riser(u.centre(), g3[NETS3[dev][1] == "a2"])
     else:
         u.dummy(r3 + 0.3)
-    units.append((dev, u))
+    row3.append((dev, u))
 for net in ("a1", "a2", "c1", "c2"):
-    c.track(net, T3[net], [u.strip(1) for dev, u in units if dev and NETS3[dev][0] == net] + [X[net[0]], -X[net[0]]])
+    c.track(net, T3[net], [u.strip(1) for dev, u in row3 if dev and NETS3[dev][0] == net] + [X[net[0]], -X[net[0]]])
 for i, net in enumerate(("a1", "a2")):
-    c.track(net, g3[i], [u.centre() for dev, u in units if dev and NETS3[dev][1] == net] + [X["a"], -X["a"]])
+    c.track(net, g3[i], [u.centre() for dev, u in row3 if dev and NETS3[dev][1] == net] + [X["a"], -X["a"]])
 
 # vcn bar over m7 and m8
 yb = y4 + 10 + 0.35
@@ -243,14 +243,8 @@ c.label("cmg", 1, 0, yb)
 # m1 and m2 in common centroid, in a well on tail
 c.rail("ntap1", -10.5, 10.5, TAIL_Y - 0.5, 1.0, "tail", -10.5, 10.5)
 c.rail("ntap1", -10.5, 10.5, TOP_RAIL, 1.0, "tail", -10.5, 10.5)
-for j, (lo, hi) in enumerate(zip(*PAIR)):
-    x = -9.04 + j * 3.08
-    for kind, yy, d, ts, rc, off in ((lo, y9, 1, p9a, TAIL_Y, -0.5), (hi, y9b, -1, p9b, TOP_RAIL + 0.5, 0.5)):
-        u = pmos(UNIT1, x, yy, d)
-        if kind == "D":
-            u.dummy(rc)
-            continue
-        u.sd(0, rc, False)
+for order, yy, d, ts, rc, off in ((PAIR[0], y9, 1, p9a, TAIL_Y, -0.5), (PAIR[1], y9b, -1, p9b, TOP_RAIL + 0.5, 0.5)):
+    for kind, u in units(c, "pmos", UNIT1, order, -9.04, 3.08, yy, rc, d):
         u.sd(1, ts[kind == "B"])
         u.bar()
         u.riser(u.centre() + off, g9[kind == "B"])

@@ -24,7 +24,7 @@ procedure damtrim.trim at test.
 ```
 
 (outp - outn) = +2 (inp - inn). Rin is one rppd unit of 1 by 75 um (about 20 kohm) and Rf two in
-series.
+series, each unit drawn as two halves of 37.5 um in series.
 
 ## Pins
 
@@ -57,43 +57,46 @@ The figures come from the runs named in the last column, listed under Runs. Min 
 the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 100 C) and
 ff_wcs_1v08_100 (ff, 1.08 V, 100 C, resistors and capacitors at wcs), and typ is tt, unless the
 condition names mismatch samples, which are 30 fixed-seed samples at tt or at each corner the
-condition names (60 for the budget). The
-ota is simulated as extracted from its layout (capacitance only) and the other cells from their
-schematics with estimated wire loads, which the netlist column calls extracted ota.
+condition names (60 for the budget). Every
+cell is simulated as extracted from its layout (capacitance only), with the top's wiring on the nets
+between the cells as loads taken from the extracted macro, which the netlist column calls extracted
+cells.
 
 | parameter | condition | min | typ | max | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| DC open-loop gain | loop closed at DC through 1 TH, loads as in use | {{ci ol dc_gain_db min .1f}} | {{ci ol dc_gain_db tt .1f}} | {{ci ol dc_gain_db max .1f}} | dB | extracted ota | ci ol |
-| unity-gain frequency | open loop | {{ci ol ugf_mhz min}} | {{ci ol ugf_mhz tt}} | {{ci ol ugf_mhz max}} | MHz | extracted ota | ci ol |
-| loop crossover | gain 2, 2 pF per side | {{ci lg_dm fc_mhz min}} | {{ci lg_dm fc_mhz tt}} | {{ci lg_dm fc_mhz max}} | MHz | extracted ota | ci lg_dm |
-| phase margin, differential loop | gain 2, 2 pF per side | {{ci lg_dm pm_deg min .1f}} | {{ci lg_dm pm_deg tt .1f}} | {{ci lg_dm pm_deg max .1f}} | deg | extracted ota | ci lg_dm |
-| phase margin, common-mode loop | | {{ci lg_cm pm_deg min .1f}} | {{ci lg_cm pm_deg tt .1f}} | {{ci lg_cm pm_deg max .1f}} | deg | extracted ota | ci lg_cm |
-| closed-loop gain | settled step over input step | {{ci step2 gain min .4f}} | {{ci step2 gain tt .4f}} | {{ci step2 gain max .4f}} | V/V | extracted ota | ci step2 |
-| -3 dB bandwidth | gain 2, 2 pF per side | {{ci model bw_transistors_mhz min}} | {{ci model bw_transistors_mhz tt}} | {{ci model bw_transistors_mhz max}} | MHz | extracted ota | ci model |
-| settling to 1 % | 200 mV input step | {{ci step2 settle_ns min .0f}} | {{ci step2 settle_ns tt .0f}} | {{ci step2 settle_ns max .0f}} | ns | extracted ota | ci step2 |
-| slew rate, 20 to 80 % | 400 mV input step | {{ci model slope_transistors_vus min}} | {{ci model slope_transistors_vus tt}} | {{ci model slope_transistors_vus max}} | V/us | extracted ota | ci model |
-| output common mode less vocm | worst of codes 0, +31 and -31 | {{ci op ocm_err_mv min .1f}} | {{ci op ocm_err_mv tt .1f}} | {{ci op ocm_err_mv max .1f}} | mV | extracted ota | ci op |
-| supply current | idle, from a transient | {{ci op idd_ua min .1f}} | {{ci op idd_ua tt .1f}} | {{ci op idd_ua max .1f}} | uA | extracted ota | ci op |
-| power-up time | later of a 10 us and a 100 ns ramp, to 10 mV of the operating point with the common mode within 15 mV of vocm | {{ci startup t_up_us min .2f}} | {{ci startup t_up_us tt .2f}} | {{ci startup t_up_us max .2f}} | us | extracted ota | ci startup |
-| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot | {{ci psrr psrr_1k_db min .1f}} | {{ci psrr psrr_1k_db median:tt .1f}} | | dB | extracted ota | ci psrr |
-| PSRR at 1 MHz | the same | {{ci psrr psrr_1m_db min .1f}} | {{ci psrr psrr_1m_db median:tt .1f}} | | dB | extracted ota | ci psrr |
-| CMRR at 1 kHz | 30 samples, resistor mismatch included | {{ds cmrr cmrr_1k_db min .1f}} | {{ds cmrr cmrr_1k_db median .1f}} | | dB | extracted ota | ds cmrr |
-| input offset, untrimmed | sigma of 30 samples at tt | | {{ci trim offset_untrimmed_mv sigma:tt}} | | mV | extracted ota | ci trim |
-| input offset, trimmed at 27 C | worst of 30 samples at the process and supply of each of tt, slow_cold and fast_hot | | | {{ci trim offset_trimmed_mv max}} | mV | extracted ota | ci trim |
-| input offset at -20 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | {{ci trim offset_m20_mv maxabs}} | mV | extracted ota | ci trim |
-| input offset at 100 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | {{ci trim offset_100_mv maxabs}} | mV | extracted ota | ci trim |
-| trim step, at the input | 27 C, 30 samples at the process and supply of each of tt, slow_cold and fast_hot | {{ci trim lsb_mv min}} | {{ci trim lsb_mv median:tt_temp_27}} | {{ci trim lsb_mv max}} | mV | extracted ota | ci trim |
-| trim step at -20 C against 27 C | the same samples, 27 C code kept | {{ci trim step_m20_pct min .2f}} | {{ci trim step_m20_pct median:tt_temp_27 .2f}} | {{ci trim step_m20_pct max .2f}} | % | extracted ota | ci trim |
-| trim step at 100 C against 27 C | the same | {{ci trim step_100_pct min .2f}} | {{ci trim step_100_pct median:tt_temp_27 .2f}} | {{ci trim step_100_pct max .2f}} | % | extracted ota | ci trim |
-| THD at 1 kHz | 400 mV differential peak at the output | | {{ci thd thd_dbc tt .0f}} | | dBc | extracted ota | ci thd |
-| input noise density at 1 kHz | estimated from .noise | {{ds noise in_noise_1k_nv min .0f}} | {{ds noise in_noise_1k_nv tt .0f}} | {{ds noise in_noise_1k_nv max .0f}} | nV/rtHz | extracted ota | ds noise |
-| input noise density at 100 kHz | estimated from .noise | {{ds noise in_noise_100k_nv min .0f}} | {{ds noise in_noise_100k_nv tt .0f}} | {{ds noise in_noise_100k_nv max .0f}} | nV/rtHz | extracted ota | ds noise |
-| output noise, integrated | differential, 1 Hz to 100 MHz | {{ds noise out_noise_uv min .0f}} | {{ds noise out_noise_uv tt .0f}} | {{ds noise out_noise_uv max .0f}} | uV rms | extracted ota | ds noise |
-| input common mode, high end | gain within 1 %, output common mode within 15 mV | {{ds range icmr_high_v min .2f}} | {{ds range icmr_high_v tt .2f}} | {{ds range icmr_high_v max .2f}} | V | extracted ota | ds range |
-| input common mode, low end | the same | | {{ds range icmr_low_v tt .2f}} | {{ds range icmr_low_v max .2f}} | V | extracted ota | ds range |
-| output swing | differential peak, incremental gain within 1 % | {{ds range out_swing_vpk min .2f}} | {{ds range out_swing_vpk tt .2f}} | {{ds range out_swing_vpk max .2f}} | V | extracted ota | ds range |
-| input resistance | differential, at the pins | {{ds range rin_diff_kohm min .1f}} | {{ds range rin_diff_kohm tt .1f}} | {{ds range rin_diff_kohm max .1f}} | kohm | extracted ota | ds range |
+| DC open-loop gain | loop closed at DC through 1 TH, loads as in use | {{ci ol dc_gain_db min .1f}} | {{ci ol dc_gain_db tt .1f}} | {{ci ol dc_gain_db max .1f}} | dB | extracted cells | ci ol |
+| unity-gain frequency | open loop | {{ci ol ugf_mhz min}} | {{ci ol ugf_mhz tt}} | {{ci ol ugf_mhz max}} | MHz | extracted cells | ci ol |
+| loop crossover | gain 2, 2 pF per side | {{ci lg_dm fc_mhz min}} | {{ci lg_dm fc_mhz tt}} | {{ci lg_dm fc_mhz max}} | MHz | extracted cells | ci lg_dm |
+| phase margin, differential loop | gain 2, 2 pF per side | {{ci lg_dm pm_deg min .1f}} | {{ci lg_dm pm_deg tt .1f}} | {{ci lg_dm pm_deg max .1f}} | deg | extracted cells | ci lg_dm |
+| phase margin, common-mode loop | | {{ci lg_cm pm_deg min .1f}} | {{ci lg_cm pm_deg tt .1f}} | {{ci lg_cm pm_deg max .1f}} | deg | extracted cells | ci lg_cm |
+| closed-loop gain | settled step over input step | {{ci step2 gain min .4f}} | {{ci step2 gain tt .4f}} | {{ci step2 gain max .4f}} | V/V | extracted cells | ci step2 |
+| -3 dB bandwidth | gain 2, 2 pF per side | {{ci model bw_transistors_mhz min}} | {{ci model bw_transistors_mhz tt}} | {{ci model bw_transistors_mhz max}} | MHz | extracted cells | ci model |
+| settling to 1 % | 200 mV input step | {{ci step2 settle_ns min .0f}} | {{ci step2 settle_ns tt .0f}} | {{ci step2 settle_ns max .0f}} | ns | extracted cells | ci step2 |
+| slew rate, 20 to 80 % | 400 mV input step | {{ci model slope_transistors_vus min}} | {{ci model slope_transistors_vus tt}} | {{ci model slope_transistors_vus max}} | V/us | extracted cells | ci model |
+| output common mode less vocm | worst of codes 0, +31 and -31 | {{ci op ocm_err_mv min .1f}} | {{ci op ocm_err_mv tt .1f}} | {{ci op ocm_err_mv max .1f}} | mV | extracted cells | ci op |
+| supply current | idle, from a transient | {{ci op idd_ua min .1f}} | {{ci op idd_ua tt .1f}} | {{ci op idd_ua max .1f}} | uA | extracted cells | ci op |
+| power-up time | later of a 10 us and a 100 ns ramp, to 10 mV of the operating point with the common mode within 15 mV of vocm | {{ci startup t_up_us min .2f}} | {{ci startup t_up_us tt .2f}} | {{ci startup t_up_us max .2f}} | us | extracted cells | ci startup |
+| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot | {{ci psrr psrr_1k_db min .1f}} | {{ci psrr psrr_1k_db median:tt .1f}} | | dB | extracted cells | ci psrr |
+| PSRR at 1 MHz | the same | {{ci psrr psrr_1m_db min .1f}} | {{ci psrr psrr_1m_db median:tt .1f}} | | dB | extracted cells | ci psrr |
+| CMRR at 1 kHz | 30 samples, fbnet and every other cell drawn, resistor mismatch included | {{ds cmrr cmrr_1k_db min .1f}} | {{ds cmrr cmrr_1k_db median .1f}} | | dB | extracted cells | ds cmrr |
+| CMRR at 1 kHz, on the schematics | 30 samples, every cell from its schematic | {{sch cmrr cmrr_1k_db min .1f}} | {{sch cmrr cmrr_1k_db median .1f}} | | dB | schematic | sch cmrr |
+| input offset, untrimmed | sigma of 30 samples at tt | | {{ci trim offset_untrimmed_mv sigma:tt}} | | mV | extracted cells | ci trim |
+| input offset, trimmed at 27 C | worst of 30 samples at the process and supply of each of tt, slow_cold and fast_hot | | | {{ci trim offset_trimmed_mv max}} | mV | extracted cells | ci trim |
+| input offset at -20 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | {{ci trim offset_m20_mv maxabs}} | mV | extracted cells | ci trim |
+| input offset at 100 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | {{ci trim offset_100_mv maxabs}} | mV | extracted cells | ci trim |
+| trim step, at the input | 27 C, 30 samples at the process and supply of each of tt, slow_cold and fast_hot | {{ci trim lsb_mv min}} | {{ci trim lsb_mv median:tt_temp_27}} | {{ci trim lsb_mv max}} | mV | extracted cells | ci trim |
+| trim step at -20 C against 27 C | the same samples, 27 C code kept | {{ci trim step_m20_pct min .2f}} | {{ci trim step_m20_pct median:tt_temp_27 .2f}} | {{ci trim step_m20_pct max .2f}} | % | extracted cells | ci trim |
+| trim step at 100 C against 27 C | the same | {{ci trim step_100_pct min .2f}} | {{ci trim step_100_pct median:tt_temp_27 .2f}} | {{ci trim step_100_pct max .2f}} | % | extracted cells | ci trim |
+| THD at 1 kHz | 400 mV differential peak at the output | | {{ci thd thd_dbc tt .0f}} | | dBc | extracted cells | ci thd |
+| input noise density at 1 kHz | estimated from .noise | {{ds noise in_noise_1k_nv min .0f}} | {{ds noise in_noise_1k_nv tt .0f}} | {{ds noise in_noise_1k_nv max .0f}} | nV/rtHz | extracted cells | ds noise |
+| input noise density at 100 kHz | estimated from .noise | {{ds noise in_noise_100k_nv min .0f}} | {{ds noise in_noise_100k_nv tt .0f}} | {{ds noise in_noise_100k_nv max .0f}} | nV/rtHz | extracted cells | ds noise |
+| output noise, integrated | differential, 1 Hz to 100 MHz | {{ds noise out_noise_uv min .0f}} | {{ds noise out_noise_uv tt .0f}} | {{ds noise out_noise_uv max .0f}} | uV rms | extracted cells | ds noise |
+| input common mode, high end | gain within 1 %, output common mode within 15 mV | {{ds range icmr_high_v min .2f}} | {{ds range icmr_high_v tt .2f}} | {{ds range icmr_high_v max .2f}} | V | extracted cells | ds range |
+| input common mode, low end | the same | | {{ds range icmr_low_v tt .2f}} | {{ds range icmr_low_v max .2f}} | V | extracted cells | ds range |
+| output swing | differential peak, incremental gain within 1 % | {{ds range out_swing_vpk min .2f}} | {{ds range out_swing_vpk tt .2f}} | {{ds range out_swing_vpk max .2f}} | V | extracted cells | ds range |
+| input resistance | differential, at the pins | {{ds range rin_diff_kohm min .1f}} | {{ds range rin_diff_kohm tt .1f}} | {{ds range rin_diff_kohm max .1f}} | kohm | extracted cells | ds range |
 | ota core area | as drawn | | {{report damtrim_ota ota.area_um2 value .0f}} | | um2 | layout | report damtrim_ota |
+| macro area | as drawn, every cell and the wiring between them | | {{report damtrim_macro damtrim.area_um2 value .0f}} | | um2 | layout | report damtrim_macro |
 
 The input common mode holds down to vss at every corner, where the low end is the start of the
 sweep. The high end is where the output common mode leaves its 15 mV band, as the tail source of
@@ -112,14 +115,14 @@ into its samples, so no noise bandwidth is applied.
 
 The supply rejection depends on the trim code. The table gives it at 1 kHz at codes 0, +31 and
 -31, each the least of the 30 mismatch samples at one corner, and the least over the three corners
-(ci psrr, extracted ota). The bench drives the code pins from the vdd node, as logic on the same
+(ci psrr, extracted cells). The bench drives the code pins from the vdd node, as logic on the same
 supply drives them.
 
 | code | least over the corners | tt | slow_cold | fast_hot | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| 0 | {{ci psrr psrr_1k_code0_db min .1f}} | {{ci psrr psrr_1k_code0_db min:tt .1f}} | {{ci psrr psrr_1k_code0_db min:slow_cold .1f}} | {{ci psrr psrr_1k_code0_db min:fast_hot .1f}} | dB | extracted ota | ci psrr |
-| +31 | {{ci psrr psrr_1k_p31_db min .1f}} | {{ci psrr psrr_1k_p31_db min:tt .1f}} | {{ci psrr psrr_1k_p31_db min:slow_cold .1f}} | {{ci psrr psrr_1k_p31_db min:fast_hot .1f}} | dB | extracted ota | ci psrr |
-| -31 | {{ci psrr psrr_1k_m31_db min .1f}} | {{ci psrr psrr_1k_m31_db min:tt .1f}} | {{ci psrr psrr_1k_m31_db min:slow_cold .1f}} | {{ci psrr psrr_1k_m31_db min:fast_hot .1f}} | dB | extracted ota | ci psrr |
+| 0 | {{ci psrr psrr_1k_code0_db min .1f}} | {{ci psrr psrr_1k_code0_db min:tt .1f}} | {{ci psrr psrr_1k_code0_db min:slow_cold .1f}} | {{ci psrr psrr_1k_code0_db min:fast_hot .1f}} | dB | extracted cells | ci psrr |
+| +31 | {{ci psrr psrr_1k_p31_db min .1f}} | {{ci psrr psrr_1k_p31_db min:tt .1f}} | {{ci psrr psrr_1k_p31_db min:slow_cold .1f}} | {{ci psrr psrr_1k_p31_db min:fast_hot .1f}} | dB | extracted cells | ci psrr |
+| -31 | {{ci psrr psrr_1k_m31_db min .1f}} | {{ci psrr psrr_1k_m31_db min:tt .1f}} | {{ci psrr psrr_1k_m31_db min:slow_cold .1f}} | {{ci psrr psrr_1k_m31_db min:fast_hot .1f}} | dB | extracted cells | ci psrr |
 
 At full scale the trim DAC sets the rejection, and code 0 lies far above it. The DAC's error is
 linear in the code, so codes +31 and -31 bound every code, and the PSRR rows above give the worse
@@ -236,7 +239,7 @@ The pd bench holds 143 mV across the inputs, so the outputs step by 400 mV on wa
 throughout. It turns the driver off for 20 us and then for 205 us. The supply current is the mean
 over the last microsecond of each off period, and the wake runs from pd falling until the
 differential output stays within 1 % of its step from the operating point and the common mode within
-15 mV (ci pd, extracted ota).
+15 mV (ci pd, extracted cells).
 
 | figure | condition | tt | slow_cold | fast_hot | ff_wcs_1v08_100 | unit |
 |---|---|---|---|---|---|---|
@@ -269,16 +272,16 @@ To use power-down around a sample:
 
 ![open-loop gain and phase](curve_open_loop.png)
 
-Open-loop gain and phase at tt, slow_cold and fast_hot (ci ol, extracted ota).
+Open-loop gain and phase at tt, slow_cold and fast_hot (ci ol, extracted cells).
 
 ![gain-2 step](curve_step.png)
 
-The 200 mV input step at gain 2 at the three corners (ci step2, extracted ota).
+The 200 mV input step at gain 2 at the three corners (ci step2, extracted cells).
 
 ![supply rejection](curve_psrr.png)
 
 Differential supply rejection against frequency at codes 0, +31 and -31 on the 30 mismatch samples
-at tt, with the code pins on vdd (ds psrr_sweep, extracted ota). At 1 kHz the worse of the two
+at tt, with the code pins on vdd (ds psrr_sweep, extracted cells). At 1 kHz the worse of the two
 full-scale codes reads {{ds psrr_sweep psrr_1k_db min .1f}} to {{ds psrr_sweep psrr_1k_db max .1f}} dB
 over the samples, while code 0 reads {{ds psrr_sweep psrr_1k_code0_db min .1f}} dB at its worst, so the
 trim DAC at full scale sets the rejection and not the amplifier's mismatch.
@@ -286,7 +289,7 @@ trim DAC at full scale sets the rejection and not the amplifier's mismatch.
 ![offset before and after trim](curve_offset.png)
 
 The input offset of the 30 mismatch samples before and after the trim search at tt (ci trim,
-extracted ota).
+extracted cells).
 
 ## Model
 
@@ -327,22 +330,52 @@ transient's accuracy.
 
 ## Layout
 
+![damtrim layout](damtrim_layout.png)
+
+The macro is 200.6 by 363.4 um (0.0729 mm2). Each cell is drawn by its own klayout.db script from the
+kit's PCells, with the matching it needs: the ota's input pair in common centroid and its mirrors
+interdigitated, one side the mirror image of the other; fbnet's twelve half units ordered so that Rin
+and Rf of both sides share the array's centre; cmfb's pair in common centroid; the bias mirrors
+interdigitated; and the trim DAC's 31 units, its diode's 61 fingers and the twin's 31 in one array with
+every binary group centred on it. The top places fbnet above the ota, cmfb beside its outputs, bias to
+its left and the DAC below it, with d1 and d2 drawn as mirror images. Every cell and the macro are DRC
+clean and match their schematics in LVS, each cell in its own configuration and the macro in
+signoff/damtrim_macro.toml, which also checks the LEF.
+
 ![ota layout](ota_layout.png)
 
-The ota core is drawn by layout/ota.py from the kit's PCells, with a common-centroid input pair,
-interdigitated mirrors and dummies, and one side the mirror image of the other. The power-down
-switches are drawn beside the nodes they pull, mirrored on the two sides. It is DRC clean and
-matches its schematic in LVS (signoff/damtrim_ota.toml). The common-mode loop, the bias generator,
-the trim DAC and the feedback network are not drawn yet, so the macro's area is not known.
+The ota core, 93.2 by 154.7 um, at the centre of the macro.
+
+| pin | layer | edge | position (um from the lower left corner) |
+|---|---|---|---|
+| inp, inn | Metal5 | top | x = 94.5, 146.7 |
+| outn, outp | Metal5 | top | x = 111.1, 130.1 |
+| vocm | Metal4 | right | y = 313.3 |
+| ib, pd | Metal4 | left | y = 242.8, 249.1 |
+| t0, t1, t2, t3, t4, t5 | Metal4 | bottom | x = 133.8, 137.8, 141.8, 145.8, 149.8, 164.4 |
+| vss, vdd | Metal5 | straps along the left edge, from the bottom edge | x = 1.5, 4.5 |
+
+| view | file |
+|---|---|
+| GDS | build/gds/damtrim.gds, written by `make gds` |
+| LEF abstract | views/damtrim.lef, equal to the one `make gds` writes |
+| blackbox Verilog | views/damtrim.v |
+| xschem symbol | views/damtrim.sym |
+| SPICE netlist | ip/damtrim.spice, devices only |
+| extracted netlist | `signoff extract signoff/damtrim_macro.toml damtrim` |
+| Verilog-A model | model/damtrim.va |
+
+The settling of the whole macro extracted as one block, with every cell and the wiring between them, is
+{{report damtrim_macro spec.settle_gain2 value .0f}} ns at worst over tt, slow_cold and fast_hot (report damtrim_macro).
 
 ## Runs
 
 | run | command | netlist |
 |---|---|---|
-| ci | `signoff run signoff/damtrim.toml`, the sign-off that CI runs | extracted ota |
-| ds | `signoff sim corners/datasheet.toml BENCH` at the four corners, or at tt with `--samples` | extracted ota |
+| ci | `signoff run signoff/damtrim.toml`, the sign-off that CI runs | extracted cells |
+| ds | `signoff sim corners/datasheet.toml BENCH` at the four corners, or at tt with `--samples` | extracted cells |
 | report damtrim_ota | `signoff run signoff/damtrim_ota.toml` | layout |
-| file build/datasheet/offset_budget.txt | `python3 -m damtrim.offset_bench shares` over the offset_budget run | extracted ota |
+| file build/datasheet/offset_budget.txt | `python3 -m damtrim.offset_bench shares` over the offset_budget run | extracted cells |
 
 `make datasheet` runs every one of these, draws the curves and writes this page. Each figure gives
 its run in the table beside it or in its caption.

@@ -24,7 +24,7 @@ procedure damtrim.trim at test.
 ```
 
 (outp - outn) = +2 (inp - inn). Rin is one rppd unit of 1 by 75 um (about 20 kohm) and Rf two in
-series.
+series, each unit drawn as two halves of 37.5 um in series.
 
 ## Pins
 
@@ -57,43 +57,46 @@ The figures come from the runs named in the last column, listed under Runs. Min 
 the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 100 C) and
 ff_wcs_1v08_100 (ff, 1.08 V, 100 C, resistors and capacitors at wcs), and typ is tt, unless the
 condition names mismatch samples, which are 30 fixed-seed samples at tt or at each corner the
-condition names (60 for the budget). The
-ota is simulated as extracted from its layout (capacitance only) and the other cells from their
-schematics with estimated wire loads, which the netlist column calls extracted ota.
+condition names (60 for the budget). Every
+cell is simulated as extracted from its layout (capacitance only), with the top's wiring on the nets
+between the cells as loads taken from the extracted macro, which the netlist column calls extracted
+cells.
 
 | parameter | condition | min | typ | max | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| DC open-loop gain | loop closed at DC through 1 TH, loads as in use | 74.9 | 80.7 | 83.3 | dB | extracted ota | ci ol |
-| unity-gain frequency | open loop | 6.38 | 7.76 | 7.76 | MHz | extracted ota | ci ol |
-| loop crossover | gain 2, 2 pF per side | 2.18 | 2.65 | 2.65 | MHz | extracted ota | ci lg_dm |
-| phase margin, differential loop | gain 2, 2 pF per side | 69.4 | 70.5 | 72.3 | deg | extracted ota | ci lg_dm |
-| phase margin, common-mode loop | | 75.5 | 79.8 | 83.4 | deg | extracted ota | ci lg_cm |
-| closed-loop gain | settled step over input step | 1.9986 | 1.9993 | 1.9995 | V/V | extracted ota | ci step2 |
-| -3 dB bandwidth | gain 2, 2 pF per side | 3.34 | 4.31 | 4.39 | MHz | extracted ota | ci model |
-| settling to 1 % | 200 mV input step | 178 | 185 | 240 | ns | extracted ota | ci step2 |
-| slew rate, 20 to 80 % | 400 mV input step | 4.38 | 4.93 | 5.3 | V/us | extracted ota | ci model |
-| output common mode less vocm | worst of codes 0, +31 and -31 | -3.9 | -3.6 | 5.7 | mV | extracted ota | ci op |
-| supply current | idle, from a transient | 97.7 | 115.2 | 132.1 | uA | extracted ota | ci op |
-| power-up time | later of a 10 us and a 100 ns ramp, to 10 mV of the operating point with the common mode within 15 mV of vocm | 0.11 | 0.12 | 0.18 | us | extracted ota | ci startup |
-| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot | 72.4 | 80.1 | | dB | extracted ota | ci psrr |
-| PSRR at 1 MHz | the same | 39.9 | 43.7 | | dB | extracted ota | ci psrr |
-| CMRR at 1 kHz | 30 samples, resistor mismatch included | 48.2 | 62.0 | | dB | extracted ota | ds cmrr |
-| input offset, untrimmed | sigma of 30 samples at tt | | 2.28 | | mV | extracted ota | ci trim |
-| input offset, trimmed at 27 C | worst of 30 samples at the process and supply of each of tt, slow_cold and fast_hot | | | 0.223 | mV | extracted ota | ci trim |
-| input offset at -20 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.322 | mV | extracted ota | ci trim |
-| input offset at 100 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.363 | mV | extracted ota | ci trim |
-| trim step, at the input | 27 C, 30 samples at the process and supply of each of tt, slow_cold and fast_hot | 0.34 | 0.402 | 0.481 | mV | extracted ota | ci trim |
-| trim step at -20 C against 27 C | the same samples, 27 C code kept | 0.01 | 0.60 | 1.34 | % | extracted ota | ci trim |
-| trim step at 100 C against 27 C | the same | -1.48 | -0.51 | 0.51 | % | extracted ota | ci trim |
-| THD at 1 kHz | 400 mV differential peak at the output | | -112 | | dBc | extracted ota | ci thd |
-| input noise density at 1 kHz | estimated from .noise | 499 | 526 | 572 | nV/rtHz | extracted ota | ds noise |
-| input noise density at 100 kHz | estimated from .noise | 74 | 80 | 92 | nV/rtHz | extracted ota | ds noise |
-| output noise, integrated | differential, 1 Hz to 100 MHz | 303 | 339 | 389 | uV rms | extracted ota | ds noise |
-| input common mode, high end | gain within 1 %, output common mode within 15 mV | 0.63 | 0.88 | 1.17 | V | extracted ota | ds range |
-| input common mode, low end | the same | | 0.00 | 0.00 | V | extracted ota | ds range |
-| output swing | differential peak, incremental gain within 1 % | 0.76 | 0.81 | 0.86 | V | extracted ota | ds range |
-| input resistance | differential, at the pins | 35.3 | 38.7 | 43.2 | kohm | extracted ota | ds range |
+| DC open-loop gain | loop closed at DC through 1 TH, loads as in use | 74.9 | 80.7 | 83.4 | dB | extracted cells | ci ol |
+| unity-gain frequency | open loop | 6.37 | 7.75 | 7.75 | MHz | extracted cells | ci ol |
+| loop crossover | gain 2, 2 pF per side | 2.17 | 2.65 | 2.65 | MHz | extracted cells | ci lg_dm |
+| phase margin, differential loop | gain 2, 2 pF per side | 69.1 | 70.2 | 72.1 | deg | extracted cells | ci lg_dm |
+| phase margin, common-mode loop | | 73.3 | 77.8 | 81.6 | deg | extracted cells | ci lg_cm |
+| closed-loop gain | settled step over input step | 1.9986 | 1.9993 | 1.9995 | V/V | extracted cells | ci step2 |
+| -3 dB bandwidth | gain 2, 2 pF per side | 3.37 | 4.35 | 4.42 | MHz | extracted cells | ci model |
+| settling to 1 % | 200 mV input step | 175 | 182 | 238 | ns | extracted cells | ci step2 |
+| slew rate, 20 to 80 % | 400 mV input step | 4.38 | 4.93 | 5.3 | V/us | extracted cells | ci model |
+| output common mode less vocm | worst of codes 0, +31 and -31 | -3.9 | -3.6 | 5.7 | mV | extracted cells | ci op |
+| supply current | idle, from a transient | 97.7 | 115.2 | 132.1 | uA | extracted cells | ci op |
+| power-up time | later of a 10 us and a 100 ns ramp, to 10 mV of the operating point with the common mode within 15 mV of vocm | 0.11 | 0.13 | 0.19 | us | extracted cells | ci startup |
+| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot | 70.2 | 80.3 | | dB | extracted cells | ci psrr |
+| PSRR at 1 MHz | the same | 38.8 | 41.7 | | dB | extracted cells | ci psrr |
+| CMRR at 1 kHz | 30 samples, fbnet and every other cell drawn, resistor mismatch included | 49.4 | 63.6 | | dB | extracted cells | ds cmrr |
+| CMRR at 1 kHz, on the schematics | 30 samples, every cell from its schematic | 50.3 | 61.1 | | dB | schematic | sch cmrr |
+| input offset, untrimmed | sigma of 30 samples at tt | | 3.11 | | mV | extracted cells | ci trim |
+| input offset, trimmed at 27 C | worst of 30 samples at the process and supply of each of tt, slow_cold and fast_hot | | | 0.225 | mV | extracted cells | ci trim |
+| input offset at -20 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.396 | mV | extracted cells | ci trim |
+| input offset at 100 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.443 | mV | extracted cells | ci trim |
+| trim step, at the input | 27 C, 30 samples at the process and supply of each of tt, slow_cold and fast_hot | 0.337 | 0.404 | 0.482 | mV | extracted cells | ci trim |
+| trim step at -20 C against 27 C | the same samples, 27 C code kept | 0.11 | 0.72 | 1.17 | % | extracted cells | ci trim |
+| trim step at 100 C against 27 C | the same | -1.28 | -0.64 | 0.31 | % | extracted cells | ci trim |
+| THD at 1 kHz | 400 mV differential peak at the output | | -112 | | dBc | extracted cells | ci thd |
+| input noise density at 1 kHz | estimated from .noise | 499 | 526 | 572 | nV/rtHz | extracted cells | ds noise |
+| input noise density at 100 kHz | estimated from .noise | 74 | 80 | 92 | nV/rtHz | extracted cells | ds noise |
+| output noise, integrated | differential, 1 Hz to 100 MHz | 303 | 339 | 390 | uV rms | extracted cells | ds noise |
+| input common mode, high end | gain within 1 %, output common mode within 15 mV | 0.63 | 0.88 | 1.17 | V | extracted cells | ds range |
+| input common mode, low end | the same | | 0.00 | 0.00 | V | extracted cells | ds range |
+| output swing | differential peak, incremental gain within 1 % | 0.76 | 0.81 | 0.86 | V | extracted cells | ds range |
+| input resistance | differential, at the pins | 35.5 | 38.8 | 43.3 | kohm | extracted cells | ds range |
 | ota core area | as drawn | | 14413 | | um2 | layout | report damtrim_ota |
+| macro area | as drawn, every cell and the wiring between them | | 72898 | | um2 | layout | report damtrim_macro |
 
 The input common mode holds down to vss at every corner, where the low end is the start of the
 sweep. The high end is where the output common mode leaves its 15 mV band, as the tail source of
@@ -112,23 +115,23 @@ into its samples, so no noise bandwidth is applied.
 
 The supply rejection depends on the trim code. The table gives it at 1 kHz at codes 0, +31 and
 -31, each the least of the 30 mismatch samples at one corner, and the least over the three corners
-(ci psrr, extracted ota). The bench drives the code pins from the vdd node, as logic on the same
+(ci psrr, extracted cells). The bench drives the code pins from the vdd node, as logic on the same
 supply drives them.
 
 | code | least over the corners | tt | slow_cold | fast_hot | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| 0 | 79.1 | 82.6 | 79.1 | 84.7 | dB | extracted ota | ci psrr |
-| +31 | 73.5 | 76.3 | 73.5 | 76.3 | dB | extracted ota | ci psrr |
-| -31 | 72.4 | 76.2 | 72.4 | 76.9 | dB | extracted ota | ci psrr |
+| 0 | 76.1 | 81.5 | 76.1 | 84.3 | dB | extracted cells | ci psrr |
+| +31 | 73.4 | 77.4 | 73.4 | 77.4 | dB | extracted cells | ci psrr |
+| -31 | 70.2 | 76.6 | 70.2 | 76.8 | dB | extracted cells | ci psrr |
 
 At full scale the trim DAC sets the rejection, and code 0 lies far above it. The DAC's error is
 linear in the code, so codes +31 and -31 bound every code, and the PSRR rows above give the worse
 of the two.
 
-The DAC's full-scale current moves with vdd by 40 to
-266 nA/V over the corners and samples, because the replica's tail,
+The DAC's full-scale current moves with vdd by 38 to
+275 nA/V over the corners and samples, because the replica's tail,
 like MT, is not cascoded. Stage 1's transconductance moves alike, and only the difference reaches
-the output. Expressed as a current, that difference is at most 22.0 nA/V
+the output. Expressed as a current, that difference is at most 23.0 nA/V
 (row dac_supply_net, at most 30 nA/V). It is the output ripple that the code adds to code 0's at
 1 kHz, over the code's output shift at dc, times the full-scale current, from the same psrr runs. A
 DAC current held still against vdd would make the rejection worse, not better: with an ideal source
@@ -140,33 +143,33 @@ about 15 % a volt there (a scratch run on the schematic, recorded in the design 
 With the inputs shorted at 0.40 V at 27 C, damtrim.trim reads (outp - outn) at magnitude 0 to
 choose t5, searches t4..t0 on the output's sign, then measures the found code and the next one
 across the sign change and keeps the smaller output. The DAC's range, 31 steps, covers
-4.93 mV, the largest untrimmed offset of the 30 samples, with
+7.93 mV, the largest untrimmed offset of the 30 samples, with
 room to spare.
 
 The untrimmed offset comes mostly from the current-mode devices of stage 1 and not from the input
 pair, whose devices are large. Its budget by device pair comes from a regression of each sample's
 offset on the threshold differences of every matched pair (and on the resistor ratios), over 60
 samples. The fit explains 0.9908 of the variance
-with a sigma of 2.26 mV, and the rest
+with a sigma of 2.66 mV, and the rest
 (threshold-independent mismatch and the residual) is listed as remainder.
 
 | pair | devices | share of the variance (%) | sigma (mV) |
 |---|---|---|---|
-| M3, M4 | NMOS diode loads of the input pair | 35 | 1.3 |
-| M5, M6 | NMOS mirrors with a gain of 2 | 32 | 1.3 |
-| M11, M12 | PMOS sources feeding d1 and d2 | 22 | 1.1 |
-| M1, M2 | PMOS input pair | 5.6 | 0.54 |
-| M7, M8 | NMOS cascodes at d1 and d2 | 0.19 | 0.098 |
-| M13, M14 | PMOS cascodes at d1 and d2 | 0.0011 | 0.0075 |
-| M15, M16 | NMOS halves of the floating pairs | 0.012 | 0.025 |
-| M17, M18 | PMOS halves of the floating pairs | 0.068 | 0.059 |
-| MN1, MN2 | NMOS outputs | 0.0058 | 0.017 |
-| MP1, MP2 | PMOS outputs | 0.018 | 0.03 |
-| M27, M28 | error amplifier's input pair (cmfb) | 0.011 | 0.023 |
-| M29, M30 | error amplifier's loads (cmfb) | 0.0021 | 0.01 |
-| Rin1, Rin2 | input resistors | 0.0038 | 0.014 |
-| Rf1, Rf2 | feedback resistors | 0.0023 | 0.011 |
-| remainder | | 5 | |
+| M3, M4 | NMOS diode loads of the input pair | 54 | 2 |
+| M5, M6 | NMOS mirrors with a gain of 2 | 14 | 1 |
+| M11, M12 | PMOS sources feeding d1 and d2 | 17 | 1.1 |
+| M1, M2 | PMOS input pair | 3.7 | 0.52 |
+| M7, M8 | NMOS cascodes at d1 and d2 | 0.004 | 0.017 |
+| M13, M14 | PMOS cascodes at d1 and d2 | 0.0045 | 0.018 |
+| M15, M16 | NMOS halves of the floating pairs | 0.0052 | 0.019 |
+| M17, M18 | PMOS halves of the floating pairs | 0.0092 | 0.025 |
+| MN1, MN2 | NMOS outputs | 3e-5 | 0.0014 |
+| MP1, MP2 | PMOS outputs | 0.045 | 0.056 |
+| M27, M28 | error amplifier's input pair (cmfb) | 0.008 | 0.024 |
+| M29, M30 | error amplifier's loads (cmfb) | 0.0071 | 0.022 |
+| Rin1, Rin2 | input resistors | 0.039 | 0.053 |
+| Rf1, Rf2 | feedback resistors | 0.062 | 0.066 |
+| remainder | | 10 | |
 
 Each share is the variance of one fitted term over the offset's variance. Over 60 samples the terms
 are not quite independent of each other, so the shares need not add to 100 % and the remainder can
@@ -188,7 +191,7 @@ Each binary group is switched on its units' gates, to za while its bit is 1 and 
 about 0.64 nA at zero gate voltage when fast and hot, 1.7 % of its current, so a twin of the 31 units
 with its gate at vss is steered to the other d node. At magnitude 0 both signs then put the same
 current on each side, and the outputs at codes +0 and -0 agree within
-1.7e-5 mV at every corner (ci op, row split_zero, at most 0.02 mV). At
+2.4e-5 mV at every corner (ci op, row split_zero, at most 0.02 mV). At
 code k the leak only scales the step, by k times the off unit's share.
 
 After the search at 27 C, the trim bench keeps the code and moves the same session to -20 C and
@@ -200,9 +203,9 @@ ota). The project rows hold the step at -20 C and 100 C within 3 % of its 27 C v
 
 | corner (process and supply, at 27 C) | step (mV) | step at -20 C (%) | step at 100 C (%) | least range over offset | worst trimmed offset (mV) | worst offset at -20 C or 100 C (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.388 to 0.43 | 0.23 to 1.34 | -1.48 to 0.11 | 2.45 | 0.196 | 0.363 |
-| slow_cold | 0.437 to 0.481 | 0.26 to 1.21 | -1.48 to -0.12 | 2.77 | 0.223 | 0.329 |
-| fast_hot | 0.34 to 0.379 | 0.01 to 1.26 | -1.46 to 0.51 | 2.15 | 0.17 | 0.339 |
+| tt | 0.385 to 0.431 | 0.28 to 1.17 | -1.21 to -0.02 | 1.60 | 0.203 | 0.396 |
+| slow_cold | 0.433 to 0.482 | 0.24 to 1.08 | -1.28 to -0.17 | 1.79 | 0.225 | 0.443 |
+| fast_hot | 0.337 to 0.38 | 0.11 to 1.05 | -1.06 to 0.31 | 1.41 | 0.175 | 0.433 |
 
 The step spreads over the corners because dv follows rppd's sheet resistance (wcs at slow_cold, bcs
 at fast_hot), while the transconductance cancels. The untrimmed offset drifts on its own between
@@ -236,18 +239,18 @@ The pd bench holds 143 mV across the inputs, so the outputs step by 400 mV on wa
 throughout. It turns the driver off for 20 us and then for 205 us. The supply current is the mean
 over the last microsecond of each off period, and the wake runs from pd falling until the
 differential output stays within 1 % of its step from the operating point and the common mode within
-15 mV (ci pd, extracted ota).
+15 mV (ci pd, extracted cells).
 
 | figure | condition | tt | slow_cold | fast_hot | ff_wcs_1v08_100 | unit |
 |---|---|---|---|---|---|---|
-| supply current, power-down | 20 us after entry | 21.2 | 0.42 | 1645 | 1478 | nA |
-| supply current, power-down | 205 us after entry | 21.0 | 0.28 | 1645 | 1478 | nA |
-| wake, code 0 | after 20 us off | 0.35 | 0.47 | 0.30 | 0.34 | us |
-| wake, code 0 | after 205 us off | 0.35 | 0.47 | 0.30 | 0.34 | us |
-| wake, code +31 | after 20 us off | 0.40 | 0.43 | 0.28 | 1.00 | us |
-| wake, code +31 | after 205 us off | 0.40 | 0.44 | 0.28 | 1.00 | us |
-| wake, code -31 | after 20 us off | 0.49 | 0.49 | 0.32 | 1.05 | us |
-| wake, code -31 | after 205 us off | 0.49 | 0.49 | 0.32 | 1.05 | us |
+| supply current, power-down | 20 us after entry | 21.1 | 0.66 | 1643 | 1478 | nA |
+| supply current, power-down | 205 us after entry | 21.4 | 0.64 | 1643 | 1478 | nA |
+| wake, code 0 | after 20 us off | 0.36 | 0.47 | 0.30 | 0.34 | us |
+| wake, code 0 | after 205 us off | 0.36 | 0.47 | 0.30 | 0.34 | us |
+| wake, code +31 | after 20 us off | 0.68 | 0.44 | 0.30 | 1.06 | us |
+| wake, code +31 | after 205 us off | 0.71 | 0.44 | 0.30 | 1.06 | us |
+| wake, code -31 | after 20 us off | 0.73 | 0.47 | 0.29 | 1.06 | us |
+| wake, code -31 | after 205 us off | 0.73 | 0.47 | 0.29 | 1.06 | us |
 
 The rows pd_current (at most 100 nA at tt) and pd_wake (at most 1 us at every corner and code) hold
 these figures. pd_wake is missed at ff_wcs_1v08_100 and stands in signoff/pending. There the trim
@@ -260,7 +263,7 @@ To use power-down around a sample:
 1. Keep ib flowing whenever pd is low, because the bias and its wake kick take their levels from
    it. In power-down ib may keep running.
 2. Lower pd before the end of the SAR's tracking phase by at least the slowest wake above,
-   1.05 us, so the outputs are within 1 % of a 400 mV step of the input's
+   1.06 us, so the outputs are within 1 % of a 400 mV step of the input's
    value when the sample is taken.
 3. Raise pd once the sample is taken. The trim code may stay on t5..t0 throughout, since the pins
    draw no current in either state.
@@ -269,24 +272,24 @@ To use power-down around a sample:
 
 ![open-loop gain and phase](curve_open_loop.png)
 
-Open-loop gain and phase at tt, slow_cold and fast_hot (ci ol, extracted ota).
+Open-loop gain and phase at tt, slow_cold and fast_hot (ci ol, extracted cells).
 
 ![gain-2 step](curve_step.png)
 
-The 200 mV input step at gain 2 at the three corners (ci step2, extracted ota).
+The 200 mV input step at gain 2 at the three corners (ci step2, extracted cells).
 
 ![supply rejection](curve_psrr.png)
 
 Differential supply rejection against frequency at codes 0, +31 and -31 on the 30 mismatch samples
-at tt, with the code pins on vdd (ds psrr_sweep, extracted ota). At 1 kHz the worse of the two
-full-scale codes reads 76.2 to 84.1 dB
-over the samples, while code 0 reads 82.6 dB at its worst, so the
+at tt, with the code pins on vdd (ds psrr_sweep, extracted cells). At 1 kHz the worse of the two
+full-scale codes reads 76.6 to 86.5 dB
+over the samples, while code 0 reads 81.5 dB at its worst, so the
 trim DAC at full scale sets the rejection and not the amplifier's mismatch.
 
 ![offset before and after trim](curve_offset.png)
 
 The input offset of the 30 mismatch samples before and after the trim search at tt (ci trim,
-extracted ota).
+extracted cells).
 
 ## Model
 
@@ -303,17 +306,17 @@ wake, which the pd bench gives from the transistors.
 
 | parameter | meaning | tt | slow_cold | fast_hot | ff_wcs_1v08_100 |
 |---|---|---|---|---|---|
-| a0 (dB) | DC gain | 80.7 | 83.3 | 74.9 | 76.3 |
-| gbw (MHz) | gain-bandwidth of the dominant pole | 8.02 | 7.84 | 7.81 | 6.57 |
-| fp2 (MHz) | second pole | 20.4 | 23.2 | 16.9 | 18.2 |
-| tz (ns) | zero's time constant, negative in the right half-plane | -5.52 | -5.1 | -6.45 | -6.06 |
+| a0 (dB) | DC gain | 80.7 | 83.4 | 74.9 | 76.3 |
+| gbw (MHz) | gain-bandwidth of the dominant pole | 8.01 | 7.83 | 7.8 | 6.57 |
+| fp2 (MHz) | second pole | 20 | 22.7 | 16.6 | 17.9 |
+| tz (ns) | zero's time constant, negative in the right half-plane | -5.6 | -5.17 | -6.54 | -6.16 |
 | c2 (1/V2) | gain compression, a0 / (1 + c2 v^2) | 0.243 | 0.253 | 0.418 | 0.314 |
-| sr (V/us) | slew limit of the first stage | 5.81 | 4.99 | 6.5 | 5.59 |
-| cin (fF) | input capacitance of each side | 529 | 533 | 518 | 517 |
-| lsb (uV) | trim step at the amplifier's input | 267 | 301 | 234 | 280 |
-| -3 dB bandwidth, model (MHz) | gain 2 | 4.27 | 4.05 | 4.31 | 3.32 |
-| -3 dB bandwidth, transistors (MHz) | gain 2 | 4.31 | 4.07 | 4.39 | 3.34 |
-| disagreement (%) | row model_bw, at most 15 | 0.94 | 0.52 | 1.65 | 0.72 |
+| sr (V/us) | slew limit of the first stage | 5.8 | 4.99 | 6.48 | 5.58 |
+| cin (fF) | input capacitance of each side | 527 | 531 | 516 | 515 |
+| lsb (uV) | trim step at the amplifier's input | 268 | 303 | 235 | 282 |
+| -3 dB bandwidth, model (MHz) | gain 2 | 4.31 | 4.08 | 4.35 | 3.34 |
+| -3 dB bandwidth, transistors (MHz) | gain 2 | 4.35 | 4.1 | 4.42 | 3.37 |
+| disagreement (%) | row model_bw, at most 15 | 0.99 | 0.55 | 1.73 | 0.76 |
 
 The input capacitance matters to the fit. The input pair puts about half a picofarad on each of ip
 and in, which with Rin and Rf (about 13 kohm in parallel) adds phase lead to the closed loop near
@@ -327,22 +330,52 @@ transient's accuracy.
 
 ## Layout
 
+![damtrim layout](damtrim_layout.png)
+
+The macro is 200.6 by 363.4 um (0.0729 mm2). Each cell is drawn by its own klayout.db script from the
+kit's PCells, with the matching it needs: the ota's input pair in common centroid and its mirrors
+interdigitated, one side the mirror image of the other; fbnet's twelve half units ordered so that Rin
+and Rf of both sides share the array's centre; cmfb's pair in common centroid; the bias mirrors
+interdigitated; and the trim DAC's 31 units, its diode's 61 fingers and the twin's 31 in one array with
+every binary group centred on it. The top places fbnet above the ota, cmfb beside its outputs, bias to
+its left and the DAC below it, with d1 and d2 drawn as mirror images. Every cell and the macro are DRC
+clean and match their schematics in LVS, each cell in its own configuration and the macro in
+signoff/damtrim_macro.toml, which also checks the LEF.
+
 ![ota layout](ota_layout.png)
 
-The ota core is drawn by layout/ota.py from the kit's PCells, with a common-centroid input pair,
-interdigitated mirrors and dummies, and one side the mirror image of the other. The power-down
-switches are drawn beside the nodes they pull, mirrored on the two sides. It is DRC clean and
-matches its schematic in LVS (signoff/damtrim_ota.toml). The common-mode loop, the bias generator,
-the trim DAC and the feedback network are not drawn yet, so the macro's area is not known.
+The ota core, 93.2 by 154.7 um, at the centre of the macro.
+
+| pin | layer | edge | position (um from the lower left corner) |
+|---|---|---|---|
+| inp, inn | Metal5 | top | x = 94.5, 146.7 |
+| outn, outp | Metal5 | top | x = 111.1, 130.1 |
+| vocm | Metal4 | right | y = 313.3 |
+| ib, pd | Metal4 | left | y = 242.8, 249.1 |
+| t0, t1, t2, t3, t4, t5 | Metal4 | bottom | x = 133.8, 137.8, 141.8, 145.8, 149.8, 164.4 |
+| vss, vdd | Metal5 | straps along the left edge, from the bottom edge | x = 1.5, 4.5 |
+
+| view | file |
+|---|---|
+| GDS | build/gds/damtrim.gds, written by `make gds` |
+| LEF abstract | views/damtrim.lef, equal to the one `make gds` writes |
+| blackbox Verilog | views/damtrim.v |
+| xschem symbol | views/damtrim.sym |
+| SPICE netlist | ip/damtrim.spice, devices only |
+| extracted netlist | `signoff extract signoff/damtrim_macro.toml damtrim` |
+| Verilog-A model | model/damtrim.va |
+
+The settling of the whole macro extracted as one block, with every cell and the wiring between them, is
+198 ns at worst over tt, slow_cold and fast_hot (report damtrim_macro).
 
 ## Runs
 
 | run | command | netlist |
 |---|---|---|
-| ci | `signoff run signoff/damtrim.toml`, the sign-off that CI runs | extracted ota |
-| ds | `signoff sim corners/datasheet.toml BENCH` at the four corners, or at tt with `--samples` | extracted ota |
+| ci | `signoff run signoff/damtrim.toml`, the sign-off that CI runs | extracted cells |
+| ds | `signoff sim corners/datasheet.toml BENCH` at the four corners, or at tt with `--samples` | extracted cells |
 | report damtrim_ota | `signoff run signoff/damtrim_ota.toml` | layout |
-| file build/datasheet/offset_budget.txt | `python3 -m damtrim.offset_bench shares` over the offset_budget run | extracted ota |
+| file build/datasheet/offset_budget.txt | `python3 -m damtrim.offset_bench shares` over the offset_budget run | extracted cells |
 
 `make datasheet` runs every one of these, draws the curves and writes this page. Each figure gives
 its run in the table beside it or in its caption.

@@ -140,22 +140,46 @@ on the GDS that `make gds` writes.
 | The build of the fault cc_tenth_model failed with "No such file or directory: '/tmp/via_stack_code_pre.py'". | The kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and deletes it after loading, and signoff built the two faults that patch the layout at once. | `make gds` gives each build a temporary folder of its own. |
 | cc_tenth as a schematic patch alone no longer reached the simulation. | Every row now simulates the ota extracted from its layout, and a schematic that differs from the layout does not match. | The patch writes CC at a tenth in the schematic and in the layout's size table, and `make gds` rebuilds the GDS in the copy. |
 
+## Layout of the cells and the macro
+
+Figures are from `signoff extract` and `signoff run` on each cell's configuration and on
+signoff/damtrim_macro.toml, on the GDS that `make gds` writes.
+
+| symptom | cause | fix |
+|---|---|---|
+| fbnet's Rin could not share the array's centre with its own side's Rf. | Rin is one unit a side, so an array of whole units puts it off the centre on one side at least. | Each unit is drawn as two halves of 37.5 um in series, D C B A D C C D A B C D from the bottom, so every group's centroid is the array's centre. Two halves read 0.36 % more than a whole unit, from the extra pair of heads, and the ratio of Rf to Rin is unchanged. |
+| The noise bench stopped once fbnet was split, and could not have named the devices of an extracted fbnet. | fbnet's share of the output noise was summed over its units by instance name. | A second noise analysis at 100 kHz prints every device's part, and the post step sums those under the feedback network's instance path. |
+| psrr gave no value in any of its 90 runs with the trim DAC extracted (signoff/damtrim_trimdac.toml). | The deck read the DAC's current as the drain current of the sign switch by name, and an extracted cell's devices are renumbered. | The benches' levels carry a 0 V source on each of the DAC's lines, and the deck reads the current into the line it is steered to. |
+| The trim DAC's gate lines and za read as shorted to vss (lvs). | The vss spine on the array's axis crossed the Metal3 bars of the full-width bottom rail's registration. | That rail is registered for the spines over its own span only. |
+| The unit diode's gates sat on a net apart from za, and the sign switches' gates were open (lvs). | The za lines of the gate band and of the drains were never joined, and Mos.centre() gives the first finger's centre, so a riser missed the four-finger bar. | The za join bar is extended with its via, and the risers sit at the bar's centre. |
+| The centre row's fingers and dummies reached vss only through the substrate (lvs). | Their ties were short Metal1 pieces that no wire joined. | Metal1 runs along each side dummy to the edge metal. |
+| DRC found pSD.b, Gat.f, Cnt.j, M1.b and Cnt.g in the trim DAC. | The tie rows left 0.3 um gaps in pSD, the kick's shared gate bar crossed a taller active area, and the pd bar's end contacts lay outside its poly. | pSD bridged, xkn moved down to level the tops, and the poly widened. |
+| Mos drew the load mirror's 0.25 um fingers at the wrong pitch. | The kit draws fingers under 0.3 um at l + 0.44 um, and Mos assumes l + 0.38 um. | The trim DAC draws those rows with the kit's pitch itself. |
+| The bias cell's first build was 235 um tall. | Its unit tuples carried ng, which shifted x and y into the wrong arguments. | Units are (w, l) tuples. |
+| The macro's lvs left ip and in open from the input pair's gates. | The top's taps sat at x = -6 and +6 um, past the ends of the pair's gate tracks at 5.3 um. | The taps sit at -4.5 and +4.5 um, between the pair's a spines and the d spines, mirror images of each other. |
+| The estimated wire loads could not stay in the levels once the macro was drawn. | The macro's lvs reads its schematic and holds devices only, and a capacitor of the kit's cparasitic has no drawn device. | ip/damtrim.spice joins the five cells alone and is the netlist that lvs reads, and the benches read ip/driver.spice, the same cells with the top's wiring as loads, which `make wire-loads` takes from the macro's extraction less the cells' own. A unit test holds the two equal but for the loads. |
+| saturated_bias read -139.5 mV at ff_wcs_1v08_100 once bias was extracted (oppoint). | The kick's sense device came out of the extraction with its drain and source named the other way round, so its drain read vdd, and the rule that leaves out devices with a drain on the kick's nets missed it. | A device with its source on those nets is left out too. |
+| The first run of signoff/damtrim.toml with the five cells extracted had done 66 of its 120 trim runs after 22 minutes on six cores, and its spec check took 2745 s. | An extracted cell has a device for every finger (about 600 in all against 170 instances), and every operating point first spent 100 Newton iterations that never converged and then about 500 in dynamic gmin stepping (620 in all, about 3 s). Each code of the trim search also reset the session, which expands the netlist again in about 1.5 s. | The operating point goes straight to source stepping (noopiter gminsteps=0): 370 iterations and 1.3 s, with the outputs within 0.3 nV of before. A new code at the same input moves the code pins' sources with alter, and only a new input resets. Two samples of the trim run at tt took 101 s against 311 s (scratch runs on two cores). |
+| The wake at tt rose from 0.49 to 0.70 us with every cell extracted (pd, under a 20 ns cap on the step). | The extracted trim DAC puts 846 fF of wiring on za and 126 fF on nb, on top of the gates, and the kick's comparator senses both. With the DAC alone extracted the wake read 0.66 us, and with bias alone 0.57 us (scratch pd runs at tt). | None: the row is still met at tt, slow_cold and fast_hot, and ff_wcs_1v08_100, where it was missed before, stays listed. |
+| The planted faults cm_swapped and cm_swapped_startup were no longer caught, and the three that patch layout/ota.py no longer applied (signoff run, faults). | cmfb is simulated as extracted, so a swap in its schematic alone never reached a bench, and the ota's script had moved onto draw.py. | The patch swaps the pair's gates in cmfb's layout script too, and `make gds` rebuilds it in the copy; the ota's patches are written against its new script. |
+| pd took about 325 s a corner on the extracted cells, and its rerun under the fault pd_stack_open set the length of the whole fault phase (signoff run). | The deck capped the step at 20 ns over 250 us, most of which is spent off, where nothing moves. | The cap is 100 ns under a tight truncation error (trtol=1): the slowest wake at tt read 0.51 us on the schematic, against 0.49 and 0.51 us under caps of 10 and 20 ns, in about half the time (scratch pd runs at tt). |
+
 ## Open against the plan's budgets
 
 These miss a design target of the plan, not a limit. Every row of the specification is met at every corner
-of CI, with the ota extracted (see the README).
+of CI with every cell extracted, and only the project rows pd_wake and trim_range are missed (see the README).
 
 | quantity | budget | now | run |
 |---|---|---|---|
 | stage-1 Gm, unity-gain frequency | about 230 uA/V, at least 9 MHz | about 150 uA/V, 6.4 to 9.1 MHz | ol, corners and crossings (runs/crossings.md) |
 | gain-2 crossover | at least 3 MHz | 2.2 to 3.1 MHz | lg_dm, corners and crossings (runs/crossings.md) |
 | phase margin at unity gain | at least 55 deg | 48.4 to 57.9 deg of open-loop phase at the unity-gain frequency (settle_unity still 149 to 159 ns at the corners of CI) | ol, corners and crossings (runs/crossings.md); step1 |
-| untrimmed offset sigma at the driver input | at most 2 mV | 2.21 mV | trim, 30 samples at tt |
-| trim LSB | 0.25 to 0.30 mV | 0.361 to 0.491 mV over the corners (0.407 to 0.440 mV at tt) | trim, 30 samples at 27 C at the process and supply of each corner |
+| untrimmed offset sigma at the driver input | at most 2 mV | 3.11 mV with every cell extracted, 2.28 mV with the ota alone | trim, 30 samples at tt |
+| trim LSB | 0.25 to 0.30 mV | 0.337 to 0.482 mV over the corners (0.385 to 0.431 mV at tt) | trim, 30 samples at 27 C at the process and supply of each corner |
 | saturation margin at the corners and crossings | about 25 mV asked | 10.1 mV (ff_bcs_1v08_100), 4.2 mV at the settled step levels (ff_wcs_1v08_100) | oppoint (runs/crossings.md, runs/attempts/saturated_ota.md, runs/attempts/saturated_ota_swing.md) |
 
-The trim range covers each sample's own offset at least 2.00 times with the ota extracted (trim, least at
-fast_hot, where the step is smallest). The step now follows dv = Ib R and so rppd's sheet resistance, which
+With every cell extracted, the trim range covers each sample's own offset at least 1.415 times (trim,
+sample 5 at fast_hot, where the step is smallest), short of the project's 1.5 (runs/attempts/trim_range.md). The step now follows dv = Ib R and so rppd's sheet resistance, which
 spreads it over the corners, and the diode is set so that the highest step stays under 0.5 mV. The resized output stage (section Corners
 and crossings) lowered the open-loop phase at the unity-gain frequency from 52.7 to 69.4 deg to 48.4 to
 57.9 deg over the corners and crossings. The narrow MN1's lower transconductance, which lowers the
