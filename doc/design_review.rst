@@ -354,8 +354,9 @@ every cell extracted, unless a row names another run.
        600 iterations in failed Newton steps and gmin stepping, and each code of the trim search reset
        the session.
      - moderate
-     - Operating points go straight to source stepping, and a new code at the same input moves the pins'
-       sources without a reset. The outputs agree with before within 0.3 nV.
+     - Operating points skip plain Newton, a new code at the same input moves the pins' sources without
+       a reset (the output within 55 nV of a reset's), pd caps its step at 100 ns under a tight
+       truncation error, and the cells' configurations run beside the driver's in make test.
      - runs/ci_wall_time.txt; tests/test_benches.py (no reset for a new code)
    * - 39
      - With the extracted cells' own mismatch draws, one sample's untrimmed offset is 7.90 mV, and 31

@@ -134,7 +134,8 @@ whose row settle_gain2 simulates the macro extracted as one block. The macro's L
 which joins the five cells and holds devices only, while the benches read ip/driver.spice, the same cells
 with the top's wiring on the nets between them as loads. `make wire-loads` takes those loads from the
 macro's extraction less the cells' own (runs/wire_loads.txt), and a unit test holds the two netlists equal
-but for the loads. The macro's LVS matches 169 devices and 15 ports.
+but for the loads. The table gives each configuration's `signoff run` in CI, on a clean clone of this
+revision, and the project's own rule script on every GDS.
 
 | check or row | limit | result | netlist |
 |---|---|---|---|

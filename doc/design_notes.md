@@ -159,7 +159,7 @@ signoff/damtrim_macro.toml, on the GDS that `make gds` writes.
 | The macro's lvs left ip and in open from the input pair's gates. | The top's taps sat at x = -6 and +6 um, past the ends of the pair's gate tracks at 5.3 um. | The taps sit at -4.5 and +4.5 um, between the pair's a spines and the d spines, mirror images of each other. |
 | The estimated wire loads could not stay in the levels once the macro was drawn. | The macro's lvs reads its schematic and holds devices only, and a capacitor of the kit's cparasitic has no drawn device. | ip/damtrim.spice joins the five cells alone and is the netlist that lvs reads, and the benches read ip/driver.spice, the same cells with the top's wiring as loads, which `make wire-loads` takes from the macro's extraction less the cells' own. A unit test holds the two equal but for the loads. |
 | saturated_bias read -139.5 mV at ff_wcs_1v08_100 once bias was extracted (oppoint). | The kick's sense device came out of the extraction with its drain and source named the other way round, so its drain read vdd, and the rule that leaves out devices with a drain on the kick's nets missed it. | A device with its source on those nets is left out too. |
-| The first run of signoff/damtrim.toml with the five cells extracted had done 66 of its 120 trim runs after 22 minutes on six cores, and its spec check took 2745 s. | An extracted cell has a device for every finger (about 600 in all against 170 instances), and every operating point first spent 100 Newton iterations that never converged and then about 500 in dynamic gmin stepping (620 in all, about 3 s). Each code of the trim search also reset the session, which expands the netlist again in about 1.5 s. | The operating point goes straight to source stepping (noopiter gminsteps=0): 370 iterations and 1.3 s, with the outputs within 0.3 nV of before. A new code at the same input moves the code pins' sources with alter, and only a new input resets. Two samples of the trim run at tt took 101 s against 311 s (scratch runs on two cores). |
+| The first run of signoff/damtrim.toml with the five cells extracted had done 66 of its 120 trim runs after 22 minutes on six cores, and its spec check took 2745 s. | An extracted cell has a device for every finger (about 600 in all against 170 instances), and every operating point first spent 100 Newton iterations that never converged and then about 500 in dynamic gmin stepping (620 in all, about 3 s). Each code of the trim search also reset the session, which expands the netlist again in about 1.5 s. | The operating point skips plain Newton and starts with gmin stepping (noopiter): 520 iterations. Source stepping alone (gminsteps=0) took 370 at tt but failed on some samples at slow_cold, where ngspice fell back to a transient operating point, so it was dropped. A new code at the same input moves the code pins' sources with alter, and only a new input resets; the output then differs from a reset's by 55 nV at most (a scratch session at tt). Two samples of the trim run at tt took 101 s against 311 s with both changes (scratch runs on two cores), and pd runs under a looser step cap (below). |
 | The wake at tt rose from 0.49 to 0.70 us with every cell extracted (pd, under a 20 ns cap on the step). | The extracted trim DAC puts 846 fF of wiring on za and 126 fF on nb, on top of the gates, and the kick's comparator senses both. With the DAC alone extracted the wake read 0.66 us, and with bias alone 0.57 us (scratch pd runs at tt). | None: the row is still met at tt, slow_cold and fast_hot, and ff_wcs_1v08_100, where it was missed before, stays listed. |
 | The planted faults cm_swapped and cm_swapped_startup were no longer caught, and the three that patch layout/ota.py no longer applied (signoff run, faults). | cmfb is simulated as extracted, so a swap in its schematic alone never reached a bench, and the ota's script had moved onto draw.py. | The patch swaps the pair's gates in cmfb's layout script too, and `make gds` rebuilds it in the copy; the ota's patches are written against its new script. |
 | pd took about 325 s a corner on the extracted cells, and its rerun under the fault pd_stack_open set the length of the whole fault phase (signoff run). | The deck capped the step at 20 ns over 250 us, most of which is spent off, where nothing moves. | The cap is 100 ns under a tight truncation error (trtol=1): the slowest wake at tt read 0.51 us on the schematic, against 0.49 and 0.51 us under caps of 10 and 20 ns, in about half the time (scratch pd runs at tt). |
