@@ -9,13 +9,14 @@ SAMPLES_30 := $(shell seq 1 30)
 
 # every configuration runs and the pending list is printed whatever the verdicts; any failure fails the target
 # signoff/damtrim.toml runs beside the cells' own configurations, which take two cores one after another and
-# fill the cores that its faults and its last runs leave idle; each log is printed once all are done
+# fill the cores that its faults and its last runs leave idle; each log is printed once all are done, and the
+# rule figures read the GDS already built, which the runs are reading too
 test: unit gds model
 	mkdir -p build/logs; status=0; \
 	signoff run signoff/damtrim.toml > build/logs/damtrim.log 2>&1 & main=$$!; \
 	for config in $(filter-out signoff/damtrim.toml,$(CONFIGS)); do \
 	  signoff run $$config -j 2 > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; done; \
-	$(MAKE) --no-print-directory rules > build/logs/rules.log 2>&1 || status=1; \
+	$(MAKE) --no-print-directory -o gds rules > build/logs/rules.log 2>&1 || status=1; \
 	wait $$main || status=1; \
 	cat build/logs/rules.log; for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
@@ -105,7 +106,7 @@ gds:
 # own (runs/wire_loads.txt, generated), which ip/driver.spice carries as the benches' loads
 wire-loads: gds
 	signoff extract signoff/damtrim_macro.toml damtrim
-	for cell in ota fbnet cmfb bias trimdac; do signoff extract signoff/damtrim_$$cell.toml $$cell || exit 1; done
+	for cell in $(filter-out damtrim,$(LAYOUTS)); do signoff extract signoff/damtrim_$$cell.toml $$cell || exit 1; done
 	{ echo "# written by make wire-loads: python3 -m damtrim.wire_loads on signoff extract of the macro and of each cell"; \
 	  python3 -m damtrim.wire_loads build/extracted/damtrim.spice build/extracted ip/damtrim.spice; } > runs/wire_loads.txt.new
 	mv runs/wire_loads.txt.new runs/wire_loads.txt

@@ -21,8 +21,8 @@ class Placed:
                 x_pin, y_pin = shape.text.x * 0.001 + self.dx, shape.text.y * 0.001 + self.dy
                 self.pins.setdefault(shape.text.string, []).append((round(x_pin, 3), round(y_pin, 3)))
 
-    def pin(self, net, which=0):
-        return self.pins[net][which]
+    def pin(self, net):
+        return self.pins[net][0]
 
 
 def along(points, lo, hi):

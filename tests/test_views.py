@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from damtrim import lef
+from damtrim.wire_loads import lines_of
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = {"ota", "cmfb", "bias", "trimdac", "fbnet"}
@@ -14,15 +15,12 @@ INPUTS = {"pd", "t0", "t1", "t2", "t3", "t4", "t5"}
 def subcircuits(path):
     """{name: (ports, [(model, nets)])} of a SPICE file and the files it includes."""
     found, current = {}, None
-    lines = Path(path).read_text().splitlines()
-    for line in lines:
+    for line in lines_of(path):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         key = words[0].lower()
-        if key == ".include":
-            found.update(subcircuits(Path(path).parent / words[1]))
-        elif key == ".subckt":
+        if key == ".subckt":
             current = found.setdefault(words[1], (words[2:], []))[1]
         elif key == ".ends":
             current = None
