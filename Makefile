@@ -36,7 +36,7 @@ demo:
 	python3 -m damtrim.plot step2 build/signoff/damtrim.sim.step2/spec/step2/tt doc/step2_tt.png
 	signoff sim $(CONFIG) trim --corner tt
 	@echo "one trim search, mismatch sample 1 at tt:"
-	@cat build/signoff/damtrim.sim.trim/spec/trim/tt_sample_1/command.log
+	@cat build/signoff/damtrim.sim.trim/spec/trim/tt_temp_27_sample_1/command.log
 
 # one bench at one corner while designing: make sim BENCH=lg_dm CORNER=fast_hot
 sim:
@@ -60,7 +60,7 @@ build/model/damtrim.osdi: model/damtrim.va model/offset.vams
 # the model's default offset, from the trim run's 30 mismatch samples at tt
 model-offset: gds model
 	signoff sim $(CONFIG) trim --corner tt
-	python3 -m damtrim.model_offset build/signoff/damtrim.sim.trim/spec/trim tt > model/offset.vams
+	python3 -m damtrim.model_offset build/signoff/damtrim.sim.trim/spec/trim tt_temp_27 > model/offset.vams
 
 # records too long for CI, through the model fitted at tt (runs/records.md, failures too)
 records: gds model
@@ -83,7 +83,7 @@ datasheet: gds model
 	python3 -m damtrim.curves open_loop $(foreach c,tt slow_cold fast_hot,$(CI_RUNS)/ol/$(c)) doc/curve_open_loop.png
 	python3 -m damtrim.curves step $(foreach c,tt slow_cold fast_hot,$(CI_RUNS)/step2/$(c)) doc/curve_step.png
 	python3 -m damtrim.curves psrr $(foreach n,$(SAMPLES_30),build/signoff/datasheet.sim.psrr_sweep/spec/psrr_sweep/tt_sample_$(n)) doc/curve_psrr.png
-	python3 -m damtrim.curves offset $(foreach n,$(SAMPLES_30),$(CI_RUNS)/trim/tt_sample_$(n)) doc/curve_offset.png
+	python3 -m damtrim.curves offset $(foreach n,$(SAMPLES_30),$(CI_RUNS)/trim/tt_temp_27_sample_$(n)) doc/curve_offset.png
 	$(MAKE) --no-print-directory layout-png
 	python3 -m damtrim.datasheet doc/datasheet.in.md doc/datasheet.md
 

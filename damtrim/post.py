@@ -180,6 +180,36 @@ def startup(folder):
             "out_diff_final_mv": differential * 1e3, "op_reached": float(all(ramp[3] for ramp in ramps.values()))}
 
 
+REST_CODES = ("code0", "p31", "m31")
+# the rest is read over the record's last 2 us, which must leave at least as much before it
+REST_SPAN = 2e-6
+
+
+def rest(folder):
+    """The wake kick and the outputs at rest, over the last microseconds of a transient from the operating point.
+
+    kick_drop is how far the kick's gate line falls below vdd, which is 0 while the kick is off; ripple
+    and idd_pp are the peak-to-peak swings of the differential output and the supply current, each the
+    worst of codes 0, +31 and -31. za_nb is the mean of za less nb, the lowest of the codes, which is
+    the rest that lies closest to the kick's start.
+    """
+    figures = {}
+    for code in REST_CODES:
+        path = folder / f"rest_{code}.txt"
+        t, vout, idd, kickb, supply, za_nb = measure.read_table(path, ["time", "vout", "idd", "kickb", "supply", "za_nb"])
+        if t[-1] - t[0] < 2 * REST_SPAN:
+            raise MeasureError(f"{path}: the record lasts {(t[-1] - t[0]) * 1e6:.3g} us")
+        late = t >= t[-1] - REST_SPAN
+        figures[f"kick_drop_{code}_mv"] = float(np.max(supply[late] - kickb[late])) * 1e3
+        figures[f"ripple_{code}_mv"] = float(np.ptp(vout[late])) * 1e3
+        figures[f"idd_pp_{code}_ua"] = float(np.ptp(idd[late])) * 1e6
+        figures[f"za_nb_{code}_mv"] = float(np.mean(za_nb[late])) * 1e3
+    for name, unit, sign in (("kick_drop", "mv", -1), ("ripple", "mv", -1), ("idd_pp", "ua", -1), ("za_nb", "mv", 1)):
+        per_code = {code: figures[f"{name}_{code}_{unit}"] for code in REST_CODES}
+        figures[f"{name}_{unit}"] = measure.worst(per_code, key=lambda value: sign * value)[1]
+    return figures
+
+
 def thd(folder):
     t, v = measure.read_table(folder / "thd.txt", ["time", "vout"])
     periods = int(read_scalars(folder / "thd_periods.txt", ["periods"])["periods"])
@@ -190,7 +220,7 @@ def thd(folder):
 
 BENCHES = {"op": op, "ol": ol, "ota_ol": ol, "lg_dm": loop, "lg_cm": loop, "step2": step,
            "step1": lambda folder: step(folder, gain_figures=False), "psrr": psrr, "startup": startup, "thd": thd,
-           "pd": power_down.figures}
+           "pd": power_down.figures, "rest": rest}
 
 
 def print_figures(figures):

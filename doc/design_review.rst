@@ -283,7 +283,7 @@ every cell extracted, unless a row names another run.
        A comparator drives 22 to 36 uA into za from vdd while za is more than about 19 mV below nb. The
        wake reads 0.49 us at tt and slow_cold and 0.32 us at fast_hot at the slowest code. At
        ff_wcs_1v08_100 it reads 1.05 us, because za rests 28 mV above nb there and climbs the last
-       46 mV on the DAC's own current. pd_wake is listed in signoff/pending after the attempts of
+       46 mV on the DAC's own current. pd_wake was listed in signoff/pending after the attempts of
        runs/attempts/pd_wake.md. The trim rows hold: step 0.340 to 0.481 mV, least range 2.15.
      - pd (pd_wake at every corner and code); trim (trim_step, trim_range, trim_step_m20,
        trim_step_100, every sample at every corner); `make crossings` (pd at the 1.08 V crossings)
@@ -366,3 +366,9 @@ every cell extracted, unless a row names another run.
        holds the highest step at slow_cold under 0.5 mV. The attempts are in runs/attempts/trim_range.md
        and the row is listed in signoff/pending. offset_trimmed is met on every sample.
      - trim (trim_range, trim_step, offset_trimmed on every sample at every corner)
+   * - 40
+     - With ss transistors and bcs passives za rests up to 40 mV below nb, past the kick's threshold,
+       so the kick oscillated.
+     - serious
+     - Comparator hysteresis: the kick starts 48 to 79 mV below nb.
+     - make crossings (kick_rest, settle_gain2_trimmed)

@@ -119,17 +119,21 @@ xin t5n t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * wake kick
 * za holds 6 to 20 pF, more as it nears its level, and with the difference current alone the dac woke at code 31 in 1.8 us
-* xkc drives 20 to 40 uA into za while za is more than about 19 mV below nb, since za's own level
-* moves from 0.24 to 0.40 V with corner and sample
-* the margin covers za less nb over corners and samples (-5 mV at worst), so the kick is off at
-* rest, and the kick keeps no state, so every operating point is unique
+* xkc drives 20 to 40 uA into za from when za falls 48 to 79 mV below nb (cold to hot) until it
+* is within about 6 mV of nb, since za's own level moves from 0.24 to 0.40 V with corner and sample
+* za rests from 40 mV below nb to 43 mV above it over the crossings, so the start lies below every
+* rest and the kick is off at rest; it keeps no other state, so the operating point is unique
 * sense pair of 4 um2 a side at 1 uA
 xkt sense vbp vdd vdd sg13_lv_pmos w=4u l=2u
 xka below za sense vdd sg13_lv_pmos w=4u l=1u
 xkb mirror nb sense vdd sg13_lv_pmos w=4u l=1u
-* mirror ratio 1.4 sets the margin, 8 um2 a side for a threshold of 2.6 mV sigma
+* mirror ratio 1.1 sets the stop, about 8 um2 a side for a threshold of 2.6 mV sigma
 xkm mirror mirror vss vss sg13_lv_nmos w=2u l=4u
-xkn below mirror vss vss sg13_lv_nmos w=2.8u l=4u
+xkn below mirror vss vss sg13_lv_nmos w=2.2u l=4u
+* hysteresis: while the kick is off, xks adds xkx to the mirror, which moves the start down
+* short and small, because gate area on the mirror line slows the stop and overshoots za
+xkx hyst mirror vss vss sg13_lv_nmos w=4.2u l=1u ng=2
+xks below kickb hyst vss sg13_lv_nmos w=0.3u l=0.13u
 * second stage, its load the 1 uA unit, so that kickb swings rail to rail
 xkg kickb below vss vss sg13_lv_nmos w=1u l=0.5u
 xkl kickb vbp vdd vdd sg13_lv_pmos w=4u l=2u

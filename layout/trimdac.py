@@ -264,6 +264,7 @@ def nmos_at(w, l, ng, x, y, d=1):
 # upper block: replica pair on the left, kick on the right, sign switches between
 Y_UPPER = 127.8
 KICK_X = 7.0  # left edge of the kick
+T5_INV = 21.5  # the t5 inverter, right of the kick
 
 # replica pair in its own well on rtail, a b b a b a a b between dummies
 PAIR = "DABBABAABD"
@@ -291,23 +292,27 @@ c.track("gb", Y_UPPER + 15.55, gb_x + [GB_X])
 
 # kick, nmos row with its gates up
 Y_KICK_N = Y_UPPER + 4.35
-c.rail("ptap1", KICK_X - 0.5, KICK_X + 18.5, Y_UPPER + 0.3, 0.6, "vss", KICK_X - 0.5, 42.0)
+c.rail("ptap1", KICK_X - 0.5, KICK_X + T5_INV + 1.5, Y_UPPER + 0.3, 0.6, "vss", KICK_X - 0.5, 42.0)
 c.rect("Metal1", 41.4, RES_TIE, 42.0, Y_UPPER + 0.9)
 N_LEVEL = {net: Y_UPPER + dy for net, dy in
-           dict(kickb=1.25, za=1.95, mirror=1.95, nb=2.85, below=3.75, t5n=3.75).items()}
+           dict(kickb=1.25, za=1.95, mirror=1.95, nb=2.85, hyst=2.85, below=3.75, t5n=3.75).items()}
 xkp = nmos_at(0.3, 0.13, 1, KICK_X, Y_KICK_N)
 xpza = nmos_at(0.3, 0.13, 1, KICK_X + 1.2, Y_KICK_N)
 xpnb = nmos_at(0.3, 0.13, 1, KICK_X + 2.4, Y_KICK_N)
 xkg = nmos_at(1, 0.5, 1, KICK_X + 3.8, Y_KICK_N)
 xkm = nmos_at(2, 4, 1, KICK_X + 5.8, Y_KICK_N)
-# xkn sits lower so that its top is level with xkm's and one bar takes both gates
-xkn = nmos_at(2.8, 4, 1, KICK_X + 11.0, Y_KICK_N - 0.8)
-xin = nmos_at(0.3, 0.13, 1, KICK_X + 17.0, Y_KICK_N)
-for m in (xkp, xpza, xpnb, xkg, xkm, xkn, xin):
+# xkn and xkx sit lower so that their tops are level with xkm's and one bar takes the three gates
+XKN_W = 2.2
+xkn = nmos_at(XKN_W, 4, 1, KICK_X + 11.0, Y_KICK_N + 2 - XKN_W)
+xkx = nmos_at(4.2, 1, 2, KICK_X + 16.2, Y_KICK_N - 0.1)
+xks = nmos_at(0.3, 0.13, 1, KICK_X + 20.0, Y_KICK_N)
+xin = nmos_at(0.3, 0.13, 1, KICK_X + T5_INV, Y_KICK_N)
+for m in (xkp, xpza, xpnb, xkg, xkm, xkn, xkx, xin):
     m.sd(0, Y_UPPER + 0.6, False)
-for m, net in ((xkp, "below"), (xpza, "za"), (xpnb, "nb"), (xkg, "kickb"), (xkm, "mirror"), (xkn, "below"),
-               (xin, "t5n")):
-    m.sd(1, N_LEVEL[net])
+xkx.sd(2, Y_UPPER + 0.6, False)
+for m, k, net in ((xkp, 1, "below"), (xpza, 1, "za"), (xpnb, 1, "nb"), (xkg, 1, "kickb"), (xkm, 1, "mirror"),
+                  (xkn, 1, "below"), (xkx, 1, "hyst"), (xks, 0, "hyst"), (xks, 1, "below"), (xin, 1, "t5n")):
+    m.sd(k, N_LEVEL[net])
 SPINE = {net: KICK_X + dx for net, dx in
          dict(pdb=0.4, pd=1.3, kickb=2.35, below=3.5, za=4.73, nb=6.11, mirror=7.2, vbp=9.0).items()}
 SPINE["t5n"] = xin.strip(1)
@@ -320,15 +325,22 @@ c.register("pd", 1, y_bar, xkp.x0 + 0.2, xpnb.x0 + 0.6)
 xkg.bar("below", (-0.9, 0))
 xkm.bar()
 xkn.bar()
+xkx.bar()
 y_bar = xkm.yg + 0.35
-c.rect("GatPoly", xkm.x0 + 4.3, xkm.yg + 0.17, xkn.x0 + 0.4, xkm.yg + 0.52)
-c.rect("Metal1", xkm.x0 + 0.34, y_bar - 0.13, xkn.x0 + 4.34, y_bar + 0.13)
-c.register("mirror", 1, y_bar, xkm.x0 + 0.34, xkn.x0 + 4.34)
+c.rect("GatPoly", xkm.x0 + 4.3, xkm.yg + 0.17, xkx.x0 + 0.4, xkm.yg + 0.52)
+c.rect("Metal1", xkm.x0 + 0.34, y_bar - 0.13, xkx.x0 + 2.72, y_bar + 0.13)
+c.register("mirror", 1, y_bar, xkm.x0 + 0.34, xkx.x0 + 2.72)
+# the switch's gate up to a kickb track over the row
+KICKB_Y = Y_UPPER + 7.45
+xks.bar()
+xks.riser(xks.x0 + 0.405, KICKB_Y)
+c.track("kickb", KICKB_Y, [SPINE["kickb"], xks.x0 + 0.405])
 c.track("kickb", N_LEVEL["kickb"], [SPINE["kickb"], xkg.strip(1)])
 c.track("za", N_LEVEL["za"], za_x + [xpza.strip(1), SPINE["za"]])
 c.track("mirror", N_LEVEL["mirror"], [SPINE["mirror"], xkm.strip(1)])
 c.track("nb", N_LEVEL["nb"], nb_x + [xpnb.strip(1), SPINE["nb"]])
-c.track("below", N_LEVEL["below"], [xkp.strip(1), xkn.strip(1)])
+c.track("below", N_LEVEL["below"], [xkp.strip(1), xks.strip(1)])
+c.track("hyst", N_LEVEL["hyst"], [xkx.strip(1), xks.strip(0)])
 c.track("t5n", N_LEVEL["t5n"], [xin.strip(1)])
 
 # kick, pmos row with its gates down, on the vdd rail
@@ -342,7 +354,7 @@ xkc = pmos_at(1, 1, 1, KICK_X + 1.51, Y_KICK_P, -1)
 sense_pair = pmos_at(8, 1, 2, KICK_X + 3.89, Y_KICK_P, -1)
 xkt = pmos_at(4, 2, 1, KICK_X + 7.65, Y_KICK_P, -1)
 xkl = pmos_at(4, 2, 1, KICK_X + 11.03, Y_KICK_P, -1)
-xip = pmos_at(0.6, 0.13, 1, KICK_X + 17.0, Y_KICK_P, -1)
+xip = pmos_at(0.6, 0.13, 1, KICK_X + T5_INV, Y_KICK_P, -1)
 for m in (xkh, xkc, xkt, xkl, xip):
     m.sd(0, VDD_Y, False)
 for m, k, net in ((xkh, 1, "kickb"), (xkc, 1, "za"), (sense_pair, 0, "below"), (sense_pair, 1, "sense"),
@@ -369,7 +381,7 @@ c.track("za", P_LEVEL["za"], [xkc.strip(1), SPINE["za"]])
 c.track("sense", P_LEVEL["sense"], [sense_pair.strip(1), xkt.strip(1)])
 c.track("below", P_LEVEL["below"], [SPINE["below"], sense_pair.strip(0)])
 c.track("mirror", P_LEVEL["mirror"], [sense_pair.strip(2), SPINE["mirror"]])
-c.rect("NWell", KICK_X - 0.31, Y_KICK_P - 4.31, KICK_X + 17.81, VDD_Y + 1.24)
+c.rect("NWell", KICK_X - 0.31, Y_KICK_P - 4.31, xip.x1, VDD_Y + 1.24)
 
 # t5 inverter, one poly from xin up to xip with the input pad between
 g = xin.x0 + 0.34
@@ -407,9 +419,9 @@ c.rail("ptap1", -6.3, 6.3, Y_UPPER + 15.55, 0.6, "vss", -6.3, 6.3)
 
 # replica tail, bias feed and cascode on the vdd rail, gates up
 c.pcell("ntap1", -40.4, VDD_Y, w=32.2, l=1.0)
-c.pcell("ntap1", KICK_X - 0.1, VDD_Y, w=18.2, l=1.0)
-c.rect("Metal1", -44.3, VDD_Y, KICK_X + 18.1, VDD_Y + 1.0)
-c.register("vdd", 1, VDD_Y + 0.5, -44.3, KICK_X + 18.1)
+c.pcell("ntap1", KICK_X - 0.1, VDD_Y, w=T5_INV + 1.2, l=1.0)
+c.rect("Metal1", -44.3, VDD_Y, KICK_X + T5_INV + 1.1, VDD_Y + 1.0)
+c.register("vdd", 1, VDD_Y + 0.5, -44.3, KICK_X + T5_INV + 1.1)
 FEED_LEVEL = dict(rtail=Y_UPPER + 19.05, iref=Y_UPPER + 19.95, gb=Y_UPPER + 20.85)
 Y_FEED = Y_UPPER + 21.45
 xmrt = pmos_at(40, 2, 10, -40.5, Y_FEED)

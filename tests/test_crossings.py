@@ -69,3 +69,75 @@ def test_run_without_figures_is_a_failure(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Finished("", "ngspice: timestep too small\n", 1))
     result = crossings.run("step2", "tt")
     assert result["values"] == {} and result["failure"] == "ngspice: timestep too small"
+
+
+def test_run_names_a_row_s_own_conditions_by_their_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    bench = tmp_path / "build/signoff/crossings.sim.step2/spec/step2"
+    for folder, settle in (("ss_x", 150), ("ss_x_mag_1_sign_0", 160), ("ss_x_mag_1_sign_1", 170)):
+        (bench / folder).mkdir(parents=True)
+        (bench / folder / "post.log").write_text(f"settle_ns = {settle}\n")
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Finished())
+    values = crossings.run("step2", "ss_x")["values"]
+    assert values == {"settle_ns": "150", "settle_ns (mag_1_sign_0)": "160", "settle_ns (mag_1_sign_1)": "170"}
+
+
+def test_grid_runs_each_process_and_passives_once_a_point(monkeypatch):
+    conditions = [{"name": "tt", "process": "tt"}, {"name": "slow", "process": "ss", "res": "bcs"},
+                  {"name": "slow_again", "process": "ss", "res": "bcs"}, {"name": "fast", "process": "ff", "res": "wcs"}]
+    calls = []
+
+    def fake(bench, corner, extra, out):
+        calls.append((bench, corner, tuple(extra)))
+        return {"values": {"kick_drop_mv": "0"}, "missed": [], "failure": ""}
+
+    monkeypatch.setattr(crossings, "run", fake)
+    results = crossings.grid_runs(conditions)
+    assert len(results) == 3 * 9 and len(calls) == 27
+    assert {corner for _, corner, _ in calls} == {"tt", "slow", "fast"}
+    assert ("rest", "slow", ("--at", "vdd=1.32", "--at", "temp=-20")) in calls
+
+
+def test_grid_table_puts_each_figure_under_its_supply_and_temperature():
+    results = {(kind, vdd, temp): {"values": {"kick_drop_mv": f"{vdd * 100 + temp:g}"}, "missed": [], "failure": ""}
+               for kind in (("ss", "bcs"), ("ff", "wcs")) for vdd in crossings.SUPPLIES for temp in crossings.TEMPERATURES}
+    results[(("ff", "wcs"), 1.2, 27)] = {"values": {}, "missed": [], "failure": "crashed"}
+    text = crossings.grid_table(results)
+    assert "| kick_drop_mv | ss, bcs | 88 | 135 | 208 | 100 | 147 | 220 | 112 | 159 | 232 |" in text
+    assert "| kick_drop_mv | ff, wcs | 88 | 135 | 208 | 100 |  | 220 | 112 | 159 | 232 |" in text
+    assert "- ff, wcs, 1.2 V, 27 C: no figures (crashed)" in text
+
+
+def write_samples(tmp_path, corner, drops, rests):
+    for k, (drop, rest) in enumerate(zip(drops, rests), 1):
+        folder = tmp_path / "build/signoff/crossings.samples.rest/spec/rest" / f"{corner}_sample_{k}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"kick_drop_mv = {drop}\nripple_mv = 1e-07\nza_nb_mv = {rest}\n")
+
+
+def test_sample_runs_read_every_sample_at_the_rows_corners(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    config = tmp_path / "crossings.toml"
+    config.write_text('[[spec]]\nname = "k"\nfigure = "rest.kick_drop_mv"\nmax = 50\nsamples = 3\ncorners = ["a", "b"]\n')
+    write_samples(tmp_path, "a", [0.1, 0.3, 0.2], [-20, -24, -18])
+    write_samples(tmp_path, "b", [0.2, 0.1, 0.3], [-30, -26, -38])
+    seen = []
+    monkeypatch.setattr(crossings.subprocess, "run", lambda command, **kwargs: seen.append(command) or Finished())
+    figures, missed = crossings.sample_runs(config)
+    assert "a,b" in seen[0] and "3" in seen[0]
+    text = crossings.samples_table(figures, missed)
+    assert "| a | 3 | 0.3 | 1e-07 | -24 |" in text
+    assert "| b | 3 | 0.3 | 1e-07 | -38 |" in text
+
+
+def test_sample_runs_refuse_a_missing_sample_or_row(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    config = tmp_path / "crossings.toml"
+    config.write_text('[[spec]]\nname = "k"\nfigure = "rest.kick_drop_mv"\nmax = 50\nsamples = 3\ncorners = ["a"]\n')
+    write_samples(tmp_path, "a", [0.1, 0.3], [-20, -24])
+    monkeypatch.setattr(crossings.subprocess, "run", lambda command, **kwargs: Finished())
+    with pytest.raises(MeasureError, match="2 of 3 samples"):
+        crossings.sample_runs(config)
+    config.write_text('[[spec]]\nname = "k"\nfigure = "rest.kick_drop_mv"\nmax = 50\n')
+    with pytest.raises(MeasureError, match="no row of rest with samples"):
+        crossings.sample_runs(config)

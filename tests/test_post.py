@@ -234,3 +234,72 @@ def test_read_scalars_without_names_takes_every_value(tmp_path):
     (tmp_path / "nan.txt").write_text("a = nan\n")
     with pytest.raises(MeasureError):
         post.read_scalars(tmp_path / "nan.txt", [])
+
+
+def write_rest(folder, code, ripple=0.0, drop=0.0, idd_pp=0.0, early_drop=0.0, za_nb=0.0, length=6e-6, supply=1.2):
+    """A record at rest: a 420 ns swing of the given peak-to-peak sizes, kickb's dip only late, and one early dip."""
+    t = np.linspace(0, length, 6001)
+    swing = 0.5 * np.sin(2 * np.pi * t / 420e-9)
+    kickb = supply - (drop / 2) * (1 - np.cos(2 * np.pi * t / 420e-9)) * (t > length - 1.5e-6)
+    kickb = kickb - early_drop * (t < 1e-6)
+    write_table(folder / f"rest_{code}.txt", {"time": t, "vout": 0.025 + ripple * swing, "idd": 115e-6 + idd_pp * swing,
+                                              "kickb": kickb, "supply": supply + 0 * t,
+                                              "za_nb": za_nb + 0.004 * swing - 0.05 * (t < 1e-6)})
+
+
+def test_rest_of_a_kick_that_swings(tmp_path):
+    write_rest(tmp_path, "code0", drop=0.6, idd_pp=6e-6)
+    write_rest(tmp_path, "p31", ripple=3e-3, drop=0.5, idd_pp=4e-6)
+    write_rest(tmp_path, "m31", ripple=2e-3, drop=0.4, idd_pp=5e-6)
+    figures = post.rest(tmp_path)
+    assert figures["kick_drop_mv"] == pytest.approx(600, rel=1e-3)
+    assert figures["ripple_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["idd_pp_ua"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["ripple_code0_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["kick_drop_m31_mv"] == pytest.approx(400, rel=1e-3)
+
+
+@pytest.mark.parametrize("worse", ["p31", "m31"])
+def test_rest_takes_the_worse_code_in_either_order(tmp_path, worse):
+    for code in ("code0", "p31", "m31"):
+        write_rest(tmp_path, code, ripple=4e-3 if code == worse else 1e-3, drop=0.3 if code == worse else 0.1)
+    figures = post.rest(tmp_path)
+    assert figures["ripple_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["kick_drop_mv"] == pytest.approx(300, rel=1e-3)
+
+
+def test_rest_reads_only_the_last_microseconds(tmp_path):
+    for code in ("code0", "p31", "m31"):
+        write_rest(tmp_path, code, early_drop=0.7)
+    figures = post.rest(tmp_path)
+    assert figures["kick_drop_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ripple_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["za_nb_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("lower", ["code0", "m31"])
+def test_rest_za_is_the_lowest_rest_in_either_order(tmp_path, lower):
+    for code in ("code0", "p31", "m31"):
+        write_rest(tmp_path, code, za_nb=-0.030 if code == lower else 0.012)
+    figures = post.rest(tmp_path)
+    assert figures["za_nb_mv"] == pytest.approx(-30.0, abs=0.1)
+    assert figures["za_nb_p31_mv"] == pytest.approx(12.0, abs=0.1)
+
+
+def test_rest_refuses_a_short_record(tmp_path):
+    for code in ("code0", "p31", "m31"):
+        write_rest(tmp_path, code, length=3e-6)
+    with pytest.raises(MeasureError, match="lasts 3 us"):
+        post.rest(tmp_path)
+
+
+def test_rest_refuses_a_missing_code(tmp_path):
+    for code in ("code0", "p31"):
+        write_rest(tmp_path, code)
+    with pytest.raises(MeasureError, match="rest_m31"):
+        post.rest(tmp_path)
+
+
+def test_rest_refuses_a_garbled_record():
+    with pytest.raises(MeasureError, match="not a number"):
+        post.rest(CASES / "rest_garbled")

@@ -37,7 +37,7 @@ extracted macro, which the column netlist calls extracted cells. Rows with 30 sa
 mismatch models with fixed seeds. The supply rejection runs them at each corner of CI, and the trim runs
 them at 27 C with the process and supply of each corner; offset_sigma and trim_lsb take the samples at tt.
 The corner ff_wcs_1v08_100 (ff, 1.08 V, 100 C, resistors and capacitors at wcs) is the worst of the
-crossings and is kept in CI. The verdict is SIGNOFF OPEN, only on pd_wake at ff_wcs_1v08_100 and on the project row trim_range at fast_hot, which stand in signoff/pending after the attempts of runs/attempts/pd_wake.md and runs/attempts/trim_range.md. The wall time of the whole of CI is in runs/ci_wall_time.txt.
+crossings and is kept in CI. The verdict is SIGNOFF OPEN, only on the project row trim_range at fast_hot, which stands in signoff/pending after the attempts of runs/attempts/trim_range.md. The wall time of the whole of CI is in runs/ci_wall_time.txt.
 signoff/pending lists the rows and targets that stand unmet. The datasheet (doc/datasheet.md) gives the
 rest: noise, common-mode rejection, input and output ranges, the offset over temperature and its budget,
 the model's parameters and the curves.
@@ -52,20 +52,20 @@ the model's parameters and the curves.
 | ocm_error (worst of codes 0, +31, -31) | -15 to 15 mV | -3.6 mV | +3.9 mV | -3.9 mV | +5.7 mV | op | extracted cells |
 | supply_current | at most 180 uA at tt | 115.2 uA | | | | op | extracted cells |
 | startup (later of a 10 us and a 100 ns ramp, to the operating point) | at most 20 us | 0.13 us | 0.19 us | 0.11 us | 0.17 us | startup | extracted cells |
-| psrr_1k, worst of 30 samples and codes +-31 | at least 60 dB | 76.6 dB | 70.2 dB | 76.8 dB | | psrr | extracted cells |
-| offset_trimmed, worst of 30 samples, at 27 C | at most 0.4 mV | 0.203 mV | 0.225 mV | 0.175 mV | | trim | extracted cells |
+| psrr_1k, worst of 30 samples and codes +-31 | at least 60 dB | 76.3 dB | 70.2 dB | 77.0 dB | | psrr | extracted cells |
+| offset_trimmed, worst of 30 samples, at 27 C | at most 0.4 mV | 0.219 mV | 0.217 mV | 0.175 mV | | trim | extracted cells |
 | model_bw | at most 15 % | 0.99 % | 0.55 % | 1.73 % | 0.76 % | model | model and extracted cells |
-| psrr_1m (stretch), worst of 30 samples | at least 30 dB | 41.3 dB | 38.8 dB | 43.2 dB | | psrr | extracted cells |
+| psrr_1m (stretch), worst of 30 samples | at least 30 dB | 41.0 dB | 38.5 dB | 43.0 dB | | psrr | extracted cells |
 | thd (stretch), the circuit's own (runs/thd_accuracy.md) | at most -60 dBc | -112 dBc | | | | thd | extracted cells |
 | settle_unity (stretch) | at most 600 ns | 151 ns | 151 ns | 160 ns | 160 ns | step1 | extracted cells |
 | offset_sigma (reported) | | 3.11 mV | | | | trim | extracted cells |
-| trim_lsb (reported), mean | | 0.404 mV | | | | trim | extracted cells |
-| trim_step_m20 (project), step at -20 C against 27 C, 30 samples | -3 to 3 % | +0.28 to +1.17 % | +0.24 to +1.08 % | +0.11 to +1.05 % | | trim | extracted cells |
-| trim_step_100 (project), step at 100 C against 27 C, 30 samples | -3 to 3 % | -1.22 to -0.02 % | -1.28 to -0.17 % | -1.06 to +0.31 % | | trim | extracted cells |
-| trim_step (project), 30 samples at 27 C | at most 0.5 mV | 0.385 to 0.431 mV | 0.433 to 0.482 mV | 0.337 to 0.380 mV | | trim | extracted cells |
-| trim_range (project), 31 steps over the sample's own offset, least of 30 | at least 1.5 | 1.60 | 1.80 | 1.415 (missed, listed) | | trim | extracted cells |
-| offset_temp (project, stretch), worst at -20 C or 100 C with the 27 C code | aim at most 0.6 mV | 0.40 mV | 0.44 mV | 0.43 mV | | trim | extracted cells |
-| dac_supply_net (project), worst of 30 samples | at most 30 nA/V | 9.1 nA/V | 23.0 nA/V | 8.7 nA/V | | psrr | extracted cells |
+| trim_lsb (reported), mean | | 0.407 mV | | | | trim | extracted cells |
+| trim_step_m20 (project), step at -20 C against 27 C, 30 samples | -3 to 3 % | +0.17 to +1.43 % | +0.13 to +1.30 % | +0.03 to +1.30 % | | trim | extracted cells |
+| trim_step_100 (project), step at 100 C against 27 C, 30 samples | -3 to 3 % | -1.49 to -0.04 % | -1.55 to -0.16 % | -1.35 to +0.18 % | | trim | extracted cells |
+| trim_step (project), 30 samples at 27 C | at most 0.5 mV | 0.393 to 0.427 mV | 0.442 to 0.479 mV | 0.345 to 0.375 mV | | trim | extracted cells |
+| trim_range (project), 31 steps over the sample's own offset, least of 30 | at least 1.5 | 1.59 | 1.79 | 1.398 (missed, listed) | | trim | extracted cells |
+| offset_temp (project, stretch), worst at -20 C or 100 C with the 27 C code | aim at most 0.6 mV | 0.43 mV | 0.37 mV | 0.36 mV | | trim | extracted cells |
+| dac_supply_net (project), worst of 30 samples | at most 30 nA/V | 9.3 nA/V | 23.2 nA/V | 8.8 nA/V | | psrr | extracted cells |
 | d1_headroom (project) | at least 0.3 V | 0.431 V | 0.493 V | 0.360 V | 0.345 V | op | extracted cells |
 | ocm_error_p31, ocm_error_m31 (project) | -15 to 15 mV | +1.9 mV | +3.9 mV | +1.1 mV | +5.7 mV | op | extracted cells |
 | saturated_ota (project), least VDS - VDSAT | at least 10 mV | 30.3 mV | 13.9 mV | 11.1 mV | 13.0 mV | oppoint | extracted cells |
@@ -73,9 +73,9 @@ the model's parameters and the curves.
 | saturated_cmfb (project) | at least 60 mV | 161 mV | 108 mV | 64 mV | 74 mV | oppoint | extracted cells |
 | saturated_bias (project), power-down switches and the wake kick left out | at least 40 mV | 153 mV | 239 mV | 41.0 mV | 40.7 mV | oppoint | extracted cells |
 | model_gbw (project), the model's fitted gain-bandwidth | 5 to 12 MHz | 8.01 MHz | 7.83 MHz | 7.80 MHz | 6.57 MHz | model | model |
-| split_zero (project), output at code +0 less -0 | -0.02 to 0.02 mV | -0.00000002 mV | -0.00000001 mV | 0.00002 mV | 0.000024 mV | op | extracted cells |
-| pd_current (project), supply current in power-down, the higher of 20 us and 205 us after entry | at most 100 nA at tt | 21.4 nA | 0.66 nA | 1643 nA | 1478 nA | pd | extracted cells |
-| pd_wake (project), to 1 % of a 400 mV step, slowest of codes 0, +31, -31 after 20 us and 205 us off | at most 1 us | 0.73 us | 0.47 us | 0.30 us | 1.06 us (missed, listed) | pd | extracted cells |
+| split_zero (project), output at code +0 less -0 | -0.02 to 0.02 mV | 0.00000005 mV | 0.00000001 mV | 0.00002 mV | 0.000024 mV | op | extracted cells |
+| pd_current (project), supply current in power-down, the higher of 20 us and 205 us after entry | at most 100 nA at tt | 21.1 nA | 0.84 nA | 1644 nA | 1478 nA | pd | extracted cells |
+| pd_wake (project), to 1 % of a 400 mV step, slowest of codes 0, +31, -31 after 20 us and 205 us off | at most 1 us | 0.52 us | 0.75 us | 0.80 us | 0.73 us | pd | extracted cells |
 
 The THD figure is the circuit's third harmonic and not the transient's accuracy: it does not move when the
 tolerance is tightened a hundredfold and rises with the amplitude as a third harmonic does
@@ -84,8 +84,16 @@ the best is 11.0 mV after three recorded attempts (runs/attempts/saturated_ota.m
 stage was resized so that every ota transistor also stays saturated at the settled step levels
 (runs/attempts/saturated_ota_swing.md), and the row holds 10 mV. Each cell's shortest benches ran at ten
 crossings of process, supply, temperature and passives before the ota was drawn (`make crossings`, on the
-schematic), and again with the ota extracted. runs/crossings_before.md shows the design that had no room
-there, and runs/crossings.md the mended and drawn one. The operating point of every transistor at tt is in
+schematic), and again at twelve crossings with every cell extracted. runs/crossings_before.md shows the design that had no room
+there, and runs/crossings.md the mended and drawn one. Once a bench read the rest at the crossings, the
+trim DAC's wake kick was found running at rest with slow transistors, and oscillating with za, until its
+comparator was given hysteresis. corners/crossings.toml keeps that case as rows on the bench rest (the
+kick off and the outputs still at rest at codes 0, +31 and -31) and on step2 at codes +31 and -31, at
+two more crossings (ss with bcs passives at 1.32 V and 100 C, and at 1.2 V and 27 C), and `make
+crossings` also runs rest at every supply and temperature of each process and passives, and on 30
+samples where za rests closest to the kick's start. At the new crossing ss_bcs_1v32_100, cmfb's least
+saturation margin is 56.4 mV, under the 60 mV of the project row saturated_cmfb, and it stands in
+signoff/pending. The operating point of every transistor at tt is in
 doc/operating_point.md.
 
 ### The model
@@ -146,7 +154,7 @@ revision, and the project's own rule script on every GDS.
 | function (damtrim_fbnet, step2) | 1.98 to 2.02 | 1.9986 to 1.9995 over tt, slow_cold and fast_hot | fbnet extracted |
 | pm_cm (damtrim_cmfb, lg_cm) | at least 50 deg | 72.9 to 81.2 deg over tt, slow_cold and fast_hot | cmfb extracted |
 | supply_current (damtrim_bias, op) | at most 180 uA | 115.2 uA at tt | bias extracted |
-| psrr_1k (damtrim_trimdac, psrr) | at least 60 dB | 71.7 dB at worst (slow_cold), every sample at each corner | trimdac extracted |
+| psrr_1k (damtrim_trimdac, psrr) | at least 60 dB | 69.8 dB at worst (slow_cold), every sample at each corner | trimdac extracted |
 | dc_gain (damtrim_ota, ota_ol) | at least 66 dB | 75.1 to 83.4 dB over tt, slow_cold and fast_hot | ota extracted |
 | layout_via (planted fault, damtrim_ota) | caught | lvs fails | layout |
 | lu_b_distance (project, own script, every GDS) | at most 20 um | 12.15 um at worst (the ota) | layout |
@@ -230,15 +238,15 @@ same session.
 
 The trim bench then keeps the code and moves the same session to -20 C and to 100 C, where it reads the
 step and the offset that the code leaves. Because the DAC's unit follows stage 1's transconductance, the
-step stays within -1.28 to +1.17 % of its 27 C value over the 90 trims of CI (trim, extracted cells), where
+step stays within -1.55 to +1.43 % of its 27 C value over the 90 trims of CI (trim, extracted cells), where
 a unit that was a fixed share of ib grew by 16.5 % at 100 C and fell by 10.5 % at -20 C (a scratch run of
 the earlier DAC at tt, doc/design_notes.md). A part trimmed at 27 C still keeps the untrimmed offset's own
-drift and up to half a step, so the offset over temperature is printed against an aim of 0.6 mV (0.44 mV
+drift and up to half a step, so the offset over temperature is printed against an aim of 0.6 mV (0.43 mV
 at worst) and not held to 0.4 mV, which the specification asks at 27 C only.
 
-The DAC's full-scale current follows vdd as stage 1's tail does (38 to 275 nA/V over the corners and
+The DAC's full-scale current follows vdd as stage 1's tail does (38 to 280 nA/V over the corners and
 samples, psrr), so that the correction at the input does not. What stage 1 does not follow, the only
-part that reaches the output, is at most 23.0 nA/V (row dac_supply_net). A DAC current held still against
+part that reaches the output, is at most 23.2 nA/V (row dac_supply_net). A DAC current held still against
 vdd read 56.8 dB of supply rejection at slow_cold in a scratch run, below the 60 dB limit, because stage
 1's transconductance itself moves by about 15 % a volt there; the target of under 30 nA/V on the raw
 current is therefore listed in signoff/pending as not adopted.
@@ -249,16 +257,18 @@ pd (1 = off) cuts every current from vdd: ib is switched to vss, so the referenc
 1 uA from vss, the bias lines go to the rails, the floating pairs' stacks are clamped together with the
 gate pulls, and d1, d2, gp1, gp2, cmo and the trim DAC's lines za and nb are pulled. No switch sits in a
 signal path. On waking, a kick in bias sinks vbp and vcp until a copy of the reference diode on vbp
-outruns a weak pull-down, and a kick in the trim DAC drives za until it is within about 19 mV of nb.
-Both end on what they sense, never on a timer, and draw nothing in power-down.
+outruns a weak pull-down, and a kick in the trim DAC drives za until it is within about 6 mV of nb.
+Both end on what they sense, never on a timer, and draw nothing in power-down. The trim DAC's kick
+starts only once za falls 48 to 79 mV below nb, cold to hot (a scratch probe on the schematic,
+doc/design_notes.md), because za rests up to 39 mV below nb with slow transistors and low-resistance
+passives (`make crossings`, runs/crossings.md), and a kick that started nearer would run at rest.
 
 The figures below come from the pd bench of `signoff run signoff/damtrim.toml` in CI, with every cell
-extracted. In power-down the supply draws 21.4 nA at tt, within the 100 nA of the row pd_current. The
-wake to 1 % of a 400 mV output step takes at most 0.73 us at tt, 0.47 us at slow_cold and 0.30 us at
-fast_hot over codes 0, +31 and -31, and 1.06 us at ff_wcs_1v08_100, where the row pd_wake
-(at most 1 us) is missed and listed. There the trim DAC's za rests 28 mV above nb, so its kick ends
-46 mV short and za climbs the rest on the DAC's own current (runs/attempts/pd_wake.md). The datasheet
-gives each code and off time at each corner, and how to sequence pd around a sample. The planted fault
+extracted. In power-down the supply draws 21.1 nA at tt, within the 100 nA of the row pd_current. The
+wake to 1 % of a 400 mV output step takes at most 0.52 us at tt, 0.75 us at slow_cold, 0.80 us at
+fast_hot and 0.73 us at ff_wcs_1v08_100 over codes 0, +31 and -31, within the 1 us of the row pd_wake
+(its attempts are in runs/attempts/pd_wake.md). The datasheet gives each code and off time at each
+corner, and how to sequence pd around a sample. The planted fault
 pd_stack_open, the ota with its vbp2 clamp left out, draws 1762 nA 20 us after entry at tt in the
 same signoff run's rerun of pd on the patched copy, and is caught by pd_current.
 

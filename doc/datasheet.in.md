@@ -80,7 +80,7 @@ cells.
 | PSRR at 1 MHz | the same | {{ci psrr psrr_1m_db min .1f}} | {{ci psrr psrr_1m_db median:tt .1f}} | | dB | extracted cells | ci psrr |
 | CMRR at 1 kHz | 30 samples, fbnet and every other cell drawn, resistor mismatch included | {{ds cmrr cmrr_1k_db min .1f}} | {{ds cmrr cmrr_1k_db median .1f}} | | dB | extracted cells | ds cmrr |
 | CMRR at 1 kHz, on the schematics | 30 samples, every cell from its schematic | {{sch cmrr cmrr_1k_db min .1f}} | {{sch cmrr cmrr_1k_db median .1f}} | | dB | schematic | sch cmrr |
-| input offset, untrimmed | sigma of 30 samples at tt | | {{ci trim offset_untrimmed_mv sigma:tt}} | | mV | extracted cells | ci trim |
+| input offset, untrimmed | sigma of 30 samples at tt | | {{ci trim offset_untrimmed_mv sigma:tt_temp_27}} | | mV | extracted cells | ci trim |
 | input offset, trimmed at 27 C | worst of 30 samples at the process and supply of each of tt, slow_cold and fast_hot | | | {{ci trim offset_trimmed_mv max}} | mV | extracted cells | ci trim |
 | input offset at -20 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | {{ci trim offset_m20_mv maxabs}} | mV | extracted cells | ci trim |
 | input offset at 100 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | {{ci trim offset_100_mv maxabs}} | mV | extracted cells | ci trim |
@@ -230,8 +230,12 @@ Waking is a start-up from the rails. ib alone would take over a microsecond to b
 its gate load, so a kick in bias sinks vbp and vcp from pd falling until a copy of three units of
 the reference diode on vbp outruns a weak pull-down. The trim DAC's line za, which holds the unit
 diode and the units' gates, charges on the replica's difference current of about 2.6 uA, so a second
-kick drives it from vdd while a comparator finds it more than about 19 mV below nb, the replica's
-load line. Neither kick runs on a timer or draws current in power-down. With pd low, their sensing
+kick drives it from vdd once a comparator finds it 48 to 79 mV below nb, the replica's load line, and
+ends when it comes within about 6 mV of nb (a scratch probe of the comparator on the schematic,
+recorded in the design notes). The comparator's hysteresis keeps this kick off at rest, where za lies
+from 39 mV below nb to 43 mV above it at every supply and temperature of the corners' processes and
+passives (`make crossings`, extracted cells). Neither kick runs on a timer or draws current in
+power-down. With pd low, their sensing
 and the switches' leakage raise the supply current at tt from 112.5 to 115.2 uA (op before and after
 power-down was added, extracted ota).
 
@@ -253,9 +257,7 @@ differential output stays within 1 % of its step from the operating point and th
 | wake, code -31 | after 205 us off | {{ci pd wake_m31_long_us tt .2f}} | {{ci pd wake_m31_long_us slow_cold .2f}} | {{ci pd wake_m31_long_us fast_hot .2f}} | {{ci pd wake_m31_long_us ff_wcs_1v08_100 .2f}} | us |
 
 The rows pd_current (at most 100 nA at tt) and pd_wake (at most 1 us at every corner and code) hold
-these figures. pd_wake is missed at ff_wcs_1v08_100 and stands in signoff/pending. There the trim
-DAC's za rests about 28 mV above nb, so its kick ends well short of za's level and za climbs the rest
-on the DAC's own current (runs/attempts/pd_wake.md). The power-down current is the leakage of the off devices, which grows steeply with
+these figures. The power-down current is the leakage of the off devices, which grows steeply with
 temperature, so it is held at tt and only printed at the hot corners.
 
 To use power-down around a sample:

@@ -74,19 +74,19 @@ cells.
 | settling to 1 % | 200 mV input step | 175 | 182 | 238 | ns | extracted cells | ci step2 |
 | slew rate, 20 to 80 % | 400 mV input step | 4.38 | 4.93 | 5.3 | V/us | extracted cells | ci model |
 | output common mode less vocm | worst of codes 0, +31 and -31 | -3.9 | -3.6 | 5.7 | mV | extracted cells | ci op |
-| supply current | idle, from a transient | 97.7 | 115.2 | 132.1 | uA | extracted cells | ci op |
+| supply current | idle, from a transient | 97.7 | 115.2 | 132.0 | uA | extracted cells | ci op |
 | power-up time | later of a 10 us and a 100 ns ramp, to 10 mV of the operating point with the common mode within 15 mV of vocm | 0.11 | 0.13 | 0.19 | us | extracted cells | ci startup |
-| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot | 70.2 | 80.3 | | dB | extracted cells | ci psrr |
-| PSRR at 1 MHz | the same | 38.8 | 41.7 | | dB | extracted cells | ci psrr |
+| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot | 70.2 | 79.8 | | dB | extracted cells | ci psrr |
+| PSRR at 1 MHz | the same | 38.5 | 41.6 | | dB | extracted cells | ci psrr |
 | CMRR at 1 kHz | 30 samples, fbnet and every other cell drawn, resistor mismatch included | 49.4 | 63.6 | | dB | extracted cells | ds cmrr |
 | CMRR at 1 kHz, on the schematics | 30 samples, every cell from its schematic | 50.3 | 61.1 | | dB | schematic | sch cmrr |
 | input offset, untrimmed | sigma of 30 samples at tt | | 3.11 | | mV | extracted cells | ci trim |
-| input offset, trimmed at 27 C | worst of 30 samples at the process and supply of each of tt, slow_cold and fast_hot | | | 0.225 | mV | extracted cells | ci trim |
-| input offset at -20 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.396 | mV | extracted cells | ci trim |
-| input offset at 100 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.443 | mV | extracted cells | ci trim |
-| trim step, at the input | 27 C, 30 samples at the process and supply of each of tt, slow_cold and fast_hot | 0.337 | 0.404 | 0.482 | mV | extracted cells | ci trim |
-| trim step at -20 C against 27 C | the same samples, 27 C code kept | 0.11 | 0.72 | 1.17 | % | extracted cells | ci trim |
-| trim step at 100 C against 27 C | the same | -1.28 | -0.64 | 0.31 | % | extracted cells | ci trim |
+| input offset, trimmed at 27 C | worst of 30 samples at the process and supply of each of tt, slow_cold and fast_hot | | | 0.219 | mV | extracted cells | ci trim |
+| input offset at -20 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.428 | mV | extracted cells | ci trim |
+| input offset at 100 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.359 | mV | extracted cells | ci trim |
+| trim step, at the input | 27 C, 30 samples at the process and supply of each of tt, slow_cold and fast_hot | 0.345 | 0.407 | 0.479 | mV | extracted cells | ci trim |
+| trim step at -20 C against 27 C | the same samples, 27 C code kept | 0.03 | 0.71 | 1.43 | % | extracted cells | ci trim |
+| trim step at 100 C against 27 C | the same | -1.55 | -0.62 | 0.18 | % | extracted cells | ci trim |
 | THD at 1 kHz | 400 mV differential peak at the output | | -112 | | dBc | extracted cells | ci thd |
 | input noise density at 1 kHz | estimated from .noise | 499 | 526 | 572 | nV/rtHz | extracted cells | ds noise |
 | input noise density at 100 kHz | estimated from .noise | 74 | 80 | 92 | nV/rtHz | extracted cells | ds noise |
@@ -120,18 +120,18 @@ supply drives them.
 
 | code | least over the corners | tt | slow_cold | fast_hot | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| 0 | 76.1 | 81.5 | 76.1 | 84.3 | dB | extracted cells | ci psrr |
-| +31 | 73.4 | 77.4 | 73.4 | 77.4 | dB | extracted cells | ci psrr |
-| -31 | 70.2 | 76.6 | 70.2 | 76.8 | dB | extracted cells | ci psrr |
+| 0 | 76.1 | 81.5 | 76.1 | 84.4 | dB | extracted cells | ci psrr |
+| +31 | 72.1 | 76.3 | 72.1 | 77.2 | dB | extracted cells | ci psrr |
+| -31 | 70.2 | 76.7 | 70.2 | 77.0 | dB | extracted cells | ci psrr |
 
 At full scale the trim DAC sets the rejection, and code 0 lies far above it. The DAC's error is
 linear in the code, so codes +31 and -31 bound every code, and the PSRR rows above give the worse
 of the two.
 
 The DAC's full-scale current moves with vdd by 38 to
-275 nA/V over the corners and samples, because the replica's tail,
+280 nA/V over the corners and samples, because the replica's tail,
 like MT, is not cascoded. Stage 1's transconductance moves alike, and only the difference reaches
-the output. Expressed as a current, that difference is at most 23.0 nA/V
+the output. Expressed as a current, that difference is at most 23.2 nA/V
 (row dac_supply_net, at most 30 nA/V). It is the output ripple that the code adds to code 0's at
 1 kHz, over the code's output shift at dc, times the full-scale current, from the same psrr runs. A
 DAC current held still against vdd would make the rejection worse, not better: with an ideal source
@@ -163,7 +163,7 @@ with a sigma of 2.66 mV, and the rest
 | M13, M14 | PMOS cascodes at d1 and d2 | 0.0045 | 0.018 |
 | M15, M16 | NMOS halves of the floating pairs | 0.0052 | 0.019 |
 | M17, M18 | PMOS halves of the floating pairs | 0.0092 | 0.025 |
-| MN1, MN2 | NMOS outputs | 3e-5 | 0.0014 |
+| MN1, MN2 | NMOS outputs | 3e-5 | 0.0015 |
 | MP1, MP2 | PMOS outputs | 0.045 | 0.056 |
 | M27, M28 | error amplifier's input pair (cmfb) | 0.008 | 0.024 |
 | M29, M30 | error amplifier's loads (cmfb) | 0.0071 | 0.022 |
@@ -203,9 +203,9 @@ ota). The project rows hold the step at -20 C and 100 C within 3 % of its 27 C v
 
 | corner (process and supply, at 27 C) | step (mV) | step at -20 C (%) | step at 100 C (%) | least range over offset | worst trimmed offset (mV) | worst offset at -20 C or 100 C (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.385 to 0.431 | 0.28 to 1.17 | -1.21 to -0.02 | 1.60 | 0.203 | 0.396 |
-| slow_cold | 0.433 to 0.482 | 0.24 to 1.08 | -1.28 to -0.17 | 1.79 | 0.225 | 0.443 |
-| fast_hot | 0.337 to 0.38 | 0.11 to 1.05 | -1.06 to 0.31 | 1.41 | 0.175 | 0.433 |
+| tt | 0.393 to 0.427 | 0.17 to 1.43 | -1.49 to -0.04 | 1.59 | 0.219 | 0.428 |
+| slow_cold | 0.442 to 0.479 | 0.13 to 1.30 | -1.55 to -0.16 | 1.79 | 0.217 | 0.369 |
+| fast_hot | 0.345 to 0.375 | 0.03 to 1.30 | -1.35 to 0.18 | 1.40 | 0.175 | 0.359 |
 
 The step spreads over the corners because dv follows rppd's sheet resistance (wcs at slow_cold, bcs
 at fast_hot), while the transconductance cancels. The untrimmed offset drifts on its own between
@@ -230,8 +230,12 @@ Waking is a start-up from the rails. ib alone would take over a microsecond to b
 its gate load, so a kick in bias sinks vbp and vcp from pd falling until a copy of three units of
 the reference diode on vbp outruns a weak pull-down. The trim DAC's line za, which holds the unit
 diode and the units' gates, charges on the replica's difference current of about 2.6 uA, so a second
-kick drives it from vdd while a comparator finds it more than about 19 mV below nb, the replica's
-load line. Neither kick runs on a timer or draws current in power-down. With pd low, their sensing
+kick drives it from vdd once a comparator finds it 48 to 79 mV below nb, the replica's load line, and
+ends when it comes within about 6 mV of nb (a scratch probe of the comparator on the schematic,
+recorded in the design notes). The comparator's hysteresis keeps this kick off at rest, where za lies
+from 39 mV below nb to 43 mV above it at every supply and temperature of the corners' processes and
+passives (`make crossings`, extracted cells). Neither kick runs on a timer or draws current in
+power-down. With pd low, their sensing
 and the switches' leakage raise the supply current at tt from 112.5 to 115.2 uA (op before and after
 power-down was added, extracted ota).
 
@@ -243,19 +247,17 @@ differential output stays within 1 % of its step from the operating point and th
 
 | figure | condition | tt | slow_cold | fast_hot | ff_wcs_1v08_100 | unit |
 |---|---|---|---|---|---|---|
-| supply current, power-down | 20 us after entry | 21.1 | 0.66 | 1643 | 1478 | nA |
-| supply current, power-down | 205 us after entry | 21.4 | 0.64 | 1643 | 1478 | nA |
-| wake, code 0 | after 20 us off | 0.36 | 0.47 | 0.30 | 0.34 | us |
-| wake, code 0 | after 205 us off | 0.36 | 0.47 | 0.30 | 0.34 | us |
-| wake, code +31 | after 20 us off | 0.68 | 0.44 | 0.30 | 1.06 | us |
-| wake, code +31 | after 205 us off | 0.71 | 0.44 | 0.30 | 1.06 | us |
-| wake, code -31 | after 20 us off | 0.73 | 0.47 | 0.29 | 1.06 | us |
-| wake, code -31 | after 205 us off | 0.73 | 0.47 | 0.29 | 1.06 | us |
+| supply current, power-down | 20 us after entry | 21.1 | 0.84 | 1644 | 1478 | nA |
+| supply current, power-down | 205 us after entry | 20.9 | 0.59 | 1644 | 1478 | nA |
+| wake, code 0 | after 20 us off | 0.35 | 0.46 | 0.30 | 0.34 | us |
+| wake, code 0 | after 205 us off | 0.36 | 0.46 | 0.31 | 0.34 | us |
+| wake, code +31 | after 20 us off | 0.46 | 0.55 | 0.74 | 0.40 | us |
+| wake, code +31 | after 205 us off | 0.51 | 0.66 | 0.74 | 0.40 | us |
+| wake, code -31 | after 20 us off | 0.46 | 0.70 | 0.80 | 0.73 | us |
+| wake, code -31 | after 205 us off | 0.52 | 0.75 | 0.80 | 0.73 | us |
 
 The rows pd_current (at most 100 nA at tt) and pd_wake (at most 1 us at every corner and code) hold
-these figures. pd_wake is missed at ff_wcs_1v08_100 and stands in signoff/pending. There the trim
-DAC's za rests about 28 mV above nb, so its kick ends well short of za's level and za climbs the rest
-on the DAC's own current (runs/attempts/pd_wake.md). The power-down current is the leakage of the off devices, which grows steeply with
+these figures. The power-down current is the leakage of the off devices, which grows steeply with
 temperature, so it is held at tt and only printed at the hot corners.
 
 To use power-down around a sample:
@@ -263,7 +265,7 @@ To use power-down around a sample:
 1. Keep ib flowing whenever pd is low, because the bias and its wake kick take their levels from
    it. In power-down ib may keep running.
 2. Lower pd before the end of the SAR's tracking phase by at least the slowest wake above,
-   1.06 us, so the outputs are within 1 % of a 400 mV step of the input's
+   0.80 us, so the outputs are within 1 % of a 400 mV step of the input's
    value when the sample is taken.
 3. Raise pd once the sample is taken. The trim code may stay on t5..t0 throughout, since the pins
    draw no current in either state.
@@ -282,7 +284,7 @@ The 200 mV input step at gain 2 at the three corners (ci step2, extracted cells)
 
 Differential supply rejection against frequency at codes 0, +31 and -31 on the 30 mismatch samples
 at tt, with the code pins on vdd (ds psrr_sweep, extracted cells). At 1 kHz the worse of the two
-full-scale codes reads 76.6 to 86.5 dB
+full-scale codes reads 76.3 to 86.9 dB
 over the samples, while code 0 reads 81.5 dB at its worst, so the
 trim DAC at full scale sets the rejection and not the amplifier's mismatch.
 

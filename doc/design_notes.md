@@ -78,6 +78,7 @@ of the macro at one corner where so named.
 | The feedback network simulated without its capacitance to substrate. | fbnet tied each rppd's body to its own end. | fbnet has a vss port, and every body sits on it. |
 | Without mismatch at slow_cold, psrr read 60.4 dB at code +31 and 58.4 dB at -31 (psrr, `--samples 0`, ota extracted). | The fixture drove the code pins from DC sources, which held still while vdd rippled, but the DAC's sign inverter on vdd followed the ripple. Logic on the same supply moves its high pins with vdd. | The fixture drives each pin from the vdd node through a voltage-controlled source of gain sign or mag: 63.3 dB at both codes. Every bench that includes the fixture follows, and only psrr and psrr_sweep ripple vdd. The dc results of op, step2 and psrr did not move. |
 | saturated_bias read -780 mV at fast_hot once power-down was added (`signoff run signoff/damtrim.toml`, oppoint). | oppoint judged every transistor of bias, and the power-down switches and the wake kick's logic sit fully on or at a rail, where saturation means nothing (the transmission gate carries 1 uA with almost no VDS). | Devices with their gate or drain on pd, pdb or the kick's nets sense and kick are left out of the saturation rows: 40.7 mV at worst (ff_wcs_1v08_100). |
+| The rest bench gave no figures at ff, wcs, 1.08 V, -20 C, the only one of 63 supplies and temperatures of `make crossings` to fail, because the operating point at code 0 did not converge (every cell extracted). | The deck's `optran 1 1 1` turned plain newton back on against the configuration's noopiter, and dynamic gmin stepping, true gmin stepping and source stepping then all failed from where newton had left the kick's comparator, whose hysteresis gives it two states for a za between its thresholds. The same op converged by gmin stepping alone (a scratch copy of the run's deck). | `optran 0 1 1` in the rest deck, so its op goes straight to gmin stepping. The pd and startup decks, which converged at every corner and crossing they ran, keep `optran 1 1 1`. |
 
 ## Corners and crossings
 
@@ -122,6 +123,9 @@ deck that runs code 0 alone, at tt, slow_cold and fast_hot.
 | With the sense ahead, fast_hot still drew 2.4 uA more with pd low than without the kick, and vbp sat 1 mV lower. | The sense node rested about 0.1 V above vss when hot, so the two sinks leaked. | Two inverters take the kick line to a rail, so each sink has no gate voltage once the kick ends. |
 | With the resized trim DAC, codes +31 and -31 woke in 1.02 to 1.22 us at tt and fast_hot (pd, all three codes). | vgn lags vbp, so the kick ended 50 to 84 mV past vbp's level, and vbp crept back on its own time constant of 0.25 to 0.3 us (about 5 pF through RB and the reference diode), which the replica's tail and za followed. | The kick ends when a copy of three reference-diode units on vbp outruns an NMOS pull-down of 0.3/30 um, and sinks about 10 uA: 0.30 to 0.50 us at tt, slow_cold and fast_hot. The attempts are in runs/attempts/pd_wake.md. |
 | The wake still read 1.06 us at ff_wcs_1v08_100 (pd). | The trim DAC's za rests 28 mV above nb there, and its kick must end 19 mV below nb to stay off at rest on every sample, so za climbs the last 46 mV on 2.6 uA into about 20 pF near its level. | None found: listed in signoff/pending with the analysis in runs/attempts/pd_wake.md. |
+| At ss with bcs passives the trim DAC's kick oscillated at rest: its gate line fell 0.62 to 0.76 V below vdd every 420 ns, the supply current swung by 4.4 to 8.4 uA, and the outputs by 3.3 and 6.8 mV at codes +31 and -31, and step2 at those codes never settled at ss_bcs_1v32_100, nor at +31 at ss_bcs_1v20_27 (rest and step2 before the mend, `signoff sim corners/crossings.toml`, every cell extracted). The crossings ss_1v08_100 and ss_bcs_1v08_m20 showed it too once a bench read the rest (a scratch copy of the rest deck on the schematic), and none had read it before. | za rests 20 to 40 mV below nb with ss transistors and bcs passives, and from 40 mV below nb to 43 mV above it over every supply and temperature of tt, ss and ff with typical passives, ss with bcs and ff with wcs (a scratch op on the schematic with the kick cut from za). The comparator's one threshold, about 20 mV below nb, lay above those rests, so the kick sat in its active region and the loop from za through the comparator and xkc back to za oscillated. | Hysteresis: while kickb is high, xks joins xkx to the comparator's mirror, so the kick starts only when za falls 48 to 79 mV below nb, cold to hot. At ss_bcs_1v08_m20, where rest and start lie closest, the margin is 28.7 mV on average and 20.0 mV at least over 30 samples, with 3.1 mV of sigma (a scratch probe of the comparator on the schematic, its output cut from za and za swept against nb). The kick keeps no other state, and at the same 45 conditions at codes 0, +31 and -31 every operating point has it off (a scratch op: its gate line at most 1.7 mV below vdd). |
+| The first hysteresis, xkx at 5.6/4 um, slowed the wake at fast_hot from 0.29 to 0.81 us at code -31 (a scratch wake deck on the schematic, one code at a time). | It doubled the gate area on the mirror line, which the sense pair must recharge before the kick stops, so the kick ran about 25 ns longer and za overshot its level by 60 mV. | xkx short and small, 4.2/1 um in two fingers, with a minimum switch at its drain: 0.26 us. |
+| With the stop left where it was, about 19 mV below nb, the wake at ss_1v08_100 grew from 0.42 to 0.98 us at code -31 (the same scratch deck). | At slow and hot corners nb keeps rising after the kick stops, as vbp settles. The old kick fired again as za fell behind, and the hysteresis no longer lets it. | The stop moved to a mirror ratio of 1.1 (xkn 2.2/4 um), about 6 mV below nb. With every cell extracted the slowest wake is 0.80 us at the corners of CI and 0.87 us at the crossings of the lowest supply, and pd_wake is met at ff_wcs_1v08_100 (runs/attempts/pd_wake.md, attempt 5). |
 | The post step refused the long off period as 200 us short (pd). | The deck's edges were exactly 200 us apart, and the measured period came out a fraction of a nanosecond under. | 205 us off. |
 | The power-down current read 23.4 nA at tt where the steady figure is 20.3 nA (pd, the post step on a first window). | The driver draws up to 12 uA during pd's 2 ns edge, and the averaging window reached into it. | The window ends where pd starts to move. |
 
@@ -167,7 +171,7 @@ signoff/damtrim_macro.toml, on the GDS that `make gds` writes.
 ## Open against the plan's budgets
 
 These miss a design target of the plan, not a limit. Every row of the specification is met at every corner
-of CI with every cell extracted, and only the project rows pd_wake and trim_range are missed (see the README).
+of CI with every cell extracted, and only the project row trim_range is missed (see the README).
 
 | quantity | budget | now | run |
 |---|---|---|---|
@@ -178,7 +182,7 @@ of CI with every cell extracted, and only the project rows pd_wake and trim_rang
 | trim LSB | 0.25 to 0.30 mV | 0.337 to 0.482 mV over the corners (0.385 to 0.431 mV at tt) | trim, 30 samples at 27 C at the process and supply of each corner |
 | saturation margin at the corners and crossings | about 25 mV asked | 10.1 mV (ff_bcs_1v08_100), 4.2 mV at the settled step levels (ff_wcs_1v08_100) | oppoint (runs/crossings.md, runs/attempts/saturated_ota.md, runs/attempts/saturated_ota_swing.md) |
 
-With every cell extracted, the trim range covers each sample's own offset at least 1.415 times (trim,
+With every cell extracted, the trim range covers each sample's own offset at least 1.398 times (trim,
 sample 5 at fast_hot, where the step is smallest), short of the project's 1.5 (runs/attempts/trim_range.md). The step now follows dv = Ib R and so rppd's sheet resistance, which
 spreads it over the corners, and the diode is set so that the highest step stays under 0.5 mV. The resized output stage (section Corners
 and crossings) lowered the open-loop phase at the unity-gain frequency from 52.7 to 69.4 deg to 48.4 to

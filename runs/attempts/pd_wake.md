@@ -13,11 +13,13 @@ wakes at a corner. The figures of the extracted ota are in the README.
 | 2 | the vbp kick ended by a copy of four mb units on vbp against an NMOS pull-down of 0.3/30 um, and sinking about 10 uA | 0.42 us | 0.50 us | 0.26 us | 1.19 us | at 1.08 V the pull-down is weaker and the kick ends 38 mV above vbp's level; za also rests 28 mV above nb there |
 | 3 | the pull-down made of 150 um of rhigh, to follow vdd less | 0.90 us | 0.92 us | 0.26 us | 1.30 us | rhigh at wcs gives less current again, and the kick ended early at every corner |
 | 4 | three mb units in the copy, with the NMOS pull-down of attempt 2 (kept) | 0.50 us | 0.50 us | 0.30 us | 1.06 us | vbp now lands within 10 mV of its level 0.3 us after waking, and what is left is za, below |
+| 5 | hysteresis in the trim dac's kick comparator (kept): the kick starts when za falls 48 to 79 mV below nb and stops within about 6 mV of nb | 0.55 us | 0.45 us | 0.31 us | 0.96 us | met |
 
 Attempt 4 also woke in 0.35 to 0.84 us at the crossings ff_1v08_100, ss_1v08_100, ss_bcs_1v08_m20 and
-ff_bcs_1v08_100. Its figure at ff_wcs_1v08_100 stands as the best, and the row is listed in signoff/pending.
+ff_bcs_1v08_100. Its figure at ff_wcs_1v08_100 stood as the best until attempt 5, which came from the
+mend of the kick at rest (below) and meets the row at every corner.
 
-## Why za is the limit at ff_wcs_1v08_100
+## Why za was the limit at ff_wcs_1v08_100, before attempt 5
 
 At that corner za rests 27.6 mV above nb, where it rests 0.3 mV above nb at fast_hot. The resistors at wcs
 raise the gate step, so the replica's difference current is a larger share of its tail (2.56 uA against
@@ -35,3 +37,18 @@ A reference that follows za's own rest level would end the kick closer to it. Ev
 that level, such as a smaller copy of the unit diode fed at the same density, has the same time constant
 as za itself, so it would reach its level no sooner. A smaller threshold margin would leave the kick on at
 rest on some parts, which corrupts the trim.
+
+## Attempt 5
+
+With ss transistors and bcs passives za rests 20 to 40 mV below nb, past the single threshold of
+attempt 4, so that kick oscillated at rest there (doc/design_notes.md, section Power-down). The mend
+gave the comparator hysteresis: while the kick is off, a switch adds a short device to its mirror, so
+the kick starts only when za falls 48 to 79 mV below nb (cold to hot), below every rest, and stops
+at a mirror ratio of 1.1, about 6 mV below nb (a scratch probe of the comparator on the schematic).
+The stop no longer has to keep the kick off at rest, so it ends nearer za's level at
+ff_wcs_1v08_100. Stops at ratios of 1.0, 1.1 and 1.2 were tried with every cell extracted (pd at the
+corners of CI and at the crossings of the lowest supply), and their slowest wakes were 0.87, 0.87 and
+0.88 us, against 0.84, 0.80 and 0.88 us at the corners of CI alone. Ratio 1.1 was kept: 0.52, 0.75,
+0.80 and 0.73 us at tt, slow_cold, fast_hot and ff_wcs_1v08_100, and 0.32 to 0.87 us at the four
+crossings, the slowest at ss_bcs_1v08_m20. The table's figures for attempt 5 are on the schematic.
+

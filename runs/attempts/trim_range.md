@@ -4,8 +4,10 @@ The project row trim_range asks that 31 steps of the trim DAC cover at least 1.5
 untrimmed offset, at 27 C with the process and supply of tt, slow_cold and fast_hot. The project row
 trim_step holds every step under 0.5 mV. With the five cells extracted, the cells' own devices draw their
 own mismatch, and sample 5 has an untrimmed offset of 7.90 mV at every corner. At fast_hot its step is
-0.361 mV, so 31 steps cover it 1.415 times (`signoff run signoff/damtrim.toml`, trim). offset_trimmed,
-the specification's row, is met on that sample (0.016 mV) and on every other.
+0.356 mV, so 31 steps cover it 1.398 times (`signoff run signoff/damtrim.toml`, trim). offset_trimmed,
+the specification's row, is met on that sample (0.080 mV) and on every other. Before the trim DAC's
+kick gained two devices for its hysteresis, the DAC's extracted devices were numbered otherwise and
+drew other mismatch, and the same sample read 0.361 mV and 1.415 times.
 
 Each attempt below ran the trim bench at fast_hot and slow_cold on all 30 samples, with every cell
 extracted but the trim DAC, whose schematic was changed in a scratch copy (`signoff sim` on a scratch
