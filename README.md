@@ -52,10 +52,10 @@ the model's parameters and the curves.
 | ocm_error (worst of codes 0, +31, -31) | -15 to 15 mV | -3.6 mV | +3.9 mV | -3.9 mV | +5.7 mV | op | extracted cells |
 | supply_current | at most 180 uA at tt | 115.2 uA | | | | op | extracted cells |
 | startup (later of a 10 us and a 100 ns ramp, to the operating point) | at most 20 us | 0.13 us | 0.19 us | 0.11 us | 0.17 us | startup | extracted cells |
-| psrr_1k, worst of 30 samples and codes +-31 | at least 60 dB | 76.3 dB | 70.2 dB | 77.0 dB | | psrr | extracted cells |
+| psrr_1k, worst of 30 samples and codes +-31, ideal 1 uA source on ib | at least 60 dB | 76.3 dB | 70.2 dB | 77.0 dB | | psrr | extracted cells |
 | offset_trimmed, worst of 30 samples, at 27 C | at most 0.4 mV | 0.219 mV | 0.217 mV | 0.175 mV | | trim | extracted cells |
 | model_bw | at most 15 % | 0.99 % | 0.55 % | 1.73 % | 0.76 % | model | model and extracted cells |
-| psrr_1m (stretch), worst of 30 samples | at least 30 dB | 41.0 dB | 38.5 dB | 43.0 dB | | psrr | extracted cells |
+| psrr_1m (stretch), worst of 30 samples, ideal 1 uA source on ib | at least 30 dB | 41.0 dB | 38.5 dB | 43.0 dB | | psrr | extracted cells |
 | thd (stretch), the circuit's own (runs/thd_accuracy.md) | at most -60 dBc | -112 dBc | | | | thd | extracted cells |
 | settle_unity (stretch) | at most 600 ns | 151 ns | 151 ns | 160 ns | 160 ns | step1 | extracted cells |
 | offset_sigma (reported) | | 3.11 mV | | | | trim | extracted cells |
@@ -154,7 +154,7 @@ revision, and the project's own rule script on every GDS.
 | function (damtrim_fbnet, step2) | 1.98 to 2.02 | 1.9986 to 1.9995 over tt, slow_cold and fast_hot | fbnet extracted |
 | pm_cm (damtrim_cmfb, lg_cm) | at least 50 deg | 72.9 to 81.2 deg over tt, slow_cold and fast_hot | cmfb extracted |
 | supply_current (damtrim_bias, op) | at most 180 uA | 115.2 uA at tt | bias extracted |
-| psrr_1k (damtrim_trimdac, psrr) | at least 60 dB | 69.8 dB at worst (slow_cold), every sample at each corner | trimdac extracted |
+| psrr_1k (damtrim_trimdac, psrr), ideal 1 uA source on ib | at least 60 dB | 69.8 dB at worst (slow_cold), every sample at each corner | trimdac extracted |
 | dc_gain (damtrim_ota, ota_ol) | at least 66 dB | 75.1 to 83.4 dB over tt, slow_cold and fast_hot | ota extracted |
 | layout_via (planted fault, damtrim_ota) | caught | lvs fails | layout |
 | lu_b_distance (project, own script, every GDS) | at most 20 um | 12.15 um at worst (the ota) | layout |

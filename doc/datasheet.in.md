@@ -33,7 +33,7 @@ series, each unit drawn as two halves of 37.5 um in series.
 | inp, inn | analog input | common mode 0.40 V, differential peak up to half the output swing | signal input, through Rin |
 | outp, outn | analog output | vocm plus or minus half the output swing | differential output, for 2 pF per side and the feedback network |
 | vocm | analog input | 0.45 V | output common-mode reference; drives a gate only |
-| ib | bias | 1 uA out of the pin | reference current, drawn out of the pin by an external source |
+| ib | bias | 1 uA out of the pin | reference current, drawn out of the pin by an external source. ib follows vdd, so capacitance from the ib line to vss couples supply ripple into the reference and lowers the supply rejection at large trim codes. |
 | t5 | digital input | vss or vdd | trim sign; 1 steers the DAC to d1 and lowers (outp - outn) |
 | t4..t0 | digital input | vss or vdd | trim magnitude, t0 the LSB |
 | pd | digital input | vss or vdd | power-down, 1 = off |
@@ -76,8 +76,8 @@ cells.
 | output common mode less vocm | worst of codes 0, +31 and -31 | {{ci op ocm_err_mv min .1f}} | {{ci op ocm_err_mv tt .1f}} | {{ci op ocm_err_mv max .1f}} | mV | extracted cells | ci op |
 | supply current | idle, from a transient | {{ci op idd_ua min .1f}} | {{ci op idd_ua tt .1f}} | {{ci op idd_ua max .1f}} | uA | extracted cells | ci op |
 | power-up time | later of a 10 us and a 100 ns ramp, to 10 mV of the operating point with the common mode within 15 mV of vocm | {{ci startup t_up_us min .2f}} | {{ci startup t_up_us tt .2f}} | {{ci startup t_up_us max .2f}} | us | extracted cells | ci startup |
-| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot | {{ci psrr psrr_1k_db min .1f}} | {{ci psrr psrr_1k_db median:tt .1f}} | | dB | extracted cells | ci psrr |
-| PSRR at 1 MHz | the same | {{ci psrr psrr_1m_db min .1f}} | {{ci psrr psrr_1m_db median:tt .1f}} | | dB | extracted cells | ci psrr |
+| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot, ideal 1 uA source on ib | {{ci psrr psrr_1k_db min .1f}} | {{ci psrr psrr_1k_db median:tt .1f}} | | dB | extracted cells | ci psrr |
+| PSRR at 1 MHz | the same, ideal 1 uA source on ib | {{ci psrr psrr_1m_db min .1f}} | {{ci psrr psrr_1m_db median:tt .1f}} | | dB | extracted cells | ci psrr |
 | CMRR at 1 kHz | 30 samples, fbnet and every other cell drawn, resistor mismatch included | {{ds cmrr cmrr_1k_db min .1f}} | {{ds cmrr cmrr_1k_db median .1f}} | | dB | extracted cells | ds cmrr |
 | CMRR at 1 kHz, on the schematics | 30 samples, every cell from its schematic | {{sch cmrr cmrr_1k_db min .1f}} | {{sch cmrr cmrr_1k_db median .1f}} | | dB | schematic | sch cmrr |
 | input offset, untrimmed | sigma of 30 samples at tt | | {{ci trim offset_untrimmed_mv sigma:tt_temp_27}} | | mV | extracted cells | ci trim |
@@ -114,9 +114,9 @@ into its samples, so no noise bandwidth is applied.
 ## Supply rejection
 
 The supply rejection depends on the trim code. The table gives it at 1 kHz at codes 0, +31 and
--31, each the least of the 30 mismatch samples at one corner, and the least over the three corners
-(ci psrr, extracted cells). The bench drives the code pins from the vdd node, as logic on the same
-supply drives them.
+-31, each the least of the 30 mismatch samples at one corner, and the least over the three corners,
+with an ideal 1 uA source on ib (ci psrr, extracted cells). The bench drives the code pins from the vdd
+node, as logic on the same supply drives them.
 
 | code | least over the corners | tt | slow_cold | fast_hot | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
@@ -283,7 +283,7 @@ The 200 mV input step at gain 2 at the three corners (ci step2, extracted cells)
 ![supply rejection](curve_psrr.png)
 
 Differential supply rejection against frequency at codes 0, +31 and -31 on the 30 mismatch samples
-at tt, with the code pins on vdd (ds psrr_sweep, extracted cells). At 1 kHz the worse of the two
+at tt, with the code pins on vdd and an ideal 1 uA source on ib (ds psrr_sweep, extracted cells). At 1 kHz the worse of the two
 full-scale codes reads {{ds psrr_sweep psrr_1k_db min .1f}} to {{ds psrr_sweep psrr_1k_db max .1f}} dB
 over the samples, while code 0 reads {{ds psrr_sweep psrr_1k_code0_db min .1f}} dB at its worst, so the
 trim DAC at full scale sets the rejection and not the amplifier's mismatch.

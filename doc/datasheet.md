@@ -33,7 +33,7 @@ series, each unit drawn as two halves of 37.5 um in series.
 | inp, inn | analog input | common mode 0.40 V, differential peak up to half the output swing | signal input, through Rin |
 | outp, outn | analog output | vocm plus or minus half the output swing | differential output, for 2 pF per side and the feedback network |
 | vocm | analog input | 0.45 V | output common-mode reference; drives a gate only |
-| ib | bias | 1 uA out of the pin | reference current, drawn out of the pin by an external source |
+| ib | bias | 1 uA out of the pin | reference current, drawn out of the pin by an external source. ib follows vdd, so capacitance from the ib line to vss couples supply ripple into the reference and lowers the supply rejection at large trim codes. |
 | t5 | digital input | vss or vdd | trim sign; 1 steers the DAC to d1 and lowers (outp - outn) |
 | t4..t0 | digital input | vss or vdd | trim magnitude, t0 the LSB |
 | pd | digital input | vss or vdd | power-down, 1 = off |
@@ -76,8 +76,8 @@ cells.
 | output common mode less vocm | worst of codes 0, +31 and -31 | -3.9 | -3.6 | 5.7 | mV | extracted cells | ci op |
 | supply current | idle, from a transient | 97.7 | 115.2 | 132.0 | uA | extracted cells | ci op |
 | power-up time | later of a 10 us and a 100 ns ramp, to 10 mV of the operating point with the common mode within 15 mV of vocm | 0.11 | 0.13 | 0.19 | us | extracted cells | ci startup |
-| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot | 70.2 | 79.8 | | dB | extracted cells | ci psrr |
-| PSRR at 1 MHz | the same | 38.5 | 41.6 | | dB | extracted cells | ci psrr |
+| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot, ideal 1 uA source on ib | 70.2 | 79.8 | | dB | extracted cells | ci psrr |
+| PSRR at 1 MHz | the same, ideal 1 uA source on ib | 38.5 | 41.6 | | dB | extracted cells | ci psrr |
 | CMRR at 1 kHz | 30 samples, fbnet and every other cell drawn, resistor mismatch included | 49.4 | 63.6 | | dB | extracted cells | ds cmrr |
 | CMRR at 1 kHz, on the schematics | 30 samples, every cell from its schematic | 50.3 | 61.1 | | dB | schematic | sch cmrr |
 | input offset, untrimmed | sigma of 30 samples at tt | | 3.11 | | mV | extracted cells | ci trim |
@@ -114,9 +114,9 @@ into its samples, so no noise bandwidth is applied.
 ## Supply rejection
 
 The supply rejection depends on the trim code. The table gives it at 1 kHz at codes 0, +31 and
--31, each the least of the 30 mismatch samples at one corner, and the least over the three corners
-(ci psrr, extracted cells). The bench drives the code pins from the vdd node, as logic on the same
-supply drives them.
+-31, each the least of the 30 mismatch samples at one corner, and the least over the three corners,
+with an ideal 1 uA source on ib (ci psrr, extracted cells). The bench drives the code pins from the vdd
+node, as logic on the same supply drives them.
 
 | code | least over the corners | tt | slow_cold | fast_hot | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
@@ -283,7 +283,7 @@ The 200 mV input step at gain 2 at the three corners (ci step2, extracted cells)
 ![supply rejection](curve_psrr.png)
 
 Differential supply rejection against frequency at codes 0, +31 and -31 on the 30 mismatch samples
-at tt, with the code pins on vdd (ds psrr_sweep, extracted cells). At 1 kHz the worse of the two
+at tt, with the code pins on vdd and an ideal 1 uA source on ib (ds psrr_sweep, extracted cells). At 1 kHz the worse of the two
 full-scale codes reads 76.3 to 86.9 dB
 over the samples, while code 0 reads 81.5 dB at its worst, so the
 trim DAC at full scale sets the rejection and not the amplifier's mismatch.
