@@ -117,9 +117,9 @@ def grid_table(results):
         for kind in kinds:
             cells = [results[(kind, vdd, temp)]["values"].get(figure, "") for vdd, temp in columns]
             lines.append(f"| {figure} | {kind[0]}, {kind[1]} | " + " | ".join(cells) + " |")
-    notes = [f"- {kind[0]}, {kind[1]}, {vdd} V, {temp} C: " + (line if line else f"no figures ({result['failure']})")
-             for (kind, vdd, temp), result in results.items()
-             for line in (result["missed"] or ([""] if result["failure"] else []))]
+    where = {point: f"{point[0][0]}, {point[0][1]}, {point[1]} V, {point[2]} C" for point in results}
+    notes = [f"- {where[point]}: {line}" for point, result in results.items() for line in result["missed"]]
+    notes += [f"- {where[point]}: no figures ({result['failure']})" for point, result in results.items() if result["failure"]]
     return "\n".join(lines + ([""] + notes if notes else [])) + "\n"
 
 
