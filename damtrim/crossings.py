@@ -44,12 +44,17 @@ def netlists(config=SOURCES[1]):
     return f"with {', '.join(drawn)} extracted from the layout and the other cells from their schematics"
 
 
+def missed_rows(printed):
+    """The rows that a signoff sim printed as missed, as it printed them."""
+    return [line.strip() for line in printed.splitlines() if line.startswith("row ") and " missed " in line]
+
+
 def run(bench, corner, extra=(), out=None):
     """One bench at one corner; a row's own conditions (such as other codes) come back under their folder's suffix."""
     out = Path(out or Path("build/signoff", f"{NAME}.sim.{bench}"))
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out), *extra]
     result = subprocess.run(command + (["--schematic"] if bench == "oppoint" else []), capture_output=True, text=True)
-    missed = [line.strip() for line in result.stdout.splitlines() if line.startswith("row ") and " missed " in line]
+    missed = missed_rows(result.stdout)
     log = "command.log" if bench == "oppoint" else "post.log"
     folders = sorted((out / "spec" / bench).glob("*"))
     try:
@@ -136,7 +141,7 @@ def sample_runs(config=CONFIG):
     command = ["signoff", "sim", config, GRID_BENCH, "--corner", ",".join(names), "--samples", str(samples),
                "--out", str(out), "-j", str(WORKERS)]
     result = subprocess.run(command, capture_output=True, text=True)
-    missed = [line.strip() for line in result.stdout.splitlines() if line.startswith("row ") and " missed " in line]
+    missed = missed_rows(result.stdout)
     figures = {}
     for corner in names:
         runs = [read_scalars(folder / "post.log", GRID_FIGURES)
