@@ -82,6 +82,17 @@ def bench_runs(bench, names):
     return bench, {corner: run(bench, corner) for corner in names}
 
 
+def notes(results):
+    """Notes on runs given as label: result, missed rows first and then runs that wrote no figures."""
+    lines = [f"- {label}: {line}" for label, result in results.items() for line in result["missed"]]
+    return lines + [f"- {label}: no figures ({result['failure']})" for label, result in results.items() if result["failure"]]
+
+
+def section(lines, below):
+    """A table's lines with its notes below, if any."""
+    return "\n".join(lines + ([""] + below if below else [])) + "\n"
+
+
 def table(bench, results, names):
     columns = list(names)
     quantities = []
@@ -91,9 +102,7 @@ def table(bench, results, names):
     for quantity in quantities:
         cells = [results[corner]["values"].get(quantity, "") for corner in columns]
         lines.append(f"| {quantity} | " + " | ".join(cells) + " |")
-    notes = [f"- {corner}: {line}" for corner in columns for line in results[corner]["missed"]]
-    notes += [f"- {corner}: no figures ({results[corner]['failure']})" for corner in columns if results[corner]["failure"]]
-    return "\n".join(lines + ([""] + notes if notes else [])) + "\n"
+    return section(lines, notes({corner: results[corner] for corner in columns}))
 
 
 def grid_runs(conditions):
@@ -122,10 +131,8 @@ def grid_table(results):
         for kind in kinds:
             cells = [results[(kind, vdd, temp)]["values"].get(figure, "") for vdd, temp in columns]
             lines.append(f"| {figure} | {kind[0]}, {kind[1]} | " + " | ".join(cells) + " |")
-    where = {point: f"{point[0][0]}, {point[0][1]}, {point[1]} V, {point[2]} C" for point in results}
-    notes = [f"- {where[point]}: {line}" for point, result in results.items() for line in result["missed"]]
-    notes += [f"- {where[point]}: no figures ({result['failure']})" for point, result in results.items() if result["failure"]]
-    return "\n".join(lines + ([""] + notes if notes else [])) + "\n"
+    return section(lines, notes({f"{kind[0]}, {kind[1]}, {vdd} V, {temp} C": result
+                                 for (kind, vdd, temp), result in results.items()}))
 
 
 def sample_runs(config=CONFIG):
@@ -160,7 +167,7 @@ def samples_table(figures, missed):
         za = [run["za_nb_mv"] for run in runs]
         lines.append(f"| {corner} | {len(runs)} | {max(run['kick_drop_mv'] for run in runs):.4g} | "
                      f"{max(run['ripple_mv'] for run in runs):.4g} | {min(za):.4g} | {np.std(za, ddof=1):.3g} |")
-    return "\n".join(lines + ([""] + [f"- {line}" for line in missed] if missed else [])) + "\n"
+    return section(lines, [f"- {line}" for line in missed])
 
 
 def main(argv):
