@@ -2,6 +2,9 @@ import math
 
 import numpy as np
 
+# the names the decks give their records at codes 0, +31 and -31
+CODES = ("code0", "p31", "m31")
+
 
 class MeasureError(ValueError):
     pass

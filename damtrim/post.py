@@ -56,10 +56,9 @@ def complex_columns(path, *names):
 
 def op(folder):
     """Idle figures, and the differential output at code +0 less that at -0, which the off units' leakage sets."""
-    codes = ("code0", "p31", "m31")
-    names = ["idd_ua", "d1_v", "out_p0_mv", "out_m0_mv"] + [f"err_{code}_mv" for code in codes]
+    names = ["idd_ua", "d1_v", "out_p0_mv", "out_m0_mv"] + [f"err_{code}_mv" for code in measure.CODES]
     values = read_scalars(folder / "op.txt", names)
-    errors = {f"ocm_err_{code}_mv": values[f"err_{code}_mv"] for code in codes}
+    errors = {f"ocm_err_{code}_mv": values[f"err_{code}_mv"] for code in measure.CODES}
     worst = measure.worst(errors, key=lambda error: -abs(error))[1]
     return {"idd_ua": values["idd_ua"], "ocm_err_mv": worst, **errors, "d1_v": values["d1_v"],
             "split_zero_mv": values["out_p0_mv"] - values["out_m0_mv"]}
@@ -180,7 +179,6 @@ def startup(folder):
             "out_diff_final_mv": differential * 1e3, "op_reached": float(all(ramp[3] for ramp in ramps.values()))}
 
 
-REST_CODES = ("code0", "p31", "m31")
 # the rest is read over the record's last 2 us, which must leave at least as much before it
 REST_SPAN = 2e-6
 
@@ -194,7 +192,7 @@ def rest(folder):
     the rest that lies closest to the kick's start.
     """
     figures = {}
-    for code in REST_CODES:
+    for code in measure.CODES:
         path = folder / f"rest_{code}.txt"
         t, vout, idd, kickb, supply, za_nb = measure.read_table(path, ["time", "vout", "idd", "kickb", "supply", "za_nb"])
         if t[-1] - t[0] < 2 * REST_SPAN:
@@ -205,7 +203,7 @@ def rest(folder):
         figures[f"idd_pp_{code}_ua"] = float(np.ptp(idd[late])) * 1e6
         figures[f"za_nb_{code}_mv"] = float(np.mean(za_nb[late])) * 1e3
     for name, unit, sign in (("kick_drop", "mv", -1), ("ripple", "mv", -1), ("idd_pp", "ua", -1), ("za_nb", "mv", 1)):
-        per_code = {code: figures[f"{name}_{code}_{unit}"] for code in REST_CODES}
+        per_code = {code: figures[f"{name}_{code}_{unit}"] for code in measure.CODES}
         figures[f"{name}_{unit}"] = measure.worst(per_code, key=lambda value: sign * value)[1]
     return figures
 

@@ -2,9 +2,8 @@
 import numpy as np
 
 from damtrim import measure
-from damtrim.measure import MeasureError
+from damtrim.measure import CODES, MeasureError
 
-CODES = ("code0", "p31", "m31")
 PERIODS = ("short", "long")
 LINES = ("za", "nb", "vbp")
 OP_COLUMNS = ["outp", "outn", *LINES]
