@@ -75,7 +75,7 @@ the model's parameters and the curves.
 | model_gbw (project), the model's fitted gain-bandwidth | 5 to 12 MHz | 8.01 MHz | 7.83 MHz | 7.80 MHz | 6.57 MHz | model | model |
 | split_zero (project), output at code +0 less -0 | -0.02 to 0.02 mV | 0.00000005 mV | 0.00000001 mV | 0.00002 mV | 0.000024 mV | op | extracted cells |
 | pd_current (project), supply current in power-down, the higher of 20 us and 205 us after entry | at most 100 nA at tt | 21.1 nA | 0.84 nA | 1644 nA | 1478 nA | pd | extracted cells |
-| pd_wake (project), to 1 % of a 400 mV step, slowest of codes 0, +31, -31 after 20 us and 205 us off | at most 1 us | 0.52 us | 0.75 us | 0.80 us | 0.73 us | pd | extracted cells |
+| pd_wake (project), to 1 % of a 400 mV step, slowest of codes 0, +31, -31 after 20 us and 205 us off, ideal 1 uA source on ib | at most 1 us | 0.52 us | 0.75 us | 0.80 us | 0.73 us | pd | extracted cells |
 
 The THD figure is the circuit's third harmonic and not the transient's accuracy: it does not move when the
 tolerance is tightened a hundredfold and rises with the amplitude as a third harmonic does
@@ -263,14 +263,15 @@ starts only once za falls 48 to 79 mV below nb, cold to hot (a scratch probe on 
 doc/design_notes.md), because za rests up to 39 mV below nb with slow transistors and low-resistance
 passives (`make crossings`, runs/crossings.md), and a kick that started nearer would run at rest.
 
-The figures below come from the pd bench of `signoff run signoff/damtrim.toml` in CI, with every cell
-extracted. In power-down the supply draws 21.1 nA at tt, within the 100 nA of the row pd_current. The
-wake to 1 % of a 400 mV output step takes at most 0.52 us at tt, 0.75 us at slow_cold, 0.80 us at
-fast_hot and 0.73 us at ff_wcs_1v08_100 over codes 0, +31 and -31, within the 1 us of the row pd_wake
-(its attempts are in runs/attempts/pd_wake.md). The datasheet gives each code and off time at each
-corner, and how to sequence pd around a sample. The planted fault
-pd_stack_open, the ota with its vbp2 clamp left out, draws 1762 nA 20 us after entry at tt in the
-same signoff run's rerun of pd on the patched copy, and is caught by pd_current.
+The figures below come from the pd bench of `signoff run signoff/damtrim.toml` in CI, with every
+cell extracted. In power-down the supply draws 21.1 nA at tt, within the 100 nA of the row
+pd_current. The wake to 1 % of a 400 mV output step takes at most 0.52 us at tt, 0.75 us at
+slow_cold, 0.80 us at fast_hot and 0.73 us at ff_wcs_1v08_100 over codes 0, +31 and -31 with an
+ideal 1 uA source on ib, within the 1 us of the row pd_wake (its attempts are in
+runs/attempts/pd_wake.md). The datasheet gives each code and off time at each corner, and how to
+sequence pd around a sample. The planted fault pd_stack_open, the ota with its vbp2 clamp left out,
+draws 1762 nA 20 us after entry at tt in the same signoff run's rerun of pd on the patched copy, and
+is caught by pd_current.
 
 ## Layout of the project
 

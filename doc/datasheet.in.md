@@ -33,7 +33,7 @@ series, each unit drawn as two halves of 37.5 um in series.
 | inp, inn | analog input | common mode 0.40 V, differential peak up to half the output swing | signal input, through Rin |
 | outp, outn | analog output | vocm plus or minus half the output swing | differential output, for 2 pF per side and the feedback network |
 | vocm | analog input | 0.45 V | output common-mode reference; drives a gate only |
-| ib | bias | 1 uA out of the pin | reference current, drawn out of the pin by an external source. ib follows vdd, so capacitance from the ib line to vss couples supply ripple into the reference and lowers the supply rejection at large trim codes. |
+| ib | bias | 1 uA out of the pin | reference current, drawn out of the pin by an external source. ib follows vdd, so capacitance from the ib line to vss couples supply ripple into the reference and lowers the supply rejection at large trim codes, and lengthens the wake from power-down at those codes. |
 | t5 | digital input | vss or vdd | trim sign; 1 steers the DAC to d1 and lowers (outp - outn) |
 | t4..t0 | digital input | vss or vdd | trim magnitude, t0 the LSB |
 | pd | digital input | vss or vdd | power-down, 1 = off |
@@ -240,10 +240,10 @@ and the switches' leakage raise the supply current at tt from 112.5 to 115.2 uA 
 power-down was added, extracted ota).
 
 The pd bench holds 143 mV across the inputs, so the outputs step by 400 mV on waking, and draws ib
-throughout. It turns the driver off for 20 us and then for 205 us. The supply current is the mean
-over the last microsecond of each off period, and the wake runs from pd falling until the
-differential output stays within 1 % of its step from the operating point and the common mode within
-15 mV (ci pd, extracted cells).
+from an ideal 1 uA source throughout. It turns the driver off for 20 us and then for 205 us. The
+supply current is the mean over the last microsecond of each off period, and the wake runs from pd
+falling until the differential output stays within 1 % of its step from the operating point and the
+common mode within 15 mV (ci pd, extracted cells).
 
 | figure | condition | tt | slow_cold | fast_hot | ff_wcs_1v08_100 | unit |
 |---|---|---|---|---|---|---|
@@ -265,8 +265,9 @@ To use power-down around a sample:
 1. Keep ib flowing whenever pd is low, because the bias and its wake kick take their levels from
    it. In power-down ib may keep running.
 2. Lower pd before the end of the SAR's tracking phase by at least the slowest wake above,
-   {{ci pd wake_us max .2f}} us, so the outputs are within 1 % of a 400 mV step of the input's
-   value when the sample is taken.
+   {{ci pd wake_us max .2f}} us with an ideal source on ib, so the outputs are within 1 % of a 400 mV step of the
+   input's value when the sample is taken. Capacitance on the ib line lengthens the wake at large
+   trim codes, so a real reference needs more time.
 3. Raise pd once the sample is taken. The trim code may stay on t5..t0 throughout, since the pins
    draw no current in either state.
 
