@@ -10,7 +10,6 @@ import klayout.db as db
 
 # layer, datatype
 ACTIV = (1, 0)
-GATPOLY = (5, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
@@ -75,10 +74,9 @@ def latchup(layout, top):
 
     # n+ and tie
     # pwell:block marks substrate that is not pwell, so it is removed from both sides as the kit does.
-    # the channel under gatpoly gets no source/drain implant and counts as neither n+ nor tie. the
-    # kit's own LU.b keeps it in n+, which can raise its figure by at most half a gate length.
+    # a channel under gatpoly is part of its n+ activ, as in the kit's nact_fet: every part of it is judged
     not_pwell = flat(layout, top, NWELL) + flat(layout, top, PWELL_BLOCK)
-    diffusion = activ - flat(layout, top, GATPOLY) - not_pwell
+    diffusion = activ - not_pwell
     psd = flat(layout, top, PSD)
     n_plus = (diffusion - psd - flat(layout, top, NSD_BLOCK)).merged()
     tie = (diffusion & psd).merged()

@@ -10,7 +10,8 @@ plan alone, which found cases 15 to 18. The plan for power-down, the trim over t
 macro was reviewed before design work on them, which found cases 19 to 23, and a reading of the drawn
 ota, the model and the datasheet found cases 24 to 29. The replica-fed trim DAC was then read against
 the plan for power-down, which found cases 30 to 33 and changed the plan for cases 19 to 21. Drawing
-the other four cells and the macro met cases 34 to 39. Each row
+the other four cells and the macro met cases 34 to 39, the crossings case 40, and LU.b judged on
+every part of each N+ area case 41. Each row
 gives the failing case, its severity, the fix and the test or run that covers it now. The figures of
 the fixes come from `signoff run signoff/damtrim.toml` with the ota extracted, and from rows 34 on with
 every cell extracted, unless a row names another run.
@@ -372,3 +373,12 @@ every cell extracted, unless a row names another run.
      - serious
      - Comparator hysteresis: the kick starts 48 to 79 mV below nb.
      - make crossings (kick_rest, settle_gain2_trimmed)
+   * - 41
+     - Judged on every part of each N+ area, the channel included, the middle of the trim DAC's 40 um
+       fingers lay 20.35 um from the nearest substrate tie in the rows about 20 um from the array's end
+       tie rows, against LU.b's 20 um: four areas in the trim DAC and the same four in the macro.
+     - moderate
+     - Two tie rows across the array, mirror images about its centre row, and the project's script
+       counts a channel as part of its N+ area: 11.66 um at most in the trim DAC, 12.154 um in the ota.
+     - make rules on every GDS (lu_b_violations); tests/test_layout_rules.py (a 40 um channel between
+       end ties); drc and lvs of damtrim_trimdac and damtrim_macro

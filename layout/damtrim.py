@@ -45,7 +45,7 @@ ota = Placed("ota")
 fbnet = Placed("fbnet", -30.61, 157.5)
 cmfb = Placed("cmfb", 51.0, 52.5)
 bias = Placed("bias", -113.6, 52.5)
-trimdac = Placed("trimdac", -44.3, -8.6 - 157.8)
+trimdac = Placed("trimdac", -44.3, -8.6 - 160.64)
 assert abs(sum(trimdac.pin(net)[0] for net in ("d1", "d2"))) < 1e-6
 
 LEFT = bias.box.left - 7.0

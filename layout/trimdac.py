@@ -12,8 +12,12 @@ ROWS = 65
 MID = 32
 BAND = dict(za=5.0, vss=5.9, gate16=6.8, gate8=7.7, gate4=8.6, gate2=9.5, gate1=10.4)
 LINE = dict(sum=1.6, za=2.5, twin=3.4)  # drain lines on metal3
-JOIN = dict(twin=97.6, za=98.5, sum=99.4)  # and their metal2 joins over the array
+JOIN = dict(twin=100.44, za=101.34, sum=102.24)  # and their metal2 joins over the array
 EDGE = 42.18  # outer edge of the edge ties
+# two tie rows across the array, below rows 16 and 49, mirror images about the centre row, so that the
+# middle of every 40 um finger lies within 20 um of a tie (LU.b)
+INNER = (16, 49)
+TIE_GAP = 1.42  # what a tie row adds to the pitch
 
 
 def ruler(j):
@@ -62,7 +66,7 @@ def band_tap(y, net):
 
 
 Y_ARRAY = 13.0
-y_row = [Y_ARRAY + i * PITCH for i in range(ROWS)]
+y_row = [Y_ARRAY + i * PITCH + TIE_GAP * sum(i >= k for k in INNER) for i in range(ROWS)]
 BAND_TOP = y_row[-1] + 0.92
 for i, y in enumerate(y_row):
     if i in SPECIAL:
@@ -103,23 +107,41 @@ for i, kind in SPECIAL.items():
     c.rect("Metal1", line, y + 0.12, SPAN - 0.07, y + 0.28)
     c.stack(line, y + 0.2, 1, 3)
 
-# ties: rows below and above, a column at each edge and one on the centre line
+# ties: rows below, across and above, a column at each edge and one on the centre line
 TIE_LOW = Y_ARRAY - 1.28
 TIE_HIGH = y_row[-1] + 1.42
+tie_inner = [y_row[k] - 1.28 for k in INNER]
 for y0 in (TIE_LOW, TIE_HIGH):
     c.pcell("ptap1", -EDGE, y0, w=2 * EDGE, l=0.6)
     c.rect("Metal1", -EDGE - 1.3, y0, EDGE, y0 + 0.6)
     c.register("vss", 1, y0 + 0.3, -EDGE - 1.3, -41.5)
+for y0 in tie_inner:
+    c.pcell("ptap1", -EDGE, y0, w=2 * EDGE, l=0.6)
+    c.rect("Metal1", -EDGE, y0, EDGE, y0 + 0.6)
+
+
+def column(x, y0, y1):
+    """a tie column centred on x, from y0 to y1"""
+    c.pcell("ptap1", x - 0.3, y0, w=0.6, l=y1 - y0)
+
+
+# the columns stop short of each row they meet
 for c.mirror in (-1, 1):
-    c.pcell("ptap1", EDGE - 0.6, TIE_LOW + 0.9, w=0.6, l=TIE_HIGH - TIE_LOW - 1.5)
+    for y0, y1 in zip([TIE_LOW] + tie_inner, [y - 0.3 for y in tie_inner] + [TIE_HIGH - 0.6]):
+        column(EDGE - 0.3, y0 + 0.9, y1)
     c.rect("Metal1", EDGE - 1.13, TIE_LOW + 0.3, EDGE - 0.22, TIE_HIGH + 0.3)
 c.mirror = 1
-c.pcell("ptap1", -0.3, TIE_LOW + 0.9, w=0.6, l=y_row[MID - 1] - 0.88 - TIE_LOW - 0.9)
-c.pcell("ptap1", -0.3, y_row[MID + 2], w=0.6, l=TIE_HIGH - 0.3 - y_row[MID + 2])
+column(0, TIE_LOW + 0.9, tie_inner[0] - 0.3)
+column(0, tie_inner[0] + 0.9, y_row[MID - 1] - 0.88)
+column(0, y_row[MID + 2], tie_inner[1] - 0.3)
+column(0, tie_inner[1] + 0.9, TIE_HIGH - 0.3)
 c.rect("Metal1", -0.13, TIE_LOW + 0.3, 0.13, TIE_HIGH + 0.3)
 # one psd from the rows into the columns, since their gaps are under pSD.b
 for x in (-EDGE + 0.3, 0, EDGE - 0.3):
-    c.rect("pSD", x - 0.33, TIE_LOW + 0.6, x + 0.33, TIE_LOW + 0.9)
+    for y0 in [TIE_LOW] + tie_inner:
+        c.rect("pSD", x - 0.33, y0 + 0.6, x + 0.33, y0 + 0.9)
+    for y0 in tie_inner:
+        c.rect("pSD", x - 0.33, y0 - 0.3, x + 0.33, y0)
 c.rect("pSD", -0.33, TIE_HIGH - 0.3, 0.33, TIE_HIGH)
 
 # bit switches and inverters below the array, gates joined to the bands on metal3 bars
@@ -194,7 +216,7 @@ for net, x in LINE.items():
 c.via(2, -LINE["za"], JOIN["za"])
 
 # load mirror: mla drains on za, mlb drains on nb, 0.25 um fingers at a pitch of 5.44 um
-Y_MIRROR = 100.2
+Y_MIRROR = 103.04
 MIRROR_PITCH = 5.44
 MIRROR_ROWS = [(13, "ABABABA"), (12, "BABABA"), (12, "ABABAB"), (13, "BABABAB")]
 assert sum(p.count("A") * 2 - (ng % 2 and p[-1] == "A") for ng, p in MIRROR_ROWS) == 25
@@ -262,7 +284,7 @@ def nmos_at(w, l, ng, x, y, d=1):
 
 
 # upper block: replica pair on the left, kick on the right, sign switches between
-Y_UPPER = 127.8
+Y_UPPER = 130.64
 KICK_X = 7.0  # left edge of the kick
 T5_INV = 21.5  # the t5 inverter, right of the kick
 

@@ -8,9 +8,10 @@ import klayout.db as db
 import pytest
 
 from damtrim import layout_rules
-from damtrim.layout_rules import ACTIV, GATPOLY, METALS, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK, LayoutError
+from damtrim.layout_rules import ACTIV, METALS, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK, LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
+GATPOLY = (5, 0)
 
 
 def write(path, shapes, child=None):
@@ -130,11 +131,15 @@ def test_activ_in_nwell_and_under_nsd_block_is_not_n_plus(tmp_path):
     assert "lu_b_max_distance_um" not in figures
 
 
-def test_gate_splits_a_transistor_into_two_diffusions(tmp_path):
-    shapes = [(ACTIV, (0, 0, 2.13, 1)), (GATPOLY, (1, -0.2, 1.13, 1.2))] + tie(14)
+@pytest.mark.parametrize("length, distance, violations", [(38.0, 19.64, 0), (40.0, 20.64, 1)])
+def test_channel_of_a_long_gate_is_n_plus(tmp_path, length, distance, violations):
+    # ties 0.3 um beyond each end of the activ; the middle of the channel sets the distance
+    shapes = [(ACTIV, (0, 0, length + 0.68, 0.4)), (GATPOLY, (0.34, -0.18, length + 0.34, 0.58))]
+    shapes += tie(-1.3) + tie(length + 0.98)
     figures = measure(tmp_path, shapes)
-    assert figures["lu_b_n_plus_areas"] == 2
-    assert figures["lu_b_max_distance_um"] == pytest.approx(14.0, abs=0.02)
+    assert figures["lu_b_n_plus_areas"] == 1
+    assert figures["lu_b_max_distance_um"] == pytest.approx(distance, abs=0.02)
+    assert figures["lu_b_violations"] == violations
 
 
 # wide-line spacing

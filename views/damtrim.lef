@@ -6,13 +6,13 @@ MACRO damtrim
   CLASS BLOCK ;
   FOREIGN damtrim 0.000 0.000 ;
   ORIGIN 0 0 ;
-  SIZE 200.600 BY 363.400 ;
+  SIZE 200.600 BY 366.240 ;
   PIN inp
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 94.320 356.200 94.720 363.400 ;
+        RECT 94.320 359.040 94.720 366.240 ;
     END
   END inp
   PIN inn
@@ -20,7 +20,7 @@ MACRO damtrim
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 146.480 356.200 146.880 363.400 ;
+        RECT 146.480 359.040 146.880 366.240 ;
     END
   END inn
   PIN outp
@@ -28,7 +28,7 @@ MACRO damtrim
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 129.900 265.200 130.300 363.400 ;
+        RECT 129.900 268.040 130.300 366.240 ;
     END
   END outp
   PIN outn
@@ -36,7 +36,7 @@ MACRO damtrim
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 110.900 265.200 111.300 363.400 ;
+        RECT 110.900 268.040 111.300 366.240 ;
     END
   END outn
   PIN vocm
@@ -44,7 +44,7 @@ MACRO damtrim
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 197.900 313.050 200.600 313.450 ;
+        RECT 197.900 315.890 200.600 316.290 ;
     END
   END vocm
   PIN ib
@@ -52,7 +52,7 @@ MACRO damtrim
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 242.550 7.700 242.950 ;
+        RECT 0.000 245.390 7.700 245.790 ;
     END
   END ib
   PIN pd
@@ -60,7 +60,7 @@ MACRO damtrim
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 248.900 7.700 249.300 ;
+        RECT 0.000 251.740 7.700 252.140 ;
     END
   END pd
   PIN t5
@@ -116,7 +116,7 @@ MACRO damtrim
     USE POWER ;
     PORT
       LAYER Metal5 ;
-        RECT 3.500 0.000 5.500 261.200 ;
+        RECT 3.500 0.000 5.500 264.040 ;
     END
   END vdd
   PIN vss
@@ -124,16 +124,16 @@ MACRO damtrim
     USE GROUND ;
     PORT
       LAYER Metal5 ;
-        RECT 0.500 0.000 2.500 362.900 ;
+        RECT 0.500 0.000 2.500 365.740 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 200.600 363.400 ;
+      RECT 0.000 0.000 200.600 366.240 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 200.600 363.400 ;
+      RECT 0.000 0.000 200.600 366.240 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 200.600 363.400 ;
+      RECT 0.000 0.000 200.600 366.240 ;
     LAYER Metal4 ;
       RECT 0.000 0.000 133.100 3.200 ;
       RECT 134.500 0.000 137.100 3.200 ;
@@ -142,25 +142,25 @@ MACRO damtrim
       RECT 146.500 0.000 149.100 3.200 ;
       RECT 150.500 0.000 163.700 3.200 ;
       RECT 165.100 0.000 200.600 3.200 ;
-      RECT 0.000 3.200 200.600 242.050 ;
-      RECT 8.200 242.050 200.600 243.450 ;
-      RECT 0.000 243.450 200.600 248.400 ;
-      RECT 8.200 248.400 200.600 249.800 ;
-      RECT 0.000 249.800 200.600 312.550 ;
-      RECT 0.000 312.550 197.400 313.950 ;
-      RECT 0.000 313.950 200.600 363.400 ;
+      RECT 0.000 3.200 200.600 244.890 ;
+      RECT 8.200 244.890 200.600 246.290 ;
+      RECT 0.000 246.290 200.600 251.240 ;
+      RECT 8.200 251.240 200.600 252.640 ;
+      RECT 0.000 252.640 200.600 315.390 ;
+      RECT 0.000 315.390 197.400 316.790 ;
+      RECT 0.000 316.790 200.600 366.240 ;
     LAYER Metal5 ;
-      RECT 6.000 0.000 200.600 261.700 ;
-      RECT 3.000 261.700 200.600 264.700 ;
-      RECT 3.000 264.700 110.400 355.700 ;
-      RECT 111.800 264.700 129.400 363.400 ;
-      RECT 130.800 264.700 200.600 355.700 ;
-      RECT 3.000 355.700 93.820 363.400 ;
-      RECT 95.220 355.700 110.400 363.400 ;
-      RECT 130.800 355.700 145.980 363.400 ;
-      RECT 147.380 355.700 200.600 363.400 ;
+      RECT 6.000 0.000 200.600 264.540 ;
+      RECT 3.000 264.540 200.600 267.540 ;
+      RECT 3.000 267.540 110.400 358.540 ;
+      RECT 111.800 267.540 129.400 366.240 ;
+      RECT 130.800 267.540 200.600 358.540 ;
+      RECT 3.000 358.540 93.820 366.240 ;
+      RECT 95.220 358.540 110.400 366.240 ;
+      RECT 130.800 358.540 145.980 366.240 ;
+      RECT 147.380 358.540 200.600 366.240 ;
     LAYER TopMetal1 ;
-      RECT 0.000 0.000 200.600 363.400 ;
+      RECT 0.000 0.000 200.600 366.240 ;
   END
 END damtrim
 

@@ -120,7 +120,7 @@ places the five cells and draws each net between them by hand on Metal4 and Meta
 the shared primitives with its GDS unchanged: a KLayout XOR of the GDS before and after the move found no
 difference on any layer or label (a scratch script). `make gds` writes
 every GDS under build/gds and the macro's LEF under build/lef, none of which is committed, and
-`make layout-png` redraws the pictures. The macro is 200.6 by 363.4 um (0.0729 mm2).
+`make layout-png` redraws the pictures. The macro is 200.6 by 366.2 um (0.0735 mm2).
 
 | cell | matching as drawn | size (um) | configuration | its row on the extracted cell |
 |---|---|---|---|---|
@@ -128,7 +128,7 @@ every GDS under build/gds and the macro's LEF under build/lef, none of which is 
 | fbnet | twelve half units in one column, D C B A D C C D A B C D from the bottom, so Rin and Rf of both sides share the array's centre, dummies at the ends | 61.2 x 31.0 | signoff/damtrim_fbnet.toml | function (step2) |
 | cmfb | M27 and M28 in common centroid, RS1 and RS2 side by side between dummies, CS1 and CS2 adjacent | 27.0 x 139.0 | signoff/damtrim_cmfb.toml | pm_cm (lg_cm) |
 | bias | MB, MB1 and MB4 interdigitated in one row of 4/2 um units, MB2 and MB3 in another, RN and RP beside them | 55.0 x 71.2 | signoff/damtrim_bias.toml | supply_current (op) |
-| trimdac | the 31 units, the diode's 61 fingers and the twin's 31 in one array of 65 rows, every binary group's centroid on the array's centre, dummy rows around it | 88.6 x 157.8 | signoff/damtrim_trimdac.toml | psrr_1k (psrr, 30 samples at each corner) |
+| trimdac | the 31 units, the diode's 61 fingers and the twin's 31 in one array of 65 rows, every binary group's centroid on the array's centre, dummy rows around it, tie rows at its ends and two across it | 88.6 x 160.6 | signoff/damtrim_trimdac.toml | psrr_1k (psrr, 30 samples at each corner) |
 
 The top places fbnet above the ota's inputs, cmfb beside its outputs, bias to its left and the trim DAC
 below it, with d1 and d2 mirror images of each other down to it (9.0 fF of top wiring on each). The
@@ -163,7 +163,8 @@ revision, and the project's own rule script on every GDS.
 signoff refuses the figures of the command bench that measures LU.b and the wide-line spacing, because
 it reads the GDS and not the netlist. Those two rows stand in signoff/pending under damtrim_ota with
 that reason, and `make rules` (run by `make test`) measures every GDS, the macro's too, and fails on
-any violation.
+any violation. It judges LU.b on every part of each N+ area outside a well, the channel under a gate
+included, as the rule is written; the kit's deck flags only an N+ area with no tie within 20 um at all.
 
 ### Views for the integrator
 

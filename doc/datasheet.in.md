@@ -335,15 +335,18 @@ transient's accuracy.
 
 ![damtrim layout](damtrim_layout.png)
 
-The macro is 200.6 by 363.4 um (0.0729 mm2). Each cell is drawn by its own klayout.db script from the
+The macro is 200.6 by 366.2 um (0.0735 mm2). Each cell is drawn by its own klayout.db script from the
 kit's PCells, with the matching it needs: the ota's input pair in common centroid and its mirrors
 interdigitated, one side the mirror image of the other; fbnet's twelve half units ordered so that Rin
 and Rf of both sides share the array's centre; cmfb's pair in common centroid; the bias mirrors
 interdigitated; and the trim DAC's 31 units, its diode's 61 fingers and the twin's 31 in one array with
-every binary group centred on it. The top places fbnet above the ota, cmfb beside its outputs, bias to
-its left and the DAC below it, with d1 and d2 drawn as mirror images. Every cell and the macro are DRC
-clean and match their schematics in LVS, each cell in its own configuration and the macro in
-signoff/damtrim_macro.toml, which also checks the LEF.
+every binary group centred on it, and rows of substrate ties below, above and twice across it, so that
+no part of a 40 um finger lies more than 20 um from a tie. The top places fbnet above the ota, cmfb
+beside its outputs, bias to its left and the DAC below it, with d1 and d2 drawn as mirror images. Every
+cell and the macro are DRC clean and match their schematics in LVS, each cell in its own configuration
+and the macro in signoff/damtrim_macro.toml, which also checks the LEF. The project's own script
+(`make rules`) measures LU.b on every part of each N+ area, channels included: every one lies within
+12.2 um of a substrate tie, the farthest in the ota.
 
 ![ota layout](ota_layout.png)
 

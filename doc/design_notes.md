@@ -158,6 +158,7 @@ signoff/damtrim_macro.toml, on the GDS that `make gds` writes.
 | The unit diode's gates sat on a net apart from za, and the sign switches' gates were open (lvs). | The za lines of the gate band and of the drains were never joined, and Mos.centre() gives the first finger's centre, so a riser missed the four-finger bar. | The za join bar is extended with its via, and the risers sit at the bar's centre. |
 | The centre row's fingers and dummies reached vss only through the substrate (lvs). | Their ties were short Metal1 pieces that no wire joined. | Metal1 runs along each side dummy to the edge metal. |
 | DRC found pSD.b, Gat.f, Cnt.j, M1.b and Cnt.g in the trim DAC. | The tie rows left 0.3 um gaps in pSD, the kick's shared gate bar crossed a taller active area, and the pd bar's end contacts lay outside its poly. | pSD bridged, xkn moved down to level the tops, and the poly widened. |
+| Judged on every part of each N+ area, the channel included, the middle of the 40 um fingers in the trim DAC's rows about 20 um from its end tie rows lay 20.35 um from the nearest tie, against LU.b's 20 um, in four areas of the trim DAC and the same four in the macro (`make rules`). | A finger's channel is 40 um long, so its middle lies 20.64 um from ties at both ends of the row, and those rows were more than 20 um from the tie rows at the array's ends and from the short ties of its centre rows. The project's script left channels out of the N+ areas and read 5.45 um. | Two tie rows across the array, below rows 16 and 49, mirror images about the centre row, so the farthest point in the trim DAC lies 11.66 um from a tie. The script counts a channel as part of its N+ area, as the kit's deck does. |
 | Mos drew the load mirror's 0.25 um fingers at the wrong pitch. | The kit draws fingers under 0.3 um at l + 0.44 um, and Mos assumes l + 0.38 um. | The trim DAC draws those rows with the kit's pitch itself. |
 | The bias cell's first build was 235 um tall. | Its unit tuples carried ng, which shifted x and y into the wrong arguments. | Units are (w, l) tuples. |
 | The macro's lvs left ip and in open from the input pair's gates. | The top's taps sat at x = -6 and +6 um, past the ends of the pair's gate tracks at 5.3 um. | The taps sit at -4.5 and +4.5 um, between the pair's a spines and the d spines, mirror images of each other. |
