@@ -52,20 +52,20 @@ the model's parameters and the curves.
 | ocm_error (worst of codes 0, +31, -31) | -15 to 15 mV | -3.6 mV | +3.9 mV | -3.9 mV | +5.7 mV | op | extracted cells |
 | supply_current | at most 180 uA at tt | 115.2 uA | | | | op | extracted cells |
 | startup (later of a 10 us and a 100 ns ramp, to the operating point) | at most 20 us | 0.13 us | 0.19 us | 0.11 us | 0.17 us | startup | extracted cells |
-| psrr_1k, worst of 30 samples and codes +-31, ideal 1 uA source on ib | at least 60 dB | 76.3 dB | 70.2 dB | 77.0 dB | | psrr | extracted cells |
-| offset_trimmed, worst of 30 samples, at 27 C | at most 0.4 mV | 0.219 mV | 0.217 mV | 0.175 mV | | trim | extracted cells |
+| psrr_1k, worst of 30 samples and codes +-31, ideal 1 uA source on ib | at least 60 dB | 76.6 dB | 72.8 dB | 77.0 dB | | psrr | extracted cells |
+| offset_trimmed, worst of 30 samples, at 27 C | at most 0.4 mV | 0.205 mV | 0.228 mV | 0.179 mV | | trim | extracted cells |
 | model_bw | at most 15 % | 0.99 % | 0.55 % | 1.73 % | 0.76 % | model | model and extracted cells |
-| psrr_1m (stretch), worst of 30 samples, ideal 1 uA source on ib | at least 30 dB | 41.0 dB | 38.5 dB | 43.0 dB | | psrr | extracted cells |
+| psrr_1m (stretch), worst of 30 samples, ideal 1 uA source on ib | at least 30 dB | 41.2 dB | 38.6 dB | 43.1 dB | | psrr | extracted cells |
 | thd (stretch), the circuit's own (runs/thd_accuracy.md) | at most -60 dBc | -112 dBc | | | | thd | extracted cells |
 | settle_unity (stretch) | at most 600 ns | 151 ns | 151 ns | 160 ns | 160 ns | step1 | extracted cells |
 | offset_sigma (reported) | | 3.11 mV | | | | trim | extracted cells |
-| trim_lsb (reported), mean | | 0.407 mV | | | | trim | extracted cells |
-| trim_step_m20 (project), step at -20 C against 27 C, 30 samples | -3 to 3 % | +0.17 to +1.43 % | +0.13 to +1.30 % | +0.03 to +1.30 % | | trim | extracted cells |
-| trim_step_100 (project), step at 100 C against 27 C, 30 samples | -3 to 3 % | -1.49 to -0.04 % | -1.55 to -0.16 % | -1.35 to +0.18 % | | trim | extracted cells |
-| trim_step (project), 30 samples at 27 C | at most 0.5 mV | 0.393 to 0.427 mV | 0.442 to 0.479 mV | 0.345 to 0.375 mV | | trim | extracted cells |
-| trim_range (project), 31 steps over the sample's own offset, least of 30 | at least 1.5 | 1.59 | 1.79 | 1.398 (missed, listed) | | trim | extracted cells |
-| offset_temp (project, stretch), worst at -20 C or 100 C with the 27 C code | aim at most 0.6 mV | 0.43 mV | 0.37 mV | 0.36 mV | | trim | extracted cells |
-| dac_supply_net (project), worst of 30 samples | at most 30 nA/V | 9.3 nA/V | 23.2 nA/V | 8.8 nA/V | | psrr | extracted cells |
+| trim_lsb (reported), mean | | 0.404 mV | | | | trim | extracted cells |
+| trim_step_m20 (project), step at -20 C against 27 C, 30 samples | -3 to 3 % | +0.31 to +1.17 % | +0.20 to +1.07 % | +0.21 to +1.05 % | | trim | extracted cells |
+| trim_step_100 (project), step at 100 C against 27 C, 30 samples | -3 to 3 % | -1.28 to -0.14 % | -1.31 to -0.28 % | -1.19 to +0.16 % | | trim | extracted cells |
+| trim_step (project), 30 samples at 27 C | at most 0.5 mV | 0.384 to 0.432 mV | 0.434 to 0.484 mV | 0.334 to 0.381 mV | | trim | extracted cells |
+| trim_range (project), 31 steps over the sample's own offset, least of 30 | at least 1.5 | 1.59 | 1.78 | 1.400 (missed, listed) | | trim | extracted cells |
+| offset_temp (project, stretch), worst at -20 C or 100 C with the 27 C code | aim at most 0.6 mV | 0.43 mV | 0.40 mV | 0.45 mV | | trim | extracted cells |
+| dac_supply_net (project), worst of 30 samples | at most 30 nA/V | 8.5 nA/V | 25.9 nA/V | 8.6 nA/V | | psrr | extracted cells |
 | d1_headroom (project) | at least 0.3 V | 0.431 V | 0.493 V | 0.360 V | 0.345 V | op | extracted cells |
 | ocm_error_p31, ocm_error_m31 (project) | -15 to 15 mV | +1.9 mV | +3.9 mV | +1.1 mV | +5.7 mV | op | extracted cells |
 | saturated_ota (project), least VDS - VDSAT | at least 10 mV | 30.3 mV | 13.9 mV | 11.1 mV | 13.0 mV | oppoint | extracted cells |
@@ -74,8 +74,8 @@ the model's parameters and the curves.
 | saturated_bias (project), power-down switches and the wake kick left out | at least 40 mV | 153 mV | 239 mV | 41.0 mV | 40.7 mV | oppoint | extracted cells |
 | model_gbw (project), the model's fitted gain-bandwidth | 5 to 12 MHz | 8.01 MHz | 7.83 MHz | 7.80 MHz | 6.57 MHz | model | model |
 | split_zero (project), output at code +0 less -0 | -0.02 to 0.02 mV | 0.00000005 mV | 0.00000001 mV | 0.00002 mV | 0.000024 mV | op | extracted cells |
-| pd_current (project), supply current in power-down, the higher of 20 us and 205 us after entry | at most 100 nA at tt | 21.1 nA | 0.84 nA | 1644 nA | 1478 nA | pd | extracted cells |
-| pd_wake (project), to 1 % of a 400 mV step, slowest of codes 0, +31, -31 after 20 us and 205 us off, ideal 1 uA source on ib | at most 1 us | 0.52 us | 0.75 us | 0.80 us | 0.73 us | pd | extracted cells |
+| pd_current (project), supply current in power-down, the higher of 20 us and 205 us after entry | at most 100 nA at tt | 21.1 nA | 0.56 nA | 1644 nA | 1477 nA | pd | extracted cells |
+| pd_wake (project), to 1 % of a 400 mV step, slowest of codes 0, +31, -31 after 20 us and 205 us off, ideal 1 uA source on ib | at most 1 us | 0.52 us | 0.76 us | 0.80 us | 0.73 us | pd | extracted cells |
 
 The THD figure is the circuit's third harmonic and not the transient's accuracy: it does not move when the
 tolerance is tightened a hundredfold and rises with the amplitude as a third harmonic does
@@ -148,13 +148,13 @@ revision, and the project's own rule script on every GDS.
 | check or row | limit | result | netlist |
 |---|---|---|---|
 | drc of every cell and the macro (the kit's KLayout deck) | no violation | clean | layout |
-| lvs of every cell and the macro (Magic and netgen) | match | every cell and the macro match (ota 37 devices, fbnet 12, cmfb 12, bias 27, trimdac 81, macro 169) | layout |
+| lvs of every cell and the macro (Magic and netgen) | match | every cell and the macro match (ota 37 devices, fbnet 12, cmfb 12, bias 27, trimdac 83, macro 171) | layout |
 | lef (damtrim_macro) | pins on their nets' metal, the rest under OBS | passed, and views/damtrim.lef equals the built one | layout |
 | settle_gain2 (damtrim_macro, step2) | at most 600 ns | 175 to 198 ns over tt, slow_cold and fast_hot | whole macro extracted |
 | function (damtrim_fbnet, step2) | 1.98 to 2.02 | 1.9986 to 1.9995 over tt, slow_cold and fast_hot | fbnet extracted |
 | pm_cm (damtrim_cmfb, lg_cm) | at least 50 deg | 72.9 to 81.2 deg over tt, slow_cold and fast_hot | cmfb extracted |
 | supply_current (damtrim_bias, op) | at most 180 uA | 115.2 uA at tt | bias extracted |
-| psrr_1k (damtrim_trimdac, psrr), ideal 1 uA source on ib | at least 60 dB | 69.8 dB at worst (slow_cold), every sample at each corner | trimdac extracted |
+| psrr_1k (damtrim_trimdac, psrr), ideal 1 uA source on ib | at least 60 dB | 73.1 dB at worst (slow_cold), every sample at each corner | trimdac extracted |
 | dc_gain (damtrim_ota, ota_ol) | at least 66 dB | 75.1 to 83.4 dB over tt, slow_cold and fast_hot | ota extracted |
 | layout_via (planted fault, damtrim_ota) | caught | lvs fails | layout |
 | lu_b_distance (project, own script, every GDS) | at most 20 um | 12.15 um at worst (the ota) | layout |
@@ -185,8 +185,8 @@ ip/damtrim.spice, in its order. Pins on the outline, in um from the macro's lowe
 |---|---|---|---|
 | inp, inn | Metal5 | top | x = 94.5, 146.7 |
 | outn, outp | Metal5 | top | x = 111.1, 130.1 |
-| vocm | Metal4 | right | y = 313.3 |
-| ib, pd | Metal4 | left | y = 242.8, 249.1 |
+| vocm | Metal4 | right | y = 316.1 |
+| ib, pd | Metal4 | left | y = 245.6, 251.9 |
 | t0 to t4, t5 | Metal4 | bottom | x = 133.8, 137.8, 141.8, 145.8, 149.8, 164.4 |
 | vss, vdd | Metal5 | straps on the left | x = 1.5, 4.5, from the bottom edge |
 
@@ -239,15 +239,15 @@ same session.
 
 The trim bench then keeps the code and moves the same session to -20 C and to 100 C, where it reads the
 step and the offset that the code leaves. Because the DAC's unit follows stage 1's transconductance, the
-step stays within -1.55 to +1.43 % of its 27 C value over the 90 trims of CI (trim, extracted cells), where
+step stays within -1.31 to +1.17 % of its 27 C value over the 90 trims of CI (trim, extracted cells), where
 a unit that was a fixed share of ib grew by 16.5 % at 100 C and fell by 10.5 % at -20 C (a scratch run of
 the earlier DAC at tt, doc/design_notes.md). A part trimmed at 27 C still keeps the untrimmed offset's own
-drift and up to half a step, so the offset over temperature is printed against an aim of 0.6 mV (0.43 mV
+drift and up to half a step, so the offset over temperature is printed against an aim of 0.6 mV (0.45 mV
 at worst) and not held to 0.4 mV, which the specification asks at 27 C only.
 
-The DAC's full-scale current follows vdd as stage 1's tail does (38 to 280 nA/V over the corners and
+The DAC's full-scale current follows vdd as stage 1's tail does (38 to 281 nA/V over the corners and
 samples, psrr), so that the correction at the input does not. What stage 1 does not follow, the only
-part that reaches the output, is at most 23.2 nA/V (row dac_supply_net). A DAC current held still against
+part that reaches the output, is at most 25.9 nA/V (row dac_supply_net). A DAC current held still against
 vdd read 56.8 dB of supply rejection at slow_cold in a scratch run, below the 60 dB limit, because stage
 1's transconductance itself moves by about 15 % a volt there; the target of under 30 nA/V on the raw
 current is therefore listed in signoff/pending as not adopted.
@@ -266,12 +266,12 @@ passives (`make crossings`, runs/crossings.md), and a kick that started nearer w
 
 The figures below come from the pd bench of `signoff run signoff/damtrim.toml` in CI, with every
 cell extracted. In power-down the supply draws 21.1 nA at tt, within the 100 nA of the row
-pd_current. The wake to 1 % of a 400 mV output step takes at most 0.52 us at tt, 0.75 us at
+pd_current. The wake to 1 % of a 400 mV output step takes at most 0.52 us at tt, 0.76 us at
 slow_cold, 0.80 us at fast_hot and 0.73 us at ff_wcs_1v08_100 over codes 0, +31 and -31 with an
 ideal 1 uA source on ib, within the 1 us of the row pd_wake (its attempts are in
 runs/attempts/pd_wake.md). The datasheet gives each code and off time at each corner, and how to
 sequence pd around a sample. The planted fault pd_stack_open, the ota with its vbp2 clamp left out,
-draws 1762 nA 20 us after entry at tt in the same signoff run's rerun of pd on the patched copy, and
+draws 1761 nA 20 us after entry at tt in the same signoff run's rerun of pd on the patched copy, and
 is caught by pd_current.
 
 ## Layout of the project

@@ -356,8 +356,8 @@ The ota core, 93.2 by 154.7 um, at the centre of the macro.
 |---|---|---|---|
 | inp, inn | Metal5 | top | x = 94.5, 146.7 |
 | outn, outp | Metal5 | top | x = 111.1, 130.1 |
-| vocm | Metal4 | right | y = 313.3 |
-| ib, pd | Metal4 | left | y = 242.8, 249.1 |
+| vocm | Metal4 | right | y = 316.1 |
+| ib, pd | Metal4 | left | y = 245.6, 251.9 |
 | t0, t1, t2, t3, t4, t5 | Metal4 | bottom | x = 133.8, 137.8, 141.8, 145.8, 149.8, 164.4 |
 | vss, vdd | Metal5 | straps along the left edge, from the bottom edge | x = 1.5, 4.5 |
 

@@ -76,17 +76,17 @@ cells.
 | output common mode less vocm | worst of codes 0, +31 and -31 | -3.9 | -3.6 | 5.7 | mV | extracted cells | ci op |
 | supply current | idle, from a transient | 97.7 | 115.2 | 132.0 | uA | extracted cells | ci op |
 | power-up time | later of a 10 us and a 100 ns ramp, to 10 mV of the operating point with the common mode within 15 mV of vocm | 0.11 | 0.13 | 0.19 | us | extracted cells | ci startup |
-| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot, ideal 1 uA source on ib | 70.2 | 79.8 | | dB | extracted cells | ci psrr |
-| PSRR at 1 MHz | the same, ideal 1 uA source on ib | 38.5 | 41.6 | | dB | extracted cells | ci psrr |
+| PSRR at 1 kHz | worse of codes +31 and -31, 30 samples at each of tt, slow_cold and fast_hot, ideal 1 uA source on ib | 72.8 | 79.7 | | dB | extracted cells | ci psrr |
+| PSRR at 1 MHz | the same, ideal 1 uA source on ib | 38.6 | 41.7 | | dB | extracted cells | ci psrr |
 | CMRR at 1 kHz | 30 samples, fbnet and every other cell drawn, resistor mismatch included | 49.4 | 63.6 | | dB | extracted cells | ds cmrr |
 | CMRR at 1 kHz, on the schematics | 30 samples, every cell from its schematic | 50.3 | 61.1 | | dB | schematic | sch cmrr |
 | input offset, untrimmed | sigma of 30 samples at tt | | 3.11 | | mV | extracted cells | ci trim |
-| input offset, trimmed at 27 C | worst of 30 samples at the process and supply of each of tt, slow_cold and fast_hot | | | 0.219 | mV | extracted cells | ci trim |
-| input offset at -20 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.428 | mV | extracted cells | ci trim |
-| input offset at 100 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.359 | mV | extracted cells | ci trim |
-| trim step, at the input | 27 C, 30 samples at the process and supply of each of tt, slow_cold and fast_hot | 0.345 | 0.407 | 0.479 | mV | extracted cells | ci trim |
-| trim step at -20 C against 27 C | the same samples, 27 C code kept | 0.03 | 0.71 | 1.43 | % | extracted cells | ci trim |
-| trim step at 100 C against 27 C | the same | -1.55 | -0.62 | 0.18 | % | extracted cells | ci trim |
+| input offset, trimmed at 27 C | worst of 30 samples at the process and supply of each of tt, slow_cold and fast_hot | | | 0.228 | mV | extracted cells | ci trim |
+| input offset at -20 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.434 | mV | extracted cells | ci trim |
+| input offset at 100 C, magnitude | 27 C code kept, samples at tt, slow_cold and fast_hot | | | 0.451 | mV | extracted cells | ci trim |
+| trim step, at the input | 27 C, 30 samples at the process and supply of each of tt, slow_cold and fast_hot | 0.334 | 0.402 | 0.484 | mV | extracted cells | ci trim |
+| trim step at -20 C against 27 C | the same samples, 27 C code kept | 0.20 | 0.64 | 1.17 | % | extracted cells | ci trim |
+| trim step at 100 C against 27 C | the same | -1.31 | -0.54 | 0.16 | % | extracted cells | ci trim |
 | THD at 1 kHz | 400 mV differential peak at the output | | -112 | | dBc | extracted cells | ci thd |
 | input noise density at 1 kHz | estimated from .noise | 499 | 526 | 572 | nV/rtHz | extracted cells | ds noise |
 | input noise density at 100 kHz | estimated from .noise | 74 | 80 | 92 | nV/rtHz | extracted cells | ds noise |
@@ -96,7 +96,7 @@ cells.
 | output swing | differential peak, incremental gain within 1 % | 0.76 | 0.81 | 0.86 | V | extracted cells | ds range |
 | input resistance | differential, at the pins | 35.5 | 38.8 | 43.3 | kohm | extracted cells | ds range |
 | ota core area | as drawn | | 14413 | | um2 | layout | report damtrim_ota |
-| macro area | as drawn, every cell and the wiring between them | | 72898 | | um2 | layout | report damtrim_macro |
+| macro area | as drawn, every cell and the wiring between them | | 73468 | | um2 | layout | report damtrim_macro |
 
 The input common mode holds down to vss at every corner, where the low end is the start of the
 sweep. The high end is where the output common mode leaves its 15 mV band, as the tail source of
@@ -121,17 +121,17 @@ node, as logic on the same supply drives them.
 | code | least over the corners | tt | slow_cold | fast_hot | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
 | 0 | 76.1 | 81.5 | 76.1 | 84.4 | dB | extracted cells | ci psrr |
-| +31 | 72.1 | 76.3 | 72.1 | 77.2 | dB | extracted cells | ci psrr |
-| -31 | 70.2 | 76.7 | 70.2 | 77.0 | dB | extracted cells | ci psrr |
+| +31 | 73.2 | 77.0 | 73.2 | 77.4 | dB | extracted cells | ci psrr |
+| -31 | 72.8 | 76.6 | 72.8 | 77.0 | dB | extracted cells | ci psrr |
 
 At full scale the trim DAC sets the rejection, and code 0 lies far above it. The DAC's error is
 linear in the code, so codes +31 and -31 bound every code, and the PSRR rows above give the worse
 of the two.
 
 The DAC's full-scale current moves with vdd by 38 to
-280 nA/V over the corners and samples, because the replica's tail,
+281 nA/V over the corners and samples, because the replica's tail,
 like MT, is not cascoded. Stage 1's transconductance moves alike, and only the difference reaches
-the output. Expressed as a current, that difference is at most 23.2 nA/V
+the output. Expressed as a current, that difference is at most 25.9 nA/V
 (row dac_supply_net, at most 30 nA/V). It is the output ripple that the code adds to code 0's at
 1 kHz, over the code's output shift at dc, times the full-scale current, from the same psrr runs. A
 DAC current held still against vdd would make the rejection worse, not better: with an ideal source
@@ -163,8 +163,8 @@ with a sigma of 2.66 mV, and the rest
 | M13, M14 | PMOS cascodes at d1 and d2 | 0.0045 | 0.018 |
 | M15, M16 | NMOS halves of the floating pairs | 0.0052 | 0.019 |
 | M17, M18 | PMOS halves of the floating pairs | 0.0092 | 0.025 |
-| MN1, MN2 | NMOS outputs | 3e-5 | 0.0015 |
-| MP1, MP2 | PMOS outputs | 0.045 | 0.056 |
+| MN1, MN2 | NMOS outputs | 3e-5 | 0.0014 |
+| MP1, MP2 | PMOS outputs | 0.045 | 0.057 |
 | M27, M28 | error amplifier's input pair (cmfb) | 0.008 | 0.024 |
 | M29, M30 | error amplifier's loads (cmfb) | 0.0071 | 0.022 |
 | Rin1, Rin2 | input resistors | 0.039 | 0.053 |
@@ -203,9 +203,9 @@ ota). The project rows hold the step at -20 C and 100 C within 3 % of its 27 C v
 
 | corner (process and supply, at 27 C) | step (mV) | step at -20 C (%) | step at 100 C (%) | least range over offset | worst trimmed offset (mV) | worst offset at -20 C or 100 C (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.393 to 0.427 | 0.17 to 1.43 | -1.49 to -0.04 | 1.59 | 0.219 | 0.428 |
-| slow_cold | 0.442 to 0.479 | 0.13 to 1.30 | -1.55 to -0.16 | 1.79 | 0.217 | 0.369 |
-| fast_hot | 0.345 to 0.375 | 0.03 to 1.30 | -1.35 to 0.18 | 1.40 | 0.175 | 0.359 |
+| tt | 0.384 to 0.432 | 0.31 to 1.17 | -1.28 to -0.14 | 1.59 | 0.205 | 0.434 |
+| slow_cold | 0.434 to 0.484 | 0.20 to 1.07 | -1.31 to -0.28 | 1.78 | 0.228 | 0.401 |
+| fast_hot | 0.334 to 0.381 | 0.21 to 1.05 | -1.19 to 0.16 | 1.40 | 0.179 | 0.451 |
 
 The step spreads over the corners because dv follows rppd's sheet resistance (wcs at slow_cold, bcs
 at fast_hot), while the transconductance cancels. The untrimmed offset drifts on its own between
@@ -247,14 +247,14 @@ common mode within 15 mV (ci pd, extracted cells).
 
 | figure | condition | tt | slow_cold | fast_hot | ff_wcs_1v08_100 | unit |
 |---|---|---|---|---|---|---|
-| supply current, power-down | 20 us after entry | 21.1 | 0.84 | 1644 | 1478 | nA |
-| supply current, power-down | 205 us after entry | 20.9 | 0.59 | 1644 | 1478 | nA |
+| supply current, power-down | 20 us after entry | 21.1 | 0.56 | 1644 | 1477 | nA |
+| supply current, power-down | 205 us after entry | 21.0 | 0.40 | 1644 | 1477 | nA |
 | wake, code 0 | after 20 us off | 0.35 | 0.46 | 0.30 | 0.34 | us |
 | wake, code 0 | after 205 us off | 0.36 | 0.46 | 0.31 | 0.34 | us |
-| wake, code +31 | after 20 us off | 0.46 | 0.55 | 0.74 | 0.40 | us |
-| wake, code +31 | after 205 us off | 0.51 | 0.66 | 0.74 | 0.40 | us |
+| wake, code +31 | after 20 us off | 0.48 | 0.55 | 0.74 | 0.40 | us |
+| wake, code +31 | after 205 us off | 0.50 | 0.66 | 0.73 | 0.40 | us |
 | wake, code -31 | after 20 us off | 0.46 | 0.70 | 0.80 | 0.73 | us |
-| wake, code -31 | after 205 us off | 0.52 | 0.75 | 0.80 | 0.73 | us |
+| wake, code -31 | after 205 us off | 0.52 | 0.76 | 0.80 | 0.73 | us |
 
 The rows pd_current (at most 100 nA at tt) and pd_wake (at most 1 us at every corner and code) hold
 these figures. The power-down current is the leakage of the off devices, which grows steeply with
@@ -285,7 +285,7 @@ The 200 mV input step at gain 2 at the three corners (ci step2, extracted cells)
 
 Differential supply rejection against frequency at codes 0, +31 and -31 on the 30 mismatch samples
 at tt, with the code pins on vdd and an ideal 1 uA source on ib (ds psrr_sweep, extracted cells). At 1 kHz the worse of the two
-full-scale codes reads 76.3 to 86.9 dB
+full-scale codes reads 76.6 to 86.6 dB
 over the samples, while code 0 reads 81.5 dB at its worst, so the
 trim DAC at full scale sets the rejection and not the amplifier's mismatch.
 
@@ -310,7 +310,7 @@ wake, which the pd bench gives from the transistors.
 | parameter | meaning | tt | slow_cold | fast_hot | ff_wcs_1v08_100 |
 |---|---|---|---|---|---|
 | a0 (dB) | DC gain | 80.7 | 83.4 | 74.9 | 76.3 |
-| gbw (MHz) | gain-bandwidth of the dominant pole | 8.01 | 7.83 | 7.8 | 6.57 |
+| gbw (MHz) | gain-bandwidth of the dominant pole | 8.01 | 7.83 | 7.8 | 6.56 |
 | fp2 (MHz) | second pole | 20 | 22.7 | 16.6 | 17.9 |
 | tz (ns) | zero's time constant, negative in the right half-plane | -5.6 | -5.17 | -6.54 | -6.16 |
 | c2 (1/V2) | gain compression, a0 / (1 + c2 v^2) | 0.243 | 0.253 | 0.418 | 0.314 |
@@ -319,7 +319,7 @@ wake, which the pd bench gives from the transistors.
 | lsb (uV) | trim step at the amplifier's input | 268 | 303 | 235 | 282 |
 | -3 dB bandwidth, model (MHz) | gain 2 | 4.31 | 4.08 | 4.35 | 3.34 |
 | -3 dB bandwidth, transistors (MHz) | gain 2 | 4.35 | 4.1 | 4.42 | 3.37 |
-| disagreement (%) | row model_bw, at most 15 | 0.99 | 0.55 | 1.73 | 0.76 |
+| disagreement (%) | row model_bw, at most 15 | 1.00 | 0.55 | 1.73 | 0.75 |
 
 The input capacitance matters to the fit. The input pair puts about half a picofarad on each of ip
 and in, which with Rin and Rf (about 13 kohm in parallel) adds phase lead to the closed loop near
@@ -335,15 +335,18 @@ transient's accuracy.
 
 ![damtrim layout](damtrim_layout.png)
 
-The macro is 200.6 by 363.4 um (0.0729 mm2). Each cell is drawn by its own klayout.db script from the
+The macro is 200.6 by 366.2 um (0.0735 mm2). Each cell is drawn by its own klayout.db script from the
 kit's PCells, with the matching it needs: the ota's input pair in common centroid and its mirrors
 interdigitated, one side the mirror image of the other; fbnet's twelve half units ordered so that Rin
 and Rf of both sides share the array's centre; cmfb's pair in common centroid; the bias mirrors
 interdigitated; and the trim DAC's 31 units, its diode's 61 fingers and the twin's 31 in one array with
-every binary group centred on it. The top places fbnet above the ota, cmfb beside its outputs, bias to
-its left and the DAC below it, with d1 and d2 drawn as mirror images. Every cell and the macro are DRC
-clean and match their schematics in LVS, each cell in its own configuration and the macro in
-signoff/damtrim_macro.toml, which also checks the LEF.
+every binary group centred on it, and rows of substrate ties below, above and twice across it, so that
+no part of a 40 um finger lies more than 20 um from a tie. The top places fbnet above the ota, cmfb
+beside its outputs, bias to its left and the DAC below it, with d1 and d2 drawn as mirror images. Every
+cell and the macro are DRC clean and match their schematics in LVS, each cell in its own configuration
+and the macro in signoff/damtrim_macro.toml, which also checks the LEF. The project's own script
+(`make rules`) measures LU.b on every part of each N+ area, channels included: every one lies within
+12.2 um of a substrate tie, the farthest in the ota.
 
 ![ota layout](ota_layout.png)
 
@@ -353,8 +356,8 @@ The ota core, 93.2 by 154.7 um, at the centre of the macro.
 |---|---|---|---|
 | inp, inn | Metal5 | top | x = 94.5, 146.7 |
 | outn, outp | Metal5 | top | x = 111.1, 130.1 |
-| vocm | Metal4 | right | y = 313.3 |
-| ib, pd | Metal4 | left | y = 242.8, 249.1 |
+| vocm | Metal4 | right | y = 316.1 |
+| ib, pd | Metal4 | left | y = 245.6, 251.9 |
 | t0, t1, t2, t3, t4, t5 | Metal4 | bottom | x = 133.8, 137.8, 141.8, 145.8, 149.8, 164.4 |
 | vss, vdd | Metal5 | straps along the left edge, from the bottom edge | x = 1.5, 4.5 |
 
