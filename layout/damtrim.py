@@ -4,14 +4,17 @@ c = Canvas("damtrim")
 
 
 class Placed:
-    """A drawn cell from its GDS, placed with its outline's lower left corner at x, y."""
+    """A drawn cell from its GDS, placed with its outline's lower left corner at x, y, or its upper left
+    corner at x, top."""
 
-    def __init__(self, name, x=None, y=None):
+    def __init__(self, name, x=None, y=None, top=None):
         source = db.Layout()
         source.read(str(GDS / f"{name}.gds"))
         cell = c.layout.create_cell(name)
         cell.copy_tree(source.top_cell())
         box = cell.dbbox()
+        if top is not None:
+            y = top - box.height()
         self.dx, self.dy = (0, 0) if x is None else (x - box.left, y - box.bottom)
         c.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(self.dx, self.dy)))
         self.box = box.moved(self.dx, self.dy)
@@ -45,7 +48,7 @@ ota = Placed("ota")
 fbnet = Placed("fbnet", -30.61, 157.5)
 cmfb = Placed("cmfb", 51.0, 52.5)
 bias = Placed("bias", -113.6, 52.5)
-trimdac = Placed("trimdac", -44.3, -8.6 - 160.64)
+trimdac = Placed("trimdac", -44.3, top=-8.6)
 assert abs(sum(trimdac.pin(net)[0] for net in ("d1", "d2"))) < 1e-6
 
 LEFT = bias.box.left - 7.0

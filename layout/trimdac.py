@@ -12,7 +12,6 @@ ROWS = 65
 MID = 32
 BAND = dict(za=5.0, vss=5.9, gate16=6.8, gate8=7.7, gate4=8.6, gate2=9.5, gate1=10.4)
 LINE = dict(sum=1.6, za=2.5, twin=3.4)  # drain lines on metal3
-JOIN = dict(twin=100.44, za=101.34, sum=102.24)  # and their metal2 joins over the array
 EDGE = 42.18  # outer edge of the edge ties
 # two tie rows across the array, below rows 16 and 49, mirror images about the centre row, so that the
 # middle of every 40 um finger lies within 20 um of a tie (LU.b)
@@ -110,6 +109,7 @@ for i, kind in SPECIAL.items():
 # ties: rows below, across and above, a column at each edge and one on the centre line
 TIE_LOW = Y_ARRAY - 1.28
 TIE_HIGH = y_row[-1] + 1.42
+JOIN = dict(twin=TIE_HIGH + 1.26, za=TIE_HIGH + 2.16, sum=TIE_HIGH + 3.06)  # drain lines' metal2 joins
 tie_inner = [y_row[k] - 1.28 for k in INNER]
 for y0 in (TIE_LOW, TIE_HIGH):
     c.pcell("ptap1", -EDGE, y0, w=2 * EDGE, l=0.6)
@@ -216,7 +216,7 @@ for net, x in LINE.items():
 c.via(2, -LINE["za"], JOIN["za"])
 
 # load mirror: mla drains on za, mlb drains on nb, 0.25 um fingers at a pitch of 5.44 um
-Y_MIRROR = 103.04
+Y_MIRROR = TIE_HIGH + 3.86
 MIRROR_PITCH = 5.44
 MIRROR_ROWS = [(13, "ABABABA"), (12, "BABABA"), (12, "ABABAB"), (13, "BABABAB")]
 assert sum(p.count("A") * 2 - (ng % 2 and p[-1] == "A") for ng, p in MIRROR_ROWS) == 25
@@ -284,7 +284,7 @@ def nmos_at(w, l, ng, x, y, d=1):
 
 
 # upper block: replica pair on the left, kick on the right, sign switches between
-Y_UPPER = 130.64
+Y_UPPER = Y_MIRROR + 27.6
 KICK_X = 7.0  # left edge of the kick
 T5_INV = 21.5  # the t5 inverter, right of the kick
 
